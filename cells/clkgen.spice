@@ -1,0 +1,60 @@
+* clkgen: non-overlapping phases, comparator clock and reset sequencing in sky130_fd_sc_hd
+.subckt clkgen CLK RSTI P1 P1B P1D P1DB P2 P2B P2D P2DB CKC RST RSTB DVDD DVSS
+
+* input buffer
+Xin0 CLK DVSS DVSS DVDD DVDD clkn sky130_fd_sc_hd__clkinv_1
+Xin1 clkn DVSS DVSS DVDD DVDD clkp sky130_fd_sc_hd__clkinv_1
+
+* P1 branch
+* Its long delay sets the decision gap between the fall of P2 and the rise of P1 (R1). The delay
+* stages are inverters loaded by MIM capacitors, a quarter of the devices of a delay-cell chain.
+Xn1 clkn p2d_fb DVSS DVSS DVDD DVDD a1 sky130_fd_sc_hd__nor2_1
+Xd1a a1 DVSS DVSS DVDD DVDD a1a sky130_fd_sc_hd__inv_1
+XC1a a1a DVSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+Xd1b a1a DVSS DVSS DVDD DVDD a1b sky130_fd_sc_hd__inv_1
+XC1b a1b DVSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+Xd1c a1b DVSS DVSS DVDD DVDD a1c sky130_fd_sc_hd__inv_1
+XC1c a1c DVSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+Xd1d a1c DVSS DVSS DVDD DVDD a1d sky130_fd_sc_hd__inv_1
+XC1d a1d DVSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+Xd1e a1d DVSS DVSS DVDD DVDD a1e sky130_fd_sc_hd__inv_1
+XC1e a1e DVSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+Xd1g a1e DVSS DVSS DVDD DVDD p1i sky130_fd_sc_hd__inv_2
+Xd1h p1i DVSS DVSS DVDD DVDD p1dn sky130_fd_sc_hd__inv_1
+XC1h p1dn DVSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+Xd1i p1dn DVSS DVSS DVDD DVDD p1di sky130_fd_sc_hd__inv_2
+
+* P2 branch: only the non-overlap after P1D falls
+Xn2 clkp p1di DVSS DVSS DVDD DVDD a2 sky130_fd_sc_hd__nor2_1
+Xd2a a2 DVSS DVSS DVDD DVDD a2a sky130_fd_sc_hd__inv_1
+XC2a a2a DVSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+Xd2b a2a DVSS DVSS DVDD DVDD p2i sky130_fd_sc_hd__inv_2
+Xd2c p2i DVSS DVSS DVDD DVDD p2dn sky130_fd_sc_hd__inv_1
+XC2c p2dn DVSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+Xd2d p2dn DVSS DVSS DVDD DVDD p2d_fb sky130_fd_sc_hd__inv_2
+
+* phase drivers
+Xp1a p1i DVSS DVSS DVDD DVDD P1B sky130_fd_sc_hd__inv_2
+Xp1b P1B DVSS DVSS DVDD DVDD P1 sky130_fd_sc_hd__inv_2
+Xq1a p1di DVSS DVSS DVDD DVDD P1DB sky130_fd_sc_hd__inv_4
+Xq1b P1DB DVSS DVSS DVDD DVDD P1D sky130_fd_sc_hd__inv_4
+Xp2a p2i DVSS DVSS DVDD DVDD P2B sky130_fd_sc_hd__inv_2
+Xp2b P2B DVSS DVSS DVDD DVDD P2 sky130_fd_sc_hd__inv_2
+Xq2a p2d_fb DVSS DVSS DVDD DVDD P2DB sky130_fd_sc_hd__inv_2
+Xq2b P2DB DVSS DVSS DVDD DVDD P2D sky130_fd_sc_hd__inv_2
+
+* reset sequencing
+* The comparators are enabled at the first falling CLK edge after RSTI falls and the integrators
+* one clock later, so the first integration after wake-up uses codes decided with both integrators
+* at zero instead of codes held from before power-down.
+Xr0 RSTI DVSS DVSS DVDD DVDD rstin sky130_fd_sc_hd__inv_1
+Xr1 clkp DVDD rstin DVSS DVSS DVDD DVDD cmpen sky130_fd_sc_hd__dfrtn_1
+Xr2 clkp cmpen rstin DVSS DVSS DVDD DVDD inten sky130_fd_sc_hd__dfrtn_1
+Xr3 inten DVSS DVSS DVDD DVDD RST sky130_fd_sc_hd__inv_2
+Xr4 RST DVSS DVSS DVDD DVDD RSTB sky130_fd_sc_hd__inv_2
+
+* comparator clock: rises as P2 falls, held low until enabled
+Xc0 p2i cmpen DVSS DVSS DVDD DVDD ckci sky130_fd_sc_hd__nor2b_1
+Xc1 ckci DVSS DVSS DVDD DVDD ckcb sky130_fd_sc_hd__inv_1
+Xc2 ckcb DVSS DVSS DVDD DVDD CKC sky130_fd_sc_hd__inv_4
+.ends clkgen

@@ -1,0 +1,82 @@
+* StrongARM latch comparator with a reference pair and an SR latch
+
+.subckt strongarm INP INN RP RN CLK Q QB AVDD AVSS
+
+* local clock buffer
+* One sharp edge drives the tail and the dummies together, so their charges meet in time.
+XB1 CKI CLK AVDD AVDD sky130_fd_pr__pfet_01v8 W=3 L=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XB2 CKI CLK AVSS AVSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB3 CK CKI AVDD AVDD sky130_fd_pr__pfet_01v8 W=12 L=0.25 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XB4 CK  CKI AVSS AVSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* tail
+* wide, so the common source stays low and the low-gate devices keep their share of gm at the outer
+* thresholds: 1.2 mV of trip shift per mV of common-mode difference between signal and ladder at tt
+XMT S CK AVSS AVSS sky130_fd_pr__nfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* input pairs, side A (INP, RN) and side B (INN, RP)
+* W*L = 6.4 um^2: 1.45 mV Vt sigma each, about 2.9 mV input-referred for all four
+XM1 DP INP S AVSS sky130_fd_pr__nfet_01v8 W=8 L=0.8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM2 DP RN  S AVSS sky130_fd_pr__nfet_01v8 W=8 L=0.8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM3 DN INN S AVSS sky130_fd_pr__nfet_01v8 W=8 L=0.8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM4 DN RP  S AVSS sky130_fd_pr__nfet_01v8 W=8 L=0.8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* kick dummies, 2/3 of each input's area, source and drain on CK
+* An input gains a saturated channel, 2/3 W*L*Cox*(Vgs - Vt), as the tail fires; its dummy loses a
+* triode channel of the same size at the same edge. The gate charge then no longer depends on the gate
+* voltage, which otherwise differs by up to 343 mV across a pair and is drawn unequally through the
+* signal and ladder source impedances.
+XD1 CK INP CK AVSS sky130_fd_pr__nfet_01v8 W=8 L=0.53 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XD2 CK RN  CK AVSS sky130_fd_pr__nfet_01v8 W=8 L=0.53 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XD3 CK INN CK AVSS sky130_fd_pr__nfet_01v8 W=8 L=0.53 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XD4 CK RP  CK AVSS sky130_fd_pr__nfet_01v8 W=8 L=0.53 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* cross-coupled latch
+* DP and DN fall to ground first, and XP, XN then hang near one Vt until the latch takes over. lvt
+* NMOS regenerate from there faster (ss_cold decision 2.6 ns, against 4.0 ns with nfet_01v8).
+* The input stage gain divides their Vt spread by about 4 at the input.
+XM5 XP XN DP AVSS sky130_fd_pr__nfet_01v8_lvt W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XM6 XN XP DN AVSS sky130_fd_pr__nfet_01v8_lvt W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XM7 XP XN AVDD AVDD sky130_fd_pr__pfet_01v8 W=2 L=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM8 XN XP AVDD AVDD sky130_fd_pr__pfet_01v8 W=2 L=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* precharge while CK is low
+* DP and DN are reset too, so no charge is left over from the last decision
+XM9 XP CK AVDD AVDD sky130_fd_pr__pfet_01v8 W=1.5 L=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XM10 XN CK AVDD AVDD sky130_fd_pr__pfet_01v8 W=1.5 L=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XM11 DP CK AVDD AVDD sky130_fd_pr__pfet_01v8 W=1.5 L=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XM12 DN CK AVDD AVDD sky130_fd_pr__pfet_01v8 W=1.5 L=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* wire estimates on the regenerating nodes
+CXP XP AVSS 2f
+CXN XN AVSS 2f
+
+* state-independent load on XP and XN
+* A gate of the SR latch placed here directly would load XP and XN by the latch state and add hysteresis.
+XM13 SP XP AVDD AVDD sky130_fd_pr__pfet_01v8 W=1.5 L=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XM14 SP XP AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM15 SN XN AVDD AVDD sky130_fd_pr__pfet_01v8 W=1.5 L=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XM16 SN XN AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* NOR SR latch: both inputs low in precharge, so it holds
+* QI = NOR(SN, QBI), QBI = NOR(SP, QI)
+* XM24 is wider than XM20 so that an operating point never lands on the balanced metastable state, which
+* draws 40 uA a comparator until the first decision (Q = 0 after an operating point).
+XM17 PA SN AVDD AVDD sky130_fd_pr__pfet_01v8 W=3 L=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XM18 QI QBI PA AVDD sky130_fd_pr__pfet_01v8 W=3 L=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XM19 QI  SN  AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM20 QI  QBI AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM21 PB SP AVDD AVDD sky130_fd_pr__pfet_01v8 W=3 L=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XM22 QBI QI PB AVDD sky130_fd_pr__pfet_01v8 W=3 L=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XM23 QBI SP  AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM24 QBI QI  AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.6 L=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+
+* output buffers
+* sized for about 8 sc_hd inputs and the wire to the logic
+* Every PMOS that is off in precharge has L=0.25: at L=0.15 it leaks 0.1 uA per um at ff_hot.
+XM25 Q QBI AVDD AVDD sky130_fd_pr__pfet_01v8 W=3 L=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XM26 Q  QBI AVSS AVSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM27 QB QI AVDD AVDD sky130_fd_pr__pfet_01v8 W=3 L=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XM28 QB QI  AVSS AVSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+.ends strongarm

@@ -1,0 +1,93 @@
+Design review of the plan
+=========================
+
+The plan was reviewed twice before and while the first circuits were drawn up. The first round
+found R1 to R9; a second reading of the plan and the specification found W1 and W2. Every case
+below was worked by hand from the plan; the column on the right names the run or test that now
+shows it, or the part that is not built yet. Severity: high means a binding row fails on a good
+circuit or a wrong code is flagged valid; medium means a figure is misread.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - shown by
+   * - R1
+     - The flash latches at the start of P1 while the 700 fF of Cs2a loads u1, so a dip of 10 to
+       30 % drives g*E1 to 0.95 to 1.4 and overloads stage 2.
+     - high
+     - CK_CMP rises as P2 falls and both comparator banks decide before P1D rises; stage-2 arrays
+       on 20 fF units (Cs2a is 280 fF a side).
+     - clkgen bench (decision gap at ss_cold), dc bench (decision margin at every corner)
+   * - R2
+     - The model equation on w = u/G applies G twice, so E1 no longer cancels and a good circuit
+       reads 47 dB.
+     - high
+     - The model is written on u: u[n+1] = beta*u[n] + alpha*VREF*(x - v).
+     - not built yet: the model and its ideal-loop test
+   * - R3
+     - A coherent 1024-clock record read with a rectangular window lets the end step of the shaped
+       noise into the band: an ideal loop reads 43 dB in 40 % of start phases.
+     - high
+     - Hann window, signal bins fin +-2, noise bins 2 to 32 less those.
+     - tcltest: synthetic stream of known SNDR, which fails without the window
+   * - R4
+     - PSRR and loop benches as AC analyses with P2 held leave the summing and CMFB nodes to gmin,
+       so the operating point saturates OTA1; VIN is open in P2; breaking at the inputs leaves the
+       CM loop closed.
+     - high
+     - PSRR from a transient with P2 held, supply tone and then an antiphase reference tone;
+       loop benches with 1 GH across each Ci and the CM loop broken at VCMFB.
+     - psrr, loop1 and loop2 benches; each loop bench prints its output common mode
+   * - R5
+     - A 14 kohm ladder draws 57 uA through the 50 ohm reference pins and lowers the on-chip
+       reference by 0.7 %, using up a third of the DC rows before any circuit error.
+     - high
+     - Ladder of about 80 kohm, VCM decoupling sized for the 20 kohm midpoint; the model takes VREF
+       from the pins.
+     - dc bench prints the on-chip V(REFP) - V(REFN); offset bench prints the ladder current
+   * - R6
+     - The integrators run while bias, VCM and CMFB still start, and PD is asynchronous, so VALID
+       at 32 clocks can flag codes from an integrator still recovering from clipping.
+     - high
+     - RSTI holds integrators, CMFB and CK_CMP until 20 clocks after the synchronised release;
+       benches release PD off any clock edge.
+     - dc_transfer_tt at -0.875 and +0.875 FS; logic bench (not built yet) for every release phase
+   * - R7
+     - An armed start-up injects about 12 uA in power-down at ff_hot; one that disarms itself and
+       is not re-armed never starts the core at a second release.
+     - high
+     - PD cuts the start-up injection and re-arms it.
+     - startup bench (second release), pd bench, planted start-up fault
+   * - R8
+     - Flash offsets of a quarter LSB give g*E1 = 0.86 at g = 4, not 0.72.
+     - medium
+     - Worst flash offset at most 15 mV; G2 = 0.35; g = 5 only with a smaller worst offset.
+     - offset bench with fixed-seed mismatch; the model's largest g*E1 (not built yet)
+   * - R9
+     - About 900 MOSFETs and 400 time points a clock make a 1024-clock transistor sine take 40 to
+       90 minutes.
+     - medium
+     - At most 700 MOSFETs, one dacdrv for both arrays, codes and currents saved only; the
+       transistor sine is a make target.
+     - seconds per clock at tt, recorded in the README
+   * - W1
+     - A supply dip with PD low, or a power-up with PD already low, can leave the beta multiplier
+       at zero current, and the wake-up counter in any state, so VALID can be high with no bias.
+     - high
+     - The start-up watches the bias current whenever PD is low, not only after a release. PD must
+       be held high until both supplies are valid, which resets the logic (a rule of the
+       datasheet's operating conditions).
+     - startup bench: supply dip with PD low (dip_us)
+   * - W2
+     - After a power-down during overload the comparator latches hold the old code; if the first
+       integration after wake-up uses it, stage 1 starts near twice full scale and VALID rises while
+       stage 2 is still saturated.
+     - high
+     - clkgen enables CK_CMP one falling edge after RSTI falls and releases the integrators one
+       clock later, so the first integration uses codes decided with both integrators at zero.
+     - dc bench with wake = 1: -0.97 FS, power-down, +0.97 FS, release (wake_overload row)

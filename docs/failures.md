@@ -1,0 +1,53 @@
+# Design failures
+
+Each entry is a failure met while designing, its cause and its fix.
+
+## PMOS switch length below the lvt minimum
+The first netlists used `pfet_01v8_lvt` at L = 0.15 um and ngspice stopped with no model for that
+size, because the lvt PMOS starts at L = 0.35 um. Every lvt PMOS switch now uses L = 0.35 um.
+
+## OTA gain of 44 to 46 dB in the first cut
+The lvt PMOS top sources ran near Vdsat, where the lvt device has about a fifth of the output
+resistance of `pfet_01v8`. Regular PMOS top sources in wide units brought the DC gain to 58 to 62 dB.
+
+## OTA output common mode 12 to 32 mV off VCM
+Single wide OTA devices did not scale exactly from the narrow bias units (the model is width
+dependent) and the mirrors ran at unequal Vds. Repeated identical units and cascoded replicas in the
+bias brought the error to 1.6 mV or less.
+
+## Unequal beta-multiplier branches
+With an L = 0.5 um PMOS mirror, channel-length modulation left the two core branches at 17.6 and
+14.4 uA. The core PMOS moved to L = 2 um and VBP got its own branch.
+
+## Start-up time read as 4.4 us
+The CMFB switches kicked VBCM at every phase edge and put 4 % spikes on the bias supply current, so
+the 2 % settling window never closed. A 1 pF MIM capacitor on VBCM cut the spikes to 0.4 %.
+
+## Gain at fast, hot and low supply
+At ff, 105 C and 1.62 V the PMOS cascode went into triode at OUTP = 1.2 V and the gain fell to
+47.8 dB. A smaller cascode bias resistor (17 kohm) and wider PMOS cascodes raised it to 52.7 dB.
+
+## Clock phases of the wrong polarity
+The first delay chain of the P1 branch had an even number of inverters after a change from
+buffers to inverter stages, so P1 ran in antiphase and the gap came out negative. One stage was
+removed, so the branch inverts an even number of times again.
+
+## Non-overlap of 0.1 ns at ff_hot
+Delay cells of the kit give only about 0.4 ns each, and the first P2 branch left 0.1 ns between the
+fall of P1D and the rise of P2 at the fast corner. The P2 branch got a larger MIM load on its delay
+stage, for 0.23 ns at ff_hot and 0.55 ns at ss_cold.
+
+## Top-plate switch too slow at ss_cold
+The integration-phase transmission gate of W = 3 um measured about 8 kohm at 0.9 V at ss_cold, 2.8 ns
+with 350 fF, over the 2 ns budget, and showed in the loop gain as a zero near 20 MHz. Both
+top-plate gates of each side are now W = 6 um.
+
+## SNDR of a tone off the bin grid
+A sine half a bin off the grid read 32.9 dB on a stream of 53.98 dB SNDR, because the Hann
+sidelobes at 2.5 bins (about -31.5 dB) fall into the noise bins. Every SNDR record puts a whole
+number of cycles in its 1024 clocks.
+
+## Whole-circuit transient at 4 s a clock
+With a d_cosim instance in the deck, ngspice cuts trtol to 1, and the whole circuit ran at about
+4 s a clock. `set xtrtol=7` restores the usual truncation tolerance, and KLU with a 10 ns step limit
+brought the dc run at tt to 6.5 minutes for 136 clocks.
