@@ -1,4 +1,5 @@
 loop1: first-integrator OTA and CMFB loops in the integration phase
+.include ../cells/flash.spice
 
 * supplies, references and bias
 VAVDD AVDD 0 {vdd}
@@ -169,28 +170,8 @@ IZC 0 VCMFBO dc 0 ac 0
 BCMDC CMDC 0 V = v(VBCM) + 0.5*(v(OUTP) + v(OUTN)) - v(VCM)
 LCMDC CMDC VCMFBC 1G
 
-* next stage: the flash, seven comparators in precharge on ladder taps
-VRP0 RP0 0 0.72857
-VRN0 RN0 0 1.07143
-XSA0 OUTP OUTN RP0 RN0 0 Q0 QB0 AVDD 0 strongarm
-VRP1 RP1 0 0.78571
-VRN1 RN1 0 1.01429
-XSA1 OUTP OUTN RP1 RN1 0 Q1 QB1 AVDD 0 strongarm
-VRP2 RP2 0 0.84286
-VRN2 RN2 0 0.95714
-XSA2 OUTP OUTN RP2 RN2 0 Q2 QB2 AVDD 0 strongarm
-VRP3 RP3 0 0.90000
-VRN3 RN3 0 0.90000
-XSA3 OUTP OUTN RP3 RN3 0 Q3 QB3 AVDD 0 strongarm
-VRP4 RP4 0 0.95714
-VRN4 RN4 0 0.84286
-XSA4 OUTP OUTN RP4 RN4 0 Q4 QB4 AVDD 0 strongarm
-VRP5 RP5 0 1.01429
-VRN5 RN5 0 0.78571
-XSA5 OUTP OUTN RP5 RN5 0 Q5 QB5 AVDD 0 strongarm
-VRP6 RP6 0 1.07143
-VRN6 RN6 0 0.72857
-XSA6 OUTP OUTN RP6 RN6 0 Q6 QB6 AVDD 0 strongarm
+* next stage: the flash itself, comparators in precharge, ladder on the reference pins
+XFLASH OUTP OUTN REFP REFN PD 0 F0 F1 F2 F3 F4 F5 F6 FB0 FB1 FB2 FB3 FB4 FB5 FB6 VCMF AVDD 0 flash
 * wire estimate, OTA to the flash
 CWP OUTP 0 30f
 CWN OUTN 0 30f

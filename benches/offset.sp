@@ -34,7 +34,8 @@ RINN INNS INN 1k
 
 XF INP INN REFP REFN PD CLK T0 T1 T2 T3 T4 T5 T6 TB0 TB1 TB2 TB3 TB4 TB5 TB6 VCM AVDD 0 flash
 
-* eight sc_hd inputs and their wire on every output, estimated
+* next-stage load on every output, estimated: about 8 sc_hd inputs of dacdrv and the logic (20 fF)
+* and their wire (10 fF). Real gates here double the run time.
 CLT0 T0 0 30f
 CLB0 TB0 0 30f
 CLT1 T1 0 30f
@@ -55,7 +56,8 @@ CLB6 TB6 0 30f
 .control
 save v(clk) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(tb6) i(vrefp) i(vavdd)
 
-* persistent vectors, made before the first analysis
+* loop state
+* A vector made after an analysis vanishes with that analysis's plot, so all of them are made here.
 * ideal thresholds (k - 3) * VREF / 7 at the bench reference
 let th = (vector(7) - 3) * 0.8 / 7
 let lo = th - 0.0571429

@@ -25,7 +25,8 @@ XR13 L12 L13 AVSS sky130_fd_pr__res_high_po_1p41 l=23.6
 XR14 L13 LT AVSS sky130_fd_pr__res_high_po_1p41 l=23.6
 
 * tap decoupling
-* 8 to 10 ns on the taps in use: they recover from each decision within the precharge half
+* 500 fF on each tap in use. A decision's kick moves a tap by about 10 mV, and it is back within
+* 2 mV at the next decision; the pattern is the same every clock, whatever the code.
 XCT4 L4 AVSS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XCT5 L5 AVSS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XCT6 L6 AVSS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
@@ -47,73 +48,77 @@ XCM2 VCM AVSS sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 XCM3 VCM AVSS sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
 * gate isolation, the same on all four inputs of every comparator
-* 20 kohm and 100 fF, 3 ns: what is left of the kick stays on these nodes during a decision, equal
-* on signal and reference gates, and reaches the OTA output and the taps only slowly.
+* 7 kohm and 100 fF: what is left of the kick stays on these nodes during a decision, equal on signal
+* and reference gates, and reaches the OTA output and the taps only slowly. Without the 100 fF the
+* dummies' early charge wins and the outer trip points move by 9 to 14 mV. A larger resistor gives
+* less offset but puts a slow doublet into the first integrator's settling: at tt the outer trip
+* point is off by 1.0, 3.7 and 5.9 mV at 20, 10 and 7 kohm, and the settling error at ss_cold is
+* 0.11 % FS at 10 kohm against 0.07 % at 7 kohm (offset and settle benches).
 * comparator 0: threshold -342.9 mV
-XRSP0 INP GSP0 AVSS sky130_fd_pr__res_high_po_0p35 l=19.1
-XRSN0 INN GSN0 AVSS sky130_fd_pr__res_high_po_0p35 l=19.1
-XRRP0 L4 GRP0 AVSS sky130_fd_pr__res_high_po_0p35 l=19.1
-XRRN0 L10 GRN0 AVSS sky130_fd_pr__res_high_po_0p35 l=19.1
+XRSP0 INP GSP0 AVSS sky130_fd_pr__res_high_po_0p35 l=6.69
+XRSN0 INN GSN0 AVSS sky130_fd_pr__res_high_po_0p35 l=6.69
+XRRP0 L4 GRP0 AVSS sky130_fd_pr__res_high_po_0p35 l=6.69
+XRRN0 L10 GRN0 AVSS sky130_fd_pr__res_high_po_0p35 l=6.69
 XCSP0 GSP0 AVSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCSN0 GSN0 AVSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCRP0 GRP0 AVSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCRN0 GRN0 AVSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XQ0 GSP0 GSN0 GRP0 GRN0 CLK T0 TB0 AVDD AVSS strongarm
 * comparator 1: threshold -228.6 mV
-XRSP1 INP GSP1 AVSS sky130_fd_pr__res_high_po_0p35 l=19.1
-XRSN1 INN GSN1 AVSS sky130_fd_pr__res_high_po_0p35 l=19.1
-XRRP1 L5 GRP1 AVSS sky130_fd_pr__res_high_po_0p35 l=19.1
-XRRN1 L9 GRN1 AVSS sky130_fd_pr__res_high_po_0p35 l=19.1
+XRSP1 INP GSP1 AVSS sky130_fd_pr__res_high_po_0p35 l=6.69
+XRSN1 INN GSN1 AVSS sky130_fd_pr__res_high_po_0p35 l=6.69
+XRRP1 L5 GRP1 AVSS sky130_fd_pr__res_high_po_0p35 l=6.69
+XRRN1 L9 GRN1 AVSS sky130_fd_pr__res_high_po_0p35 l=6.69
 XCSP1 GSP1 AVSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCSN1 GSN1 AVSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCRP1 GRP1 AVSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCRN1 GRN1 AVSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XQ1 GSP1 GSN1 GRP1 GRN1 CLK T1 TB1 AVDD AVSS strongarm
 * comparator 2: threshold -114.3 mV
-XRSP2 INP GSP2 AVSS sky130_fd_pr__res_high_po_0p35 l=19.1
-XRSN2 INN GSN2 AVSS sky130_fd_pr__res_high_po_0p35 l=19.1
-XRRP2 L6 GRP2 AVSS sky130_fd_pr__res_high_po_0p35 l=19.1
-XRRN2 L8 GRN2 AVSS sky130_fd_pr__res_high_po_0p35 l=19.1
+XRSP2 INP GSP2 AVSS sky130_fd_pr__res_high_po_0p35 l=6.69
+XRSN2 INN GSN2 AVSS sky130_fd_pr__res_high_po_0p35 l=6.69
+XRRP2 L6 GRP2 AVSS sky130_fd_pr__res_high_po_0p35 l=6.69
+XRRN2 L8 GRN2 AVSS sky130_fd_pr__res_high_po_0p35 l=6.69
 XCSP2 GSP2 AVSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCSN2 GSN2 AVSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCRP2 GRP2 AVSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCRN2 GRN2 AVSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XQ2 GSP2 GSN2 GRP2 GRN2 CLK T2 TB2 AVDD AVSS strongarm
 * comparator 3: threshold +0.0 mV
-XRSP3 INP GSP3 AVSS sky130_fd_pr__res_high_po_0p35 l=19.1
-XRSN3 INN GSN3 AVSS sky130_fd_pr__res_high_po_0p35 l=19.1
-XRRP3 L7 GRP3 AVSS sky130_fd_pr__res_high_po_0p35 l=19.1
-XRRN3 L7 GRN3 AVSS sky130_fd_pr__res_high_po_0p35 l=19.1
+XRSP3 INP GSP3 AVSS sky130_fd_pr__res_high_po_0p35 l=6.69
+XRSN3 INN GSN3 AVSS sky130_fd_pr__res_high_po_0p35 l=6.69
+XRRP3 L7 GRP3 AVSS sky130_fd_pr__res_high_po_0p35 l=6.69
+XRRN3 L7 GRN3 AVSS sky130_fd_pr__res_high_po_0p35 l=6.69
 XCSP3 GSP3 AVSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCSN3 GSN3 AVSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCRP3 GRP3 AVSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCRN3 GRN3 AVSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XQ3 GSP3 GSN3 GRP3 GRN3 CLK T3 TB3 AVDD AVSS strongarm
 * comparator 4: threshold +114.3 mV
-XRSP4 INP GSP4 AVSS sky130_fd_pr__res_high_po_0p35 l=19.1
-XRSN4 INN GSN4 AVSS sky130_fd_pr__res_high_po_0p35 l=19.1
-XRRP4 L8 GRP4 AVSS sky130_fd_pr__res_high_po_0p35 l=19.1
-XRRN4 L6 GRN4 AVSS sky130_fd_pr__res_high_po_0p35 l=19.1
+XRSP4 INP GSP4 AVSS sky130_fd_pr__res_high_po_0p35 l=6.69
+XRSN4 INN GSN4 AVSS sky130_fd_pr__res_high_po_0p35 l=6.69
+XRRP4 L8 GRP4 AVSS sky130_fd_pr__res_high_po_0p35 l=6.69
+XRRN4 L6 GRN4 AVSS sky130_fd_pr__res_high_po_0p35 l=6.69
 XCSP4 GSP4 AVSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCSN4 GSN4 AVSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCRP4 GRP4 AVSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCRN4 GRN4 AVSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XQ4 GSP4 GSN4 GRP4 GRN4 CLK T4 TB4 AVDD AVSS strongarm
 * comparator 5: threshold +228.6 mV
-XRSP5 INP GSP5 AVSS sky130_fd_pr__res_high_po_0p35 l=19.1
-XRSN5 INN GSN5 AVSS sky130_fd_pr__res_high_po_0p35 l=19.1
-XRRP5 L9 GRP5 AVSS sky130_fd_pr__res_high_po_0p35 l=19.1
-XRRN5 L5 GRN5 AVSS sky130_fd_pr__res_high_po_0p35 l=19.1
+XRSP5 INP GSP5 AVSS sky130_fd_pr__res_high_po_0p35 l=6.69
+XRSN5 INN GSN5 AVSS sky130_fd_pr__res_high_po_0p35 l=6.69
+XRRP5 L9 GRP5 AVSS sky130_fd_pr__res_high_po_0p35 l=6.69
+XRRN5 L5 GRN5 AVSS sky130_fd_pr__res_high_po_0p35 l=6.69
 XCSP5 GSP5 AVSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCSN5 GSN5 AVSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCRP5 GRP5 AVSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCRN5 GRN5 AVSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XQ5 GSP5 GSN5 GRP5 GRN5 CLK T5 TB5 AVDD AVSS strongarm
 * comparator 6: threshold +342.9 mV
-XRSP6 INP GSP6 AVSS sky130_fd_pr__res_high_po_0p35 l=19.1
-XRSN6 INN GSN6 AVSS sky130_fd_pr__res_high_po_0p35 l=19.1
-XRRP6 L10 GRP6 AVSS sky130_fd_pr__res_high_po_0p35 l=19.1
-XRRN6 L4 GRN6 AVSS sky130_fd_pr__res_high_po_0p35 l=19.1
+XRSP6 INP GSP6 AVSS sky130_fd_pr__res_high_po_0p35 l=6.69
+XRSN6 INN GSN6 AVSS sky130_fd_pr__res_high_po_0p35 l=6.69
+XRRP6 L10 GRP6 AVSS sky130_fd_pr__res_high_po_0p35 l=6.69
+XRRN6 L4 GRN6 AVSS sky130_fd_pr__res_high_po_0p35 l=6.69
 XCSP6 GSP6 AVSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCSN6 GSN6 AVSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCRP6 GRP6 AVSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92

@@ -15,7 +15,7 @@ XB4 CK  CKI AVSS AVSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58
 XMT S CK AVSS AVSS sky130_fd_pr__nfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * input pairs, side A (INP, RN) and side B (INN, RP)
-* W*L = 6.4 um^2: 1.45 mV Vt sigma each, about 2.9 mV input-referred for all four
+* W*L = 6.4 um^2: 1.45 mV Vt sigma each, 2.9 mV input-referred for the four, 3.4 mV with the latch
 XM1 DP INP S AVSS sky130_fd_pr__nfet_01v8 W=8 L=0.8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM2 DP RN  S AVSS sky130_fd_pr__nfet_01v8 W=8 L=0.8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM3 DN INN S AVSS sky130_fd_pr__nfet_01v8 W=8 L=0.8 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -33,7 +33,7 @@ XD4 CK RP  CK AVSS sky130_fd_pr__nfet_01v8 W=8 L=0.53 ad=2.32 as=2.32 pd=16.58 p
 
 * cross-coupled latch
 * DP and DN fall to ground first, and XP, XN then hang near one Vt until the latch takes over. lvt
-* NMOS regenerate from there faster (ss_cold decision 2.6 ns, against 4.0 ns with nfet_01v8).
+* NMOS regenerate from there faster: they cut the ss_cold decision from 4.0 to 2.6 ns.
 * The input stage gain divides their Vt spread by about 4 at the input.
 XM5 XP XN DP AVSS sky130_fd_pr__nfet_01v8_lvt W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XM6 XN XP DN AVSS sky130_fd_pr__nfet_01v8_lvt W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -60,7 +60,7 @@ XM16 SN XN AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1
 
 * NOR SR latch: both inputs low in precharge, so it holds
 * QI = NOR(SN, QBI), QBI = NOR(SP, QI)
-* XM24 is wider than XM20 so that an operating point never lands on the balanced metastable state, which
+* XM24 is wider than XM20 so that an operating point does not land on the balanced metastable state, which
 * draws 40 uA a comparator until the first decision (Q = 0 after an operating point).
 XM17 PA SN AVDD AVDD sky130_fd_pr__pfet_01v8 W=3 L=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XM18 QI QBI PA AVDD sky130_fd_pr__pfet_01v8 W=3 L=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58

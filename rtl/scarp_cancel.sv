@@ -47,18 +47,25 @@ module scarp_cancel (
   assign valid = valid_q;
 
   // code capture
+  // The comparators decide a few ns after the rising edge of CLK, and their latches hold the codes
+  // for the rest of the clock, so the codes are taken on the falling edge, far from both.
   logic [6:0] t1_now, t1_last;
   logic       v2_now, v2_last;
+  always_ff @(negedge clk or posedge rst) begin
+    if (rst) begin
+      t1_now <= '0;
+      v2_now <= 1'b0;
+    end else begin
+      t1_now <= t1;
+      v2_now <= v2;
+    end
+  end
   always_ff @(posedge clk or posedge rst) begin
     if (rst) begin
-      t1_now  <= '0;
       t1_last <= '0;
-      v2_now  <= 1'b0;
       v2_last <= 1'b0;
     end else begin
-      t1_now  <= t1;
       t1_last <= t1_now;
-      v2_now  <= v2;
       v2_last <= v2_now;
     end
   end

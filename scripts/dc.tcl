@@ -41,7 +41,13 @@ wrdata [file join $dir dc.txt] [join [lmap v $vectors {expr {[string match i(*) 
 .end"
 close $fh
 
+set started [clock milliseconds]
 bench::ngspice $deck [file join $dir dc.log]
+set fh [open [file join $dir dc.time] w]
+puts $fh [format "%d clocks in %.1f s, %.2f s a clock" [expr {round($tstop / $period)}] \
+    [expr {([clock milliseconds] - $started) / 1000.0}] \
+    [expr {([clock milliseconds] - $started) / 1000.0 / ($tstop / $period)}]]
+close $fh
 
 # codes after VALID
 set names [lmap v $vectors {expr {[string match i(*) $v] ? $v : "v($v)"}}]

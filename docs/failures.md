@@ -49,5 +49,24 @@ number of cycles in its 1024 clocks.
 
 ## Whole-circuit transient at 4 s a clock
 With a d_cosim instance in the deck, ngspice cuts trtol to 1, and the whole circuit ran at about
-4 s a clock. `set xtrtol=7` restores the usual truncation tolerance, and KLU with a 10 ns step limit
-brought the dc run at tt to 6.5 minutes for 136 clocks.
+4 s a clock (dc bench, tt, first cut). `set xtrtol=7` restores the usual truncation tolerance, KLU
+and a 10 ns step limit help further, and repeated mirror units now stand as one kit device with
+`mult` and `m`, which keeps their mismatch statistics (the kit scales it by the square root of
+mult) and cut the OTA from 58 devices to 11.
+
+## Codes captured on the wrong clock in the whole-circuit run
+The logic took T1 and V2 on the rising edge of CLK, 2 to 4 ns before the comparators changed them.
+With a 10 ns step limit ngspice passed both events to the logic together, and about one code in
+twenty was taken a clock early, which broke the cancellation (1.8 % FS at tt, 0.5 FS). The logic
+now takes the codes on the falling edge, where they have been stable for 45 ns.
+
+## Every rising CLK edge counted twice by the logic
+The bridges into the logic had a band between 0.4 and 0.6 DVDD, inside which they output the
+unknown state, and Verilog counts both 0 -> x and x -> 1 as rising edges. VALID rose after 16
+clocks instead of 32 and the pipeline skipped a stage. The bridges now have one threshold at DVDD/2.
+
+## Slow settling of the first integrator behind the flash
+With 20 kohm and 100 fF on every comparator gate the flash loaded OTA1 with about 1.1 pF below
+10 MHz behind 20 kohm, a pole-zero doublet that left 0.29 % FS of settling error at ss_cold after
+40 ns (settle bench). 7 kohm keeps the error at 0.07 % and the worst outer-threshold offset at 5.9 mV
+without mismatch, 12.8 mV over 20 mismatch samples (offset bench, tt).
