@@ -28,29 +28,29 @@ puts $fh "Xdut AVDD AVSS DVDD DVSS VINP VINN REFP REFN CLK PD Y0 Y1 Y2 Y3 Y4 Y5 
     T0 T1 T2 T3 T4 T5 T6 V2 scarp"
 set vectors {clk valid y0 y1 y2 y3 y4 y5 y6 t0 t1 t2 t3 t4 t5 t6 v2 xdut.ckc xdut.p1d refp refn avdd dvdd
     i(vavdd) i(vdvdd) i(vrefp) i(vrefn)}
+set names [lmap v $vectors {expr {[string match i(*) $v] ? $v : "v($v)"}}]
 puts $fh ".option klu
 .control
 set num_threads=1
 set xtrtol=7
-save [join [lmap v $vectors {expr {[string match i(*) $v] ? $v : "v($v)"}}] { }]
+save [join $names { }]
 tran 0.2n $tstop 0 10n
 set wr_singlescale
 set wr_vecnames
-wrdata [file join $dir dc.txt] [join [lmap v $vectors {expr {[string match i(*) $v] ? $v : "v($v)"}}] { }]
+wrdata [file join $dir dc.txt] [join $names { }]
 .endc
 .end"
 close $fh
 
 set started [clock milliseconds]
 bench::ngspice $deck [file join $dir dc.log]
+set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+set clocks [expr {$tstop / $period}]
 set fh [open [file join $dir dc.time] w]
-puts $fh [format "%d clocks in %.1f s, %.2f s a clock" [expr {round($tstop / $period)}] \
-    [expr {([clock milliseconds] - $started) / 1000.0}] \
-    [expr {([clock milliseconds] - $started) / 1000.0 / ($tstop / $period)}]]
+puts $fh [format "%d clocks in %.1f s, %.2f s a clock" [expr {round($clocks)}] $seconds [expr {$seconds / $clocks}]]
 close $fh
 
 # codes after VALID
-set names [lmap v $vectors {expr {[string match i(*) $v] ? $v : "v($v)"}}]
 set record [measure::read_wrdata [file join $dir dc.txt] $names [expr {$tstop - 1e-9}]]
 foreach name $names {
     dict set record [string map {v( {} ( {} ) {}} $name] [dict get $record $name]
