@@ -6,9 +6,9 @@ HOME ?= $(CURDIR)/build/home
 
 SYMBOLS := $(wildcard xschem/*.sym)
 
-.PHONY: all netlist rtl schematic test signoff dc sine clean
+.PHONY: all netlist rtl layout layout-png test signoff dc sine crossings crossing-blocks crossing-dc clean
 
-all: netlist rtl
+all: netlist rtl layout
 
 # top-level netlist; xschem needs a writable ~/.xschem
 netlist: build/xschem/scarp.spice
@@ -24,9 +24,19 @@ build/rtl/scarp_cancel_cosim: rtl/scarp_cancel.sv benches/scarp_cancel_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $^
 
-# rewrites the symbols and the top-level schematic from the cells' port lists
-schematic:
-	tclsh xschem/draw.tcl
+# integ1 drawn in Magic batch; the device cells are drawn afresh on every run
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/integ1.gds
+build/layout/integ1.gds: layout/integ1.tcl
+	mkdir -p build/layout
+	rm -f build/layout/*.mag build/layout/*.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/integ1.tcl > magic.log 2>&1
+	test -s $@
+
+# plot of the layout for the datasheet
+layout-png: doc/integ1_layout.png
+doc/integ1_layout.png: build/layout/integ1.gds layout/png.py
+	$(PYTHON_EXE) layout/png.py $< $@
 
 test:
 	tclsh tests/all.tcl
@@ -37,6 +47,51 @@ signoff: all
 # the whole circuit at typical on a DC input of half full scale
 dc: all
 	signoff sim signoff/scarp.toml dc --corner tt --at dcin=0.5
+
+# the 1024-clock transistor sine at every corner, about an hour and a half on three cores; not in CI
+sine: all
+	signoff sim long/sine.toml sine
+	mkdir -p build/sine
+	cp build/signoff/scarp-sine.sim.sine/spec/table.md build/sine/table.md
+
+# every block's short bench and the whole-circuit DC rows at the crossings of long/crossings.toml;
+# not in CI. Each run keeps its log under build/crossings/CORNER/, then doc/crossings.md is written.
+CROSSING_CORNERS := ss_cold ff_hot_low ss_rclo_cold ss_rclo_hot ff_rchi_cold ff_rchi_hot
+CROSSING_BENCHES := startup ota_gain loop1 loop2 settle psrr offset clkgen pd
+CROSSING_DC := dc_m0.5 dc_p0.5
+CROSSING_JOBS ?= 3
+# the checkout whose commit each log records; set it when running in a copy of the tree
+CROSSING_GIT ?= $(CURDIR)
+CROSSING_BLOCK_LOGS := $(foreach c,$(CROSSING_CORNERS),$(foreach b,$(CROSSING_BENCHES),build/crossings/$(c)/$(b).log))
+CROSSING_DC_LOGS := $(foreach c,$(CROSSING_CORNERS),$(foreach b,$(CROSSING_DC),build/crossings/$(c)/$(b).log))
+
+crossings: all
+	rm -rf build/crossings
+	$(MAKE) -j$(CROSSING_JOBS) crossing-blocks
+	$(MAKE) -j$(CROSSING_JOBS) crossing-dc
+	tclsh scripts/crossings.tcl long/crossings.toml build/crossings doc/crossings.md
+
+crossing-blocks: $(CROSSING_BLOCK_LOGS)
+crossing-dc: $(CROSSING_DC_LOGS)
+
+# A missed row makes signoff exit 1; the log keeps the exit status and the run goes on.
+crossing_run = \
+	mkdir -p $(@D); \
+	{ echo "command = signoff sim long/crossings.toml $(1) --corner $(2) $(3)"; \
+	  echo "started = $$(date -u '+%Y-%m-%d %H:%M UTC')"; \
+	  echo "commit = $$(git -C $(CROSSING_GIT) rev-parse --short HEAD)$$(test -z "$$(git -C $(CROSSING_GIT) status --porcelain)" || echo ' with uncommitted changes')"; \
+	  signoff sim long/crossings.toml $(1) --corner $(2) $(3) --out build/crossings/$(2)/$(4); \
+	  echo "exit = $$?"; } > $@.part 2>&1; \
+	mv $@.part $@
+
+build/crossings/%.log:
+	$(call crossing_run,$(notdir $*),$(patsubst %/,%,$(dir $*)),,$(notdir $*))
+
+build/crossings/%/dc_m0.5.log:
+	$(call crossing_run,dc,$*,--at dcin=-0.5,dc_m0.5)
+
+build/crossings/%/dc_p0.5.log:
+	$(call crossing_run,dc,$*,--at dcin=0.5,dc_p0.5)
 
 clean:
 	rm -rf build

@@ -1,6 +1,14 @@
 * integ1 with its real neighbours: bias, phases, DAC drivers, the flash and integ2 as loads.
 * The DAC codes come from the deck (nodes T0..T6, TB0..TB6, V2, V2B); the flash decides into
 * its own nets, so it is only a load here.
+* Neighbours are included here, so the deck runs where integ1 is the only listed cell.
+.include ../cells/bias.spice
+.include ../cells/clkgen.spice
+.include ../cells/dacdrv.spice
+.include ../cells/strongarm.spice
+.include ../cells/ota.spice
+.include ../cells/cmfb.spice
+
 Xbias PD VBN VBNC VBP VBPC VBCM AVDD AVSS bias
 Xclk CLK RSTI P1 P1B P1D P1DB P2 P2B P2D P2DB CKC RST RSTB DVDD DVSS clkgen
 Xdac T0 T1 T2 T3 T4 T5 T6 TB0 TB1 TB2 TB3 TB4 TB5 TB6 V2 V2B P2D

@@ -1,5 +1,6 @@
 loop1: first-integrator OTA and CMFB loops in the integration phase
 .include ../cells/flash.spice
+.include ../cells/integ1_array.spice
 
 * supplies, references and bias
 VAVDD AVDD 0 {vdd}
@@ -22,134 +23,20 @@ VP2B P2B 0 0
 VRST RST 0 0
 VRSTB RSTB 0 {dvdd}
 
-* input arrays, 7 x 50 fF a side at code 4, input switches open and bottom plates on REFP or REFN
-XCSP0 TOPP BSP0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-XSIP0N BSP0 0 VCM 0 sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XSIP0P BSP0 DVDD VCM AVDD sky130_fd_pr__pfet_01v8_lvt W=1.0 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSRP0H BSP0 0 REFP AVDD sky130_fd_pr__pfet_01v8_lvt W=1.0 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSRP0L BSP0 0 REFN 0 sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-CWSP0 BSP0 0 3f
-XCSP1 TOPP BSP1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-XSIP1N BSP1 0 VCM 0 sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XSIP1P BSP1 DVDD VCM AVDD sky130_fd_pr__pfet_01v8_lvt W=1.0 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSRP1H BSP1 0 REFP AVDD sky130_fd_pr__pfet_01v8_lvt W=1.0 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSRP1L BSP1 0 REFN 0 sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-CWSP1 BSP1 0 3f
-XCSP2 TOPP BSP2 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-XSIP2N BSP2 0 VCM 0 sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XSIP2P BSP2 DVDD VCM AVDD sky130_fd_pr__pfet_01v8_lvt W=1.0 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSRP2H BSP2 0 REFP AVDD sky130_fd_pr__pfet_01v8_lvt W=1.0 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSRP2L BSP2 0 REFN 0 sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-CWSP2 BSP2 0 3f
-XCSP3 TOPP BSP3 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-XSIP3N BSP3 0 VCM 0 sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XSIP3P BSP3 DVDD VCM AVDD sky130_fd_pr__pfet_01v8_lvt W=1.0 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSRP3H BSP3 0 REFP AVDD sky130_fd_pr__pfet_01v8_lvt W=1.0 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSRP3L BSP3 0 REFN 0 sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-CWSP3 BSP3 0 3f
-XCSP4 TOPP BSP4 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-XSIP4N BSP4 0 VCM 0 sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XSIP4P BSP4 DVDD VCM AVDD sky130_fd_pr__pfet_01v8_lvt W=1.0 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSRP4H BSP4 DVDD REFP AVDD sky130_fd_pr__pfet_01v8_lvt W=1.0 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSRP4L BSP4 DVDD REFN 0 sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-CWSP4 BSP4 0 3f
-XCSP5 TOPP BSP5 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-XSIP5N BSP5 0 VCM 0 sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XSIP5P BSP5 DVDD VCM AVDD sky130_fd_pr__pfet_01v8_lvt W=1.0 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSRP5H BSP5 DVDD REFP AVDD sky130_fd_pr__pfet_01v8_lvt W=1.0 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSRP5L BSP5 DVDD REFN 0 sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-CWSP5 BSP5 0 3f
-XCSP6 TOPP BSP6 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-XSIP6N BSP6 0 VCM 0 sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XSIP6P BSP6 DVDD VCM AVDD sky130_fd_pr__pfet_01v8_lvt W=1.0 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSRP6H BSP6 DVDD REFP AVDD sky130_fd_pr__pfet_01v8_lvt W=1.0 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSRP6L BSP6 DVDD REFN 0 sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-CWSP6 BSP6 0 3f
-XCSN0 TOPN BSN0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-XSIN0N BSN0 0 VCM 0 sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XSIN0P BSN0 DVDD VCM AVDD sky130_fd_pr__pfet_01v8_lvt W=1.0 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSRN0H BSN0 DVDD REFP AVDD sky130_fd_pr__pfet_01v8_lvt W=1.0 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSRN0L BSN0 DVDD REFN 0 sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-CWSN0 BSN0 0 3f
-XCSN1 TOPN BSN1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-XSIN1N BSN1 0 VCM 0 sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XSIN1P BSN1 DVDD VCM AVDD sky130_fd_pr__pfet_01v8_lvt W=1.0 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSRN1H BSN1 DVDD REFP AVDD sky130_fd_pr__pfet_01v8_lvt W=1.0 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSRN1L BSN1 DVDD REFN 0 sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-CWSN1 BSN1 0 3f
-XCSN2 TOPN BSN2 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-XSIN2N BSN2 0 VCM 0 sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XSIN2P BSN2 DVDD VCM AVDD sky130_fd_pr__pfet_01v8_lvt W=1.0 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSRN2H BSN2 DVDD REFP AVDD sky130_fd_pr__pfet_01v8_lvt W=1.0 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSRN2L BSN2 DVDD REFN 0 sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-CWSN2 BSN2 0 3f
-XCSN3 TOPN BSN3 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-XSIN3N BSN3 0 VCM 0 sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XSIN3P BSN3 DVDD VCM AVDD sky130_fd_pr__pfet_01v8_lvt W=1.0 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSRN3H BSN3 DVDD REFP AVDD sky130_fd_pr__pfet_01v8_lvt W=1.0 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSRN3L BSN3 DVDD REFN 0 sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-CWSN3 BSN3 0 3f
-XCSN4 TOPN BSN4 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-XSIN4N BSN4 0 VCM 0 sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XSIN4P BSN4 DVDD VCM AVDD sky130_fd_pr__pfet_01v8_lvt W=1.0 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSRN4H BSN4 0 REFP AVDD sky130_fd_pr__pfet_01v8_lvt W=1.0 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSRN4L BSN4 0 REFN 0 sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-CWSN4 BSN4 0 3f
-XCSN5 TOPN BSN5 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-XSIN5N BSN5 0 VCM 0 sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XSIN5P BSN5 DVDD VCM AVDD sky130_fd_pr__pfet_01v8_lvt W=1.0 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSRN5H BSN5 0 REFP AVDD sky130_fd_pr__pfet_01v8_lvt W=1.0 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSRN5L BSN5 0 REFN 0 sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-CWSN5 BSN5 0 3f
-XCSN6 TOPN BSN6 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-XSIN6N BSN6 0 VCM 0 sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XSIN6P BSN6 DVDD VCM AVDD sky130_fd_pr__pfet_01v8_lvt W=1.0 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSRN6H BSN6 0 REFP AVDD sky130_fd_pr__pfet_01v8_lvt W=1.0 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSRN6L BSN6 0 REFN 0 sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-CWSN6 BSN6 0 3f
-* wire estimate, top plates
-CWTP TOPP 0 5f
-CWTN TOPN 0 5f
-
-* top-plate switches, P2 closed and P1 open
-XT2PN TOPP P2 SUMN 0 sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XT2PP TOPP P2B SUMN AVDD sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XT2NN TOPN P2 SUMP 0 sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XT2NP TOPN P2B SUMP AVDD sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XT1PN TOPP P1 VCM 0 sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XT1PP TOPP P1B VCM AVDD sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XT1NN TOPN P1 VCM 0 sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XT1NP TOPN P1B VCM AVDD sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-
-* integrating capacitors, 14 x 50 fF a side
-XCIP1 OUTP SUMN sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-XCIP2 OUTP SUMN sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-XCIP3 OUTP SUMN sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-XCIP4 OUTP SUMN sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-XCIP5 OUTP SUMN sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-XCIP6 OUTP SUMN sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-XCIP7 OUTP SUMN sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-XCIP8 OUTP SUMN sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-XCIP9 OUTP SUMN sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-XCIP10 OUTP SUMN sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-XCIP11 OUTP SUMN sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-XCIP12 OUTP SUMN sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-XCIP13 OUTP SUMN sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-XCIP14 OUTP SUMN sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-XCIN1 OUTN SUMP sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-XCIN2 OUTN SUMP sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-XCIN3 OUTN SUMP sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-XCIN4 OUTN SUMP sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-XCIN5 OUTN SUMP sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-XCIN6 OUTN SUMP sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-XCIN7 OUTN SUMP sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-XCIN8 OUTN SUMP sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-XCIN9 OUTN SUMP sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-XCIN10 OUTN SUMP sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-XCIN11 OUTN SUMP sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-XCIN12 OUTN SUMP sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-XCIN13 OUTN SUMP sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-XCIN14 OUTN SUMP sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
+* the first integrator's arrays at code 4: input switches open, bottom plates on REFP or REFN
+* PH and NH are active low (PMOS to REFP), PL and NL active high (NMOS to REFN).
+VP1D P1D 0 0
+VP1DB P1DB 0 {dvdd}
+VP2D P2D 0 {dvdd}
+VP2DB P2DB 0 0
+VHON HON 0 0
+VHOFF HOFF 0 {dvdd}
+VLON LON 0 {dvdd}
+VLOFF LOFF 0 0
+XARRAY VCM VCM REFP REFN VCM OUTP OUTN SUMP SUMN P1 P1B P1D P1DB P2 P2B P2D P2DB RST RSTB
++ HON HON HON HON HOFF HOFF HOFF LOFF LOFF LOFF LOFF LON LON LON
++ HOFF HOFF HOFF HOFF HON HON HON LON LON LON LON LOFF LOFF LOFF
++ AVDD 0 integ1_array
 
 * DC path across each Ci for the operating point
 LCIP OUTP SUMN 1G
@@ -172,9 +59,6 @@ LCMDC CMDC VCMFBC 1G
 
 * next stage: the flash itself, comparators in precharge, ladder on the reference pins
 XFLASH OUTP OUTN REFP REFN PD 0 F0 F1 F2 F3 F4 F5 F6 FB0 FB1 FB2 FB3 FB4 FB5 FB6 VCMF AVDD 0 flash
-* wire estimate, OTA to the flash
-CWP OUTP 0 30f
-CWN OUTN 0 30f
 * second-stage sampling switches, open in P2; Cs2a behind them sits on VCM
 XS2PN OUTP 0 VCM 0 sky130_fd_pr__nfet_01v8_lvt W=1.0 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS2PP OUTP DVDD VCM AVDD sky130_fd_pr__pfet_01v8_lvt W=1.5 L=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58

@@ -3,6 +3,9 @@ settle: first integrator, largest step of normal conversion
 .include ../cells/integ2.spice
 .include ../cells/flash.spice
 
+* The error is a few hundred microvolts of a 0.46 V step, so the tolerances are tight.
+.options reltol=1e-4
+
 * supplies and references
 VAVDD AVDD 0 {vdd}
 VDVDD DVDD 0 {dvdd}
@@ -49,7 +52,7 @@ RRST rsti_source RSTI 50
 
 .control
 save v(U1P) v(U1N) v(P2) v(RST) v(DVDD)
-tran 0.1n 2.05u 0 2n
+tran 0.1n 2.05u 0 0.2n
 let u1 = v(U1P) - v(U1N)
 let half = 0.5*v(DVDD)[0]
 meas tran t_rst when v(RST)=$&half fall=1

@@ -1,4 +1,4 @@
-* bench sources through the bench's source impedances; needs params dcin, release and wake
+* bench sources through the bench's source impedances; needs params dcin, release, wake, amp and fin
 VAVDD AVDD 0 {vdd}
 VDVDD DVDD 0 {dvdd}
 VAVSS AVSS 0 0
@@ -10,15 +10,17 @@ RREFP refp_source REFP 50
 VREFN refn_source 0 0.5
 RREFN refn_source REFN 50
 
-* input, 1 kohm each side, dcin of full scale
+* input, 1 kohm each side, dcin + amp*sin(2*pi*fin*t) of full scale
 * With wake = 1 the macro first converts -dcin, is powered down 3.5 us after the release, sees the
 * input step to +dcin in power-down and is released again 4 us after the first release.
 VINP vinp_source 0 pwl(0 {0.9 + 0.4*dcin*(1 - 2*wake)} {release + 3.7u} {0.9 + 0.4*dcin*(1 - 2*wake)}
 + {release + 3.71u} {0.9 + 0.4*dcin})
-RINP vinp_source VINP 1k
+VSINP vinp_tone vinp_source sin(0 {0.4*amp} {fin})
+RINP vinp_tone VINP 1k
 VINN vinn_source 0 pwl(0 {0.9 - 0.4*dcin*(1 - 2*wake)} {release + 3.7u} {0.9 - 0.4*dcin*(1 - 2*wake)}
 + {release + 3.71u} {0.9 - 0.4*dcin})
-RINN vinn_source VINN 1k
+VSINN vinn_tone vinn_source sin(0 {-0.4*amp} {fin})
+RINN vinn_tone VINN 1k
 
 * clock and power-down, 50 ohm, 1 ns edges
 VCLK clk_source 0 pulse(0 {dvdd} 0 1n 1n 49n 100n)

@@ -36,7 +36,9 @@ XCM3 VCS VBCM AVSS AVSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 
 XCBCM VBCM AVSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 
 * power-down inverter
-XPDI1 PDB PD AVDD AVDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* PD comes from DVDD, which may sit 0.36 V below AVDD, so both PMOS on PD are high-Vt and long.
+* Standard 1/0.15 devices there let the bias draw 5.4 uA in power-down at ff, 105 C.
+XPDI1 PDB PD AVDD AVDD sky130_fd_pr__pfet_01v8_hvt W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPDI2 PDB PD AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * every line to its off rail in power-down
@@ -50,7 +52,7 @@ XPD6 VBPC PDB AVDD AVDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.
 * start-up: SU is high while VBN is low, and pulls VBPK down
 * It is armed whenever PD is low, so it also restarts the core after a supply dip. In PD the
 * pull-up is cut and SU is held low, so nothing is injected against the PD clamps.
-XSU1 SUP PD AVDD AVDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSU1 SUP PD AVDD AVDD sky130_fd_pr__pfet_01v8_hvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; L = 0.5 keeps the start-up pull-up strong
 XSU2 SU AVSS SUP AVDD sky130_fd_pr__pfet_01v8 W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak pull-up, 1.4 uA at tt
 XSU3 SU VBN AVSS AVSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; trips 0.1 V or more below the running VBN
 XSU4 SU PD AVSS AVSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

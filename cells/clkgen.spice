@@ -1,8 +1,11 @@
 * clkgen: non-overlapping phases, comparator clock and reset sequencing in sky130_fd_sc_hd
 .subckt clkgen CLK RSTI P1 P1B P1D P1DB P2 P2B P2D P2DB CKC RST RSTB DVDD DVSS
 
-* input buffer
-Xin0 CLK DVSS DVSS DVDD DVDD clkn sky130_fd_sc_hd__clkinv_1
+* input buffer, stopped by RSTI
+* RSTI holds the internal clock high, so the phases rest in P1 with P2D low: the DAC switches are
+* open, and the arrays, the reference pins and DVDD see no switching in power-down. RSTI falls just
+* after a rising CLK edge, while CLK is already high, so the first phase after release is whole.
+Xin0 RSTI CLK DVSS DVSS DVDD DVDD clkn sky130_fd_sc_hd__nor2_1
 Xin1 clkn DVSS DVSS DVDD DVDD clkp sky130_fd_sc_hd__clkinv_1
 
 * P1 branch

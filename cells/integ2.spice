@@ -1,8 +1,8 @@
-* integ2: second integrator, samples the first integrator output and subtracts both DACs
-.subckt integ2 INP INN REFP REFN VCM OUTP OUTN P1 P1B P1D P1DB P2 P2B P2D P2DB RST RSTB
+* integ2_array: sampling, DAC and integrating capacitors of the second integrator, with their switches
+.subckt integ2_array INP INN REFP REFN VCM OUTP OUTN SUMP SUMN P1 P1B P1D P1DB P2 P2B P2D P2DB RST RSTB
 + PH0 PH1 PH2 PH3 PH4 PH5 PH6 PL0 PL1 PL2 PL3 PL4 PL5 PL6
 + NH0 NH1 NH2 NH3 NH4 NH5 NH6 NL0 NL1 NL2 NL3 NL4 NL5 NL6
-+ FPH FPL FNH FNL VBN VBNC VBP VBPC VBCM AVDD AVSS
++ FPH FPL FNH FNL AVDD AVSS
 
 * Cs2a*G1 = Cd2 cancels the first-stage state, so the stage integrates g*(w1 - v1) - v2 with
 * g = Cd2/Cf2 = 4 and G2 = Cf2/Ci2 = 0.35. Units are 20 fF (w = l = 3.01 um).
@@ -83,8 +83,8 @@ Cwpe ep AVSS 2f ; wire estimate
 * top plate switches, positive side
 XTp1n tpp P1 VCM AVSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 455 fF of top plates
 XTp1p tpp P1B VCM AVDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XTp2n tpp P2 sum_n AVSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XTp2p tpp P2B sum_n AVDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XTp2n tpp P2 SUMN AVSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XTp2p tpp P2B SUMN AVDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Cwpt tpp AVSS 6f ; wire estimate, shared top plate
 
 * Cs2a, 14 units, negative side
@@ -163,31 +163,44 @@ Cwne en AVSS 2f ; wire estimate
 * top plate switches, negative side
 XTn1n tpn P1 VCM AVSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 455 fF of top plates
 XTn1p tpn P1B VCM AVDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XTn2n tpn P2 sum_p AVSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XTn2p tpn P2B sum_p AVDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XTn2n tpn P2 SUMP AVSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XTn2p tpn P2B SUMP AVDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Cwnt tpn AVSS 6f ; wire estimate, shared top plate
 
-* integrating capacitor, sum_n to OUTP
-XFp0 sum_n OUTP sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
-XFp1 sum_n OUTP sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
-XFp2 sum_n OUTP sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
-XFp3 sum_n OUTP sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
-XFp4 sum_n OUTP sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
-XRpn sum_n RST OUTP AVSS sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; reset, clears Ci2
-XRpp sum_n RSTB OUTP AVDD sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Cwps sum_n AVSS 4f ; wire estimate, summing node
-Cwpo OUTP AVSS 6f ; wire estimate, output to the comparator
+* integrating capacitor, SUMN to OUTP
+XFp0 SUMN OUTP sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
+XFp1 SUMN OUTP sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
+XFp2 SUMN OUTP sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
+XFp3 SUMN OUTP sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
+XFp4 SUMN OUTP sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
+XRpn SUMN RST OUTP AVSS sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; reset, clears Ci2
+XRpp SUMN RSTB OUTP AVDD sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Cwps SUMN AVSS 4f ; wire estimate, summing node
+Cwpo OUTP AVSS 10f ; wire estimate, output to the comparator
 
-* integrating capacitor, sum_p to OUTN
-XFn0 sum_p OUTN sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
-XFn1 sum_p OUTN sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
-XFn2 sum_p OUTN sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
-XFn3 sum_p OUTN sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
-XFn4 sum_p OUTN sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
-XRnn sum_p RST OUTN AVSS sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; reset, clears Ci2
-XRnp sum_p RSTB OUTN AVDD sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Cwns sum_p AVSS 4f ; wire estimate, summing node
-Cwno OUTN AVSS 6f ; wire estimate, output to the comparator
+* integrating capacitor, SUMP to OUTN
+XFn0 SUMP OUTN sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
+XFn1 SUMP OUTN sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
+XFn2 SUMP OUTN sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
+XFn3 SUMP OUTN sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
+XFn4 SUMP OUTN sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
+XRnn SUMP RST OUTN AVSS sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; reset, clears Ci2
+XRnp SUMP RSTB OUTN AVDD sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Cwns SUMP AVSS 4f ; wire estimate, summing node
+Cwno OUTN AVSS 10f ; wire estimate, output to the comparator
+.ends integ2_array
+
+* integ2: second integrator, samples the first integrator output and subtracts both DACs
+.subckt integ2 INP INN REFP REFN VCM OUTP OUTN P1 P1B P1D P1DB P2 P2B P2D P2DB RST RSTB
++ PH0 PH1 PH2 PH3 PH4 PH5 PH6 PL0 PL1 PL2 PL3 PL4 PL5 PL6
++ NH0 NH1 NH2 NH3 NH4 NH5 NH6 NL0 NL1 NL2 NL3 NL4 NL5 NL6
++ FPH FPL FNH FNL VBN VBNC VBP VBPC VBCM AVDD AVSS
+
+* the arrays on their own, so that the loop bench simulates the very same units
+Xarray INP INN REFP REFN VCM OUTP OUTN sum_p sum_n P1 P1B P1D P1DB P2 P2B P2D P2DB RST RSTB
++ PH0 PH1 PH2 PH3 PH4 PH5 PH6 PL0 PL1 PL2 PL3 PL4 PL5 PL6
++ NH0 NH1 NH2 NH3 NH4 NH5 NH6 NL0 NL1 NL2 NL3 NL4 NL5 NL6
++ FPH FPL FNH FNL AVDD AVSS integ2_array
 
 * amplifier and common-mode loop
 Xota sum_p sum_n OUTP OUTN vcmfb VBN VBNC VBP VBPC AVDD AVSS ota

@@ -1,28 +1,28 @@
 * ota: fully differential folded cascode, NMOS input
 .subckt ota INP INN OUTP OUTN VCMFB VBN VBNC VBP VBPC AVDD AVSS
 
-* tail, eight bias units, 85 uA at tt
-XTAIL TAIL VBN AVSS AVSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=8 m=8 ; Vds 0.21 V at ss_cold, Vdsat 0.10 V
+* tail, ten bias units, 106 uA at tt
+XTAIL TAIL VBN AVSS AVSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=10 m=10 ; Vds 0.21 V at ss_cold, Vdsat 0.10 V
 
 * input pair
 XINP FOLDN INP TAIL AVSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; lvt for tail headroom at 0.9 V
 XINN FOLDP INN TAIL AVSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* top sources, nine units a side
+* top sources, eleven units a side
 * Regular PMOS, not lvt: at Vds = 0.2 V the lvt device has about a fifth of the output resistance.
-XSRCP FOLDP VBP AVDD AVDD sky130_fd_pr__pfet_01v8 W=17 L=0.5 ad=4.93 as=4.93 pd=34.58 ps=34.58 mult=9 m=9 ; 0.6 uA/um, Vdsat 0.09 V at ss_cold
-XSRCN FOLDN VBP AVDD AVDD sky130_fd_pr__pfet_01v8 W=17 L=0.5 ad=4.93 as=4.93 pd=34.58 ps=34.58 mult=9 m=9
+XSRCP FOLDP VBP AVDD AVDD sky130_fd_pr__pfet_01v8 W=17 L=0.5 ad=4.93 as=4.93 pd=34.58 ps=34.58 mult=11 m=11 ; 0.6 uA/um, Vdsat 0.09 V at ss_cold
+XSRCN FOLDN VBP AVDD AVDD sky130_fd_pr__pfet_01v8 W=17 L=0.5 ad=4.93 as=4.93 pd=34.58 ps=34.58 mult=11 m=11
 
-* PMOS cascodes, five units a side
-XPCP OUTP VBPC FOLDP AVDD sky130_fd_pr__pfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=5 m=5 ; 0.28 V across it at OUTP = 1.2 V, ss_cold
-XPCN OUTN VBPC FOLDN AVDD sky130_fd_pr__pfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=5 m=5
+* PMOS cascodes, six units a side
+XPCP OUTP VBPC FOLDP AVDD sky130_fd_pr__pfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=6 m=6 ; 0.28 V across it at OUTP = 1.2 V, ss_cold
+XPCN OUTN VBPC FOLDN AVDD sky130_fd_pr__pfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=6 m=6
 
-* NMOS cascodes, five units a side
-XNCP OUTP VBNC SINKP AVSS sky130_fd_pr__nfet_01v8 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=5 m=5
-XNCN OUTN VBNC SINKN AVSS sky130_fd_pr__nfet_01v8 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=5 m=5
+* NMOS cascodes, six units a side
+XNCP OUTP VBNC SINKP AVSS sky130_fd_pr__nfet_01v8 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=6 m=6
+XNCN OUTN VBNC SINKN AVSS sky130_fd_pr__nfet_01v8 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=6 m=6
 
-* sinks, five units a side, set by the common-mode feedback
-XSNKP SINKP VCMFB AVSS AVSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=5 m=5 ; same unit as the VBCM replica
-XSNKN SINKN VCMFB AVSS AVSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=5 m=5
+* sinks, six units a side, set by the common-mode feedback
+XSNKP SINKP VCMFB AVSS AVSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=6 m=6 ; same unit as the VBCM replica
+XSNKN SINKN VCMFB AVSS AVSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=6 m=6
 
 .ends ota

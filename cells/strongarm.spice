@@ -4,7 +4,9 @@
 
 * local clock buffer
 * One sharp edge drives the tail and the dummies together, so their charges meet in time.
-XB1 CKI CLK AVDD AVDD sky130_fd_pr__pfet_01v8 W=3 L=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* CLK comes from DVDD, which may sit 0.36 V below AVDD: the high-Vt PMOS then leaks 1.3 nA at ff,
+* 105 C, against 21 nA for a standard one.
+XB1 CKI CLK AVDD AVDD sky130_fd_pr__pfet_01v8_hvt W=3 L=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XB2 CKI CLK AVSS AVSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XB3 CK CKI AVDD AVDD sky130_fd_pr__pfet_01v8 W=12 L=0.25 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XB4 CK  CKI AVSS AVSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

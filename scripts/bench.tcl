@@ -30,8 +30,82 @@ proc ::bench::includes {root} {
     return [join $lines \n]
 }
 
-proc ::bench::sources {root dcin release wake} {
-    return ".param dcin=$dcin release=$release wake=$wake\n.include [file join $root benches sources.spice]"
+proc ::bench::sources {root dcin release wake {amplitude 0} {frequency 1e5}} {
+    set params "dcin=$dcin release=$release wake=$wake amp=$amplitude fin=$frequency"
+    return ".param $params\n.include [file join $root benches sources.spice]"
+}
+
+# Integration settings of the whole-circuit decks
+# Gear integration, at the truncation tolerance that ngspice sets for a deck with d_cosim. With
+# trapezoidal integration and that tolerance loosened seven times, the sc_hd flops of clkgen
+# released the integrators on the wrong CLK edge at ff and 105 C, and now and then reset both
+# integrators mid-run; the dc rows release_edge and integ_resets watch for it at every corner.
+proc ::bench::settings {} {
+    return ".option klu method=gear"
+}
+
+# The whole modulator from power-down release, with the input dcin + amplitude*sin(2 pi frequency t)
+# of full scale: writes and runs the deck NAME.sp in the run folder and returns the record, the
+# codes of the count clocks from VALID on, the time window of those clocks and the release time.
+proc ::bench::whole {name dcin wake count {amplitude 0} {frequency 1e5}} {
+    set root [pwd]
+    set dir [env DIR]
+    set dvdd [env DVDD]
+    set period 100e-9
+    set release 0.53e-6
+    set restart [expr {$wake ? $release + 4e-6 : $release}]
+    set tstop [expr {$restart + (33 + $count + 2) * $period}]
+
+    set deck [file join $dir $name.sp]
+    set fh [open $deck w]
+    puts $fh "$name at [env CORNER], dcin = $dcin, amplitude = $amplitude, wake = $wake"
+    puts $fh [includes $root]
+    puts $fh [sources $root $dcin $release $wake $amplitude $frequency]
+    puts $fh "Xdut AVDD AVSS DVDD DVSS VINP VINN REFP REFN CLK PD Y0 Y1 Y2 Y3 Y4 Y5 Y6 VALID\
+        T0 T1 T2 T3 T4 T5 T6 V2 scarp"
+    set vectors {clk valid y0 y1 y2 y3 y4 y5 y6 t0 t1 t2 t3 t4 t5 t6 v2 xdut.ckc xdut.p1d xdut.rst
+        refp refn avdd dvdd i(vavdd) i(vdvdd) i(vrefp) i(vrefn)}
+    set names [lmap v $vectors {expr {[string match i(*) $v] ? $v : "v($v)"}}]
+    puts $fh "[settings]
+.control
+set num_threads=1
+save [join $names { }]
+tran 0.2n $tstop 0 10n
+set wr_singlescale
+set wr_vecnames
+wrdata [file join $dir $name.txt] [join $names { }]
+.endc
+.end"
+    close $fh
+
+    set started [clock milliseconds]
+    ngspice $deck [file join $dir $name.log]
+    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+    set clocks [expr {$tstop / $period}]
+    set fh [open [file join $dir $name.time] w]
+    puts $fh [format "%d clocks in %.1f s, %.2f s a clock" [expr {round($clocks)}] $seconds [expr {$seconds / $clocks}]]
+    close $fh
+
+    # codes from VALID on
+    set record [measure::read_wrdata [file join $dir $name.txt] $names [expr {$tstop - 1e-9}]]
+    foreach name $names {
+        dict set record [string map {v( {} ( {} ) {}} $name] [dict get $record $name]
+    }
+    set sampled [measure::clocked $record clk {y0 y1 y2 y3 y4 y5 y6 valid} $dvdd 50e-9]
+    if {$wake} {
+        # only the clocks after the second release count
+        set from [expr {[lsearch -bisect -real [dict get $sampled edges] $restart] + 1}]
+        dict for {name values} $sampled {
+            dict set sampled $name [lrange $values $from end]
+        }
+    }
+    set codes [measure::codes $sampled {y0 y1 y2 y3 y4 y5 y6}]
+    set window [measure::after_valid $codes [dict get $sampled valid] $count]
+    set first [measure::first_valid [dict get $sampled valid]]
+    set edges [dict get $sampled edges]
+    set t0 [lindex $edges $first]
+    set t1 [expr {[lindex $edges [expr {$first + $count - 1}]] + $period}]
+    return [dict create record $record codes $window t0 $t0 t1 $t1 restart $restart]
 }
 
 proc ::bench::ngspice {deck log} {

@@ -149,6 +149,38 @@ proc ::measure::rising_edges {time wave level} {
     return $edges
 }
 
+# Times at which wave falls through level.
+proc ::measure::falling_edges {time wave level} {
+    return [rising_edges $time [lmap v $wave {expr {-$v}}] [expr {-$level}]]
+}
+
+# Integrator release after the power-down release at t_release: the delay from the last falling
+# clock edge to the fall of rst (the flops release on the falling edge), and the number of times
+# rst rises again afterwards. No fall of rst after t_release is an error.
+proc ::measure::release {time rst clk level t_release} {
+    CheckLengths release $time $rst $clk
+    set falls {}
+    foreach edge [falling_edges $time $rst $level] {
+        if {$edge > $t_release} {lappend falls $edge}
+    }
+    if {![llength $falls]} {
+        error "release: rst never falls after [format %g $t_release] s"
+    }
+    set released [lindex $falls 0]
+    set clock_fall {}
+    foreach edge [falling_edges $time $clk $level] {
+        if {$edge <= $released} {set clock_fall $edge}
+    }
+    if {$clock_fall eq {}} {
+        error "release: no falling clock edge before the release"
+    }
+    set resets 0
+    foreach edge [rising_edges $time $rst $level] {
+        if {$edge > $released} {incr resets}
+    }
+    return [dict create delay [expr {$released - $clock_fall}] resets $resets]
+}
+
 # Values of wave at increasing times, by linear interpolation.
 proc ::measure::sample_at {time wave times} {
     CheckLengths sample_at $time $wave

@@ -289,6 +289,54 @@ test sampling-2.13 {a sample past the record fails} -body {
 
 # DC figures
 
+
+# integrator release: clock rising at 50 ns + k*100 ns and falling 50 ns later, rst from 1.8 V
+proc release_record {rst_changes} {
+    set time {}
+    set clock {}
+    set rst {}
+    for {set t 0.0} {$t < 1.2e-6} {set t [expr {$t + 0.25e-9}]} {
+        lappend time $t
+        set changes {}
+        for {set k 0} {$k < 12} {incr k} {
+            lappend changes [expr {50e-9 + $k * 100e-9}] 1.8 [expr {100e-9 + $k * 100e-9}] 0.0
+        }
+        lappend clock [level $t 0.0 $changes]
+        lappend rst [level $t 1.8 $rst_changes]
+    }
+    list $time $rst $clock
+}
+
+test release-2.14 {a release 1.5 ns after a falling clock edge, no reset after it} -body {
+    lassign [release_record {601.5e-9 0.0}] time rst clock
+    set result [::measure::release $time $rst $clock 0.9 300e-9]
+    list [format %.2f [expr {[dict get $result delay] * 1e9}]] [dict get $result resets]
+} -result {1.50 0}
+
+test release-2.15 {a release on the rising edge reads half a period late} -body {
+    lassign [release_record {551.5e-9 0.0}] time rst clock
+    format %.2f [expr {[dict get [::measure::release $time $rst $clock 0.9 300e-9] delay] * 1e9}]
+} -result {51.50}
+
+test release-2.16 {a one-clock reset after the release counts once} -body {
+    lassign [release_record {601.5e-9 0.0 801.5e-9 1.8 901.5e-9 0.0}] time rst clock
+    dict get [::measure::release $time $rst $clock 0.9 300e-9] resets
+} -result 1
+
+test release-2.17 {a fall before the power-down release is not the release} -body {
+    lassign [release_record {201.5e-9 0.0 401.5e-9 1.8 701.5e-9 0.0}] time rst clock
+    set result [::measure::release $time $rst $clock 0.9 300e-9]
+    list [format %.2f [expr {[dict get $result delay] * 1e9}]] [dict get $result resets]
+} -result {1.50 0}
+
+test release-2.18 {rst that never falls fails} -body {
+    lassign [release_record {}] time rst clock
+    ::measure::release $time $rst $clock 0.9 300e-9
+} -returnCodes error -result {release: rst never falls after 3e-07 s}
+
+test release-2.19 {unequal lists fail} -body {
+    ::measure::release {0 1 2} {1.8 1.8 0} {0 0} 0.9 0.5
+} -returnCodes error -result {release: lists of unequal length}
 test dc-3.1 {triangular mean, N = 4: weights 1 2 2 1} -body {
     ::measure::triangular_mean {0 0 0 6}
 } -result 1.0
