@@ -91,3 +91,69 @@ circuit or a wrong code is flagged valid; medium means a figure is misread.
      - clkgen enables CK_CMP one falling edge after RSTI falls and releases the integrators one
        clock later, so the first integration uses codes decided with both integrators at zero.
      - dc bench with wake = 1: -0.97 FS, power-down, +0.97 FS, release (wake_overload row)
+
+Review of the first landing
+===========================
+
+The whole circuit at typical was reviewed after it landed, with runs the benches do not make (a
+1024-clock transistor sine at two corners and a DC input at a crossing). The cases it found:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - shown by
+   * - D1
+     - Settling 0.069 % FS at ss_cold on the schematic, about 0.098 % with first extraction
+       estimates, against 0.1 % on the extracted layout.
+     - high
+     - A quarter more OTA current; tight tolerances in the settle bench.
+     - settle bench on the schematic (0.019 %) and on the extracted integ1 (0.078 %, integ1
+       configuration)
+   * - D2
+     - PD from DVDD drives AVDD PMOS gates in the bias: 5.4 uA in power-down with AVDD 1.98 V and
+       DVDD 1.62 V at ff_hot.
+     - high
+     - High-Vt PMOS on PD and on CK_CMP; latch drivers in dacdrv with NMOS inputs.
+     - own rows pd_current_cross and pd_dvdd_cross; the codes into the logic and the test pins
+       stay open (pending list, domains)
+   * - D3
+     - No DC row sees the second stage: with its sign reversed every DC row stays under 0.26 % FS.
+     - high
+     - A row on the transistor records that shows E1 cancelled, and the stage-2 sign as a model
+       parameter.
+     - not built yet: part of the model work, with its planted fault
+   * - D4
+     - The wake-from-overload row reads a weighted mean that moves only to 0.3 to 0.4 % FS when
+       the first codes are wrong.
+     - medium
+     - Judge the first valid codes without weights.
+     - not built yet: part of the model work, with its planted fault
+   * - D5
+     - `make dc` ends in Error 1 on a clean clone because model_agreement has no figure.
+     - low
+     - Said in the README until the dc bench prints gap_pct.
+     - README, Use
+   * - D6
+     - The top-level schematic and symbols were written by a script; `make sine` did nothing; the
+       loop benches copied the arrays; two document folders.
+     - low
+     - Hand-kept schematic in signal-flow order; `make sine` runs long/sine.toml; integ1_array and
+       integ2_array serve the cells and the loop benches; one doc/ folder.
+     - loop1 and loop2 at ss_cold give the figures of the copies (108.6 and 108.2 deg)
+   * - D7
+     - The phases kept switching in power-down: 16.7 uA on DVDD and 2.65 uA from REFP at ff_hot.
+     - medium
+     - clkgen holds its clock while RSTI is high, so the phases rest in P1 with the DAC open.
+     - own rows pd_dvdd, pd_refp, pd_refn; every pin's current in the README
+   * - D8
+     - Trapezoidal integration at a loosened truncation tolerance upset the sc_hd flops at ff and
+       105 C: release on the wrong edge and one-clock resets mid-run; a sine read 50 dB at ff_hot.
+     - high
+     - Gear integration at ngspice's own tolerance in every whole-circuit deck.
+     - own dc rows release_edge and integ_resets at every corner; `make sine` at every corner is
+       built but not run yet (pending list, sine)

@@ -23,45 +23,52 @@ a 7-bit two's-complement code in -42..42. VALID rises on the 32nd rising CLK edg
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/scarp.toml`, the run of `.ci/run` on a
-clean clone of this version, on the schematic with estimated wire loads and junction areas (no
-layout is drawn yet, so rows that the specification states on the extracted layout are judged on
-the schematic). The run leaves its table in `build/signoff/scarp/spec/table.md`. The corners are
-tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 105 C). Rows marked pending are listed, with their reasons, in `signoff/pending`.
+The figures below come from single-bench runs (`signoff sim signoff/scarp.toml BENCH --corner C`)
+and from `signoff run signoff/integ1.toml`, all made on 2026-12-23 on the sources of commit a5c655c
+or on the working tree just before it. Whole-circuit figures marked "trapezoidal" were made with
+the earlier integration settings (trapezoidal, truncation tolerance loosened seven times), before
+the change to gear integration; they have not been run again under gear yet. The figures of the
+last CI run of the earlier version (about 17 minutes on 8 cores) are in the git history of this
+file. Rows marked pending are listed, with their reasons, in `signoff/pending`.
 
-| row of the specification | limit | worst result | where | from |
+| row of the specification | limit | result | where | from, run |
 |---|---|---|---|---|
-| DC transfer at typical, -0.875, 0 and +0.875 FS | at most 1 % FS | 0.0061 % FS | tt, +0.875 FS | transistors |
-| weighted DC mean at +-0.5 FS, every corner | at most 1 % FS | 0.0547 % FS | ss_cold, -0.5 FS | transistors |
-| first-integrator settling in a 40 ns integration phase | at most 0.1 % FS | 0.0693 % FS | ss_cold | schematic (layout pending) |
-| first-integrator supply rejection at 300 kHz, 20 mismatch samples | at least 40 dB (stretch 50) | 57.6 dB | tt, sample 3 | schematic (layout pending) |
-| bias within 2 % after PD release, two releases | at most 2 us | 0.239 us | ss_cold | transistors |
-| power while converting | at most 4 mW | 1.015 mW | tt, 1.8 V, 27 C | transistors |
-| power-down analog supply current, clock running | at most 5 uA | 0.171 uA | ff_hot, 1.98 V, 105 C | transistors |
-| phase margin of OTA1, differential / common mode | at least 60 / 45 deg | 98.0 / 95.0 deg | ff_hot / ss_cold | transistors |
-| phase margin of OTA2, differential / common mode | at least 60 / 45 deg | 90.3 / 77.2 deg | ff_hot / ss_cold | transistors |
-| peak SNDR, model with extracted parameters | at least 54 dB (stretch 60) | pending | | model not built |
-| model against transistors, weighted DC mean | at most 0.5 % FS | pending | | model not built |
-| logic bench, reset test, OpenROAD flow | none failing, no negative slack | pending | | not built |
+| first-integrator settling in a 40 ns integration phase | at most 0.1 % FS | 0.0776 % FS | ss_cold | extracted integ1, `signoff run signoff/integ1.toml` |
+| same, schematic with tight tolerances | | 0.0188 % FS | ss_cold | schematic, settle bench |
+| weighted DC mean at +0.5 FS | at most 1 % FS | 0.0243 % FS | tt | transistors, schematic integ1, trapezoidal |
+| power while converting | at most 4 mW | 1.187 mW | tt, 1.8 V, 27 C | same run |
+| wake-up from overload, -0.97 to +0.97 FS (W2) | at most 1 % FS | 0.0248 % FS | tt | transistors, trapezoidal |
+| power-down analog supply current, clock running | at most 5 uA | 0.0068 uA | ff_hot | transistors, pd bench |
+| bias within 2 % after PD release | at most 2 us | 0.243 us | ss_cold | transistors, startup bench |
+| phase margin of OTA1, differential / common mode | at least 60 / 45 deg | 108.6 / 94.3 deg | ss_cold | loop1 bench |
+| phase margin of OTA2, differential / common mode | at least 60 / 45 deg | 108.2 / 77.2 deg | ss_cold | loop2 bench |
+| OTA DC gain | budget 50 dB | 60.8 dB | ss_cold | ota_gain bench |
+| peak SNDR, model with extracted parameters | at least 54 dB | pending | | model not built |
 
-The project's own rows, from the design review, in the same run:
+The drawn integ1 is 16030 um2 and carries 1365 fF of extracted wiring capacitance
+(`signoff run signoff/integ1.toml`, which passed DRC, LVS and its settling row, and caught the
+planted layout fault). Its layout is in doc/integ1_layout.png.
 
-| own row | limit | worst result | where |
+Every pin's current in power-down with the clock running, at ff_hot (pd bench, 4 to 6 us after
+the start, after the phases have stopped):
+
+| pin | equal supplies | DVDD 1.62 V, AVDD 1.98 V | AVDD 1.62 V, DVDD 1.98 V |
 |---|---|---|---|
-| decision gap, fall of P2 to rise of P1D (R1) | at least 5 ns | 6.09 ns | ss_cold |
-| latch outputs settled before P1D rises, whole circuit (R1) | at least 0 ns | 1.02 ns | ff_hot, -0.5 FS |
-| flash worst trip-point error, 20 mismatch samples (R8) | at most 15 mV | 12.8 mV | tt, sample 1 |
-| StrongARM decision at 1 mV overdrive | at most 5 ns | 2.87 ns | ss_cold |
-| OTA output common mode against VCM (R4) | at most 10 mV | 1.59 mV | ss_cold |
-| bias recovery after a supply dip with PD low (W1) | at most 2 us | 0.255 us | ss_cold |
-| wake-up from power-down during overload, -0.97 to +0.97 FS (W2) | at most 1 % FS | 0.025 % FS | tt |
+| AVDD | 0.0068 uA | 0.0075 uA | 0.0067 uA |
+| DVDD (logic excluded) | 0.0120 uA | 0.0078 uA | 0.0120 uA |
+| REFP | 0.34 nA | 0.97 nA | 0.32 nA |
+| REFN | 0.05 nA | 0.86 nA | 0.12 nA |
+| VINP, VINN | 0.05, 0.03 nA | 0.08, 0.21 nA | 0.06, 0.04 nA |
 
-The whole circuit has 802 MOSFETs, of which 296 are in the eight comparators and 264 in the sc_hd
-clock generator and DAC drivers, against a budget of 700. In the same run one dc bench run of 136
-clocks at tt and 0.5 FS took 419 s, 3.1 s a clock on one core, with ten such runs sharing the 8
-cores; the runs at the other inputs and corners took 2.6 to 3.5 s a clock. Both miss the budget of
-1.5 s a clock, so the 1024-clock transistor sine is a make target of about an hour, not a CI bench.
-A whole `.ci/run` took about 17 minutes on 8 cores.
+The crossings outside CI (slow and cold, fast and hot at low supply, passives against
+transistors) are in doc/crossings.md, with their runs and three open misses. The 1024-clock
+transistor sine (`make sine`) is built but has not been run under gear integration; under the
+earlier settings it read about 61 dB at tt, 60 dB at ss_cold and 50 dB at ff_hot, where the
+clock generator's flops misbehaved (the review of the first landing, case D8).
+
+The whole circuit has 805 MOSFETs against a budget of 700. The earlier version ran 2.6 to 3.5 s a
+clock on one core under trapezoidal integration; the review of the first landing (case D8) found
+gear integration about 1.5 times slower on a 187-clock deck.
 
 PD must be held high until AVDD and DVDD are both valid: the wake-up counter and the code
 pipeline are reset only by PD. The bias start-up watches the bias current whenever PD is low, so
@@ -70,13 +77,16 @@ a supply dip during conversion restarts it by itself.
 ## Use
 
 The project needs the machine's EDA tools on PATH: ngspice (with d_cosim and Icarus Verilog's
-libvvp), xschem, Icarus Verilog, Tcl 8.6 with tcllib, and `signoff`, the sign-off command, with the
+libvvp), xschem, Icarus Verilog, Magic, Netgen, KLayout, Tcl 8.6 with tcllib, and `signoff`, the sign-off command, with the
 SKY130 kit under `$PDK_ROOT` (default /opt/pdk). Only a run whose last line is `SIGNOFF PASS` is
 signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 Set up and convert a DC input of half full scale on the whole circuit at typical:
 
     make dc
+
+It converts correctly but ends in make's Error 1 for now, because `signoff sim` counts the
+model_agreement row, which has no figure until the dc bench runs the model.
 
 Run the tests of the measurement code:
 
@@ -88,11 +98,13 @@ Run the tests of the measurement code:
 
 | folder | contents |
 |---|---|
-| cells/ | one SPICE subcircuit a block: bias, ota, cmfb, integ1, integ2, strongarm, flash, clkgen, dacdrv |
-| xschem/ | the top-level schematic scarp.sch and the block symbols, both written by xschem/draw.tcl from the cells' port lists |
+| cells/ | one SPICE subcircuit a block: bias, ota, cmfb, integ1 and integ1_array, integ2, strongarm, flash, clkgen, dacdrv |
+| xschem/ | the top-level schematic scarp.sch and the block symbols |
+| layout/ | the Magic script that draws integ1 (`make layout`) and the script of its picture |
+| long/ | configurations outside CI: the crossings (`make crossings`) and the transistor sine (`make sine`) |
 | rtl/ | the cancellation network and wake-up sequencer, scarp_cancel.sv |
 | benches/ | ngspice decks of every bench, the d_cosim wrapper of the logic and the bench sources |
 | scripts/ | Tcl measurement code (measure.tcl), the command benches (dc.tcl) and their common parts |
 | tests/ | tcltest cases of the measurement code; tests/cases holds their small inputs; tests/faults the planted faults |
 | signoff/ | the sign-off configuration, its copy of the locked limits, and the pending list |
-| doc/, docs/ | the design review table and the notes on design failures |
+| doc/ | the design review table, the notes on design failures, the crossings table and the layout picture |

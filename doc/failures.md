@@ -95,3 +95,55 @@ L = 0.25 um, and the pd bench reads 0.17 uA.
 ## VCM ripple from the ladder midpoint
 4 pF directly on the 20 kohm midpoint kept a memory of one decision into the next and showed
 3.4 mV peak to peak. The midpoint now has 2 pF, and VCM is taken through 40 kohm into 3 pF.
+
+## Flops of the clock generator upset by a loose truncation tolerance
+With trapezoidal integration and the truncation tolerance loosened seven times over what ngspice
+sets for a deck with d_cosim, the sc_hd flops of clkgen released the integrators on a rising CLK
+edge at ff and 105 C, and now and then reset both integrators for one clock in the middle of a
+run (a 1024-clock sine read 50 dB at ff_hot against 61 dB at tt). The whole-circuit decks now run
+gear integration at ngspice's own tolerance, and the dc rows release_edge and integ_resets watch
+the release at every corner. The sine under gear has not been run yet.
+
+## Settling margin before drawing
+The first integrator settled to 0.069 % FS at ss_cold on the schematic, and first extraction
+estimates put it at 0.098 %. A quarter more OTA current (tail 10 units, top sources 11 a side,
+cascodes and sinks 6 a side) brought the schematic figure to 0.013 %, and 0.019 % with reltol
+1e-4, a 0.2 ns step limit and a 30 fF output wire (settle bench, ss_cold). The drawn integ1 reads
+0.078 % on its extracted netlist (`signoff run signoff/integ1.toml`), so the extracted wiring
+took most of the margin back.
+
+## Bias leakage with DVDD below AVDD
+PD drove short standard PMOS gates in the bias (the PD inverter and the start-up pull-up). With
+AVDD 1.98 V and PD high at DVDD 1.62 V each leaked about 4.9 uA at ff and 105 C, 5.07 uA on the pd
+bench, over the 5 uA row. Both are now high-Vt; the PD inverter's PMOS is L = 1 um. The pd bench
+reads 0.0075 uA in that case.
+
+## Start-up slowed by the long start-up pull-up
+A high-Vt start-up pull-up at W = 0.42, L = 1 um slowed the bias start-up at ss_cold from 0.243
+to 0.324 us (startup bench). It is W = 1, L = 0.5 um, back at 0.243 us.
+
+## Power-down that kept the phases running
+With PD high the phase generator kept switching the arrays: 16.8 uA on DVDD, 2.3 uA from REFP
+and 2.4 uA from REFN at ff_hot (pd bench). The clock input of clkgen is now a NOR with RSTI, so
+the phases rest in P1 with every DAC switch open while RSTI is high; every pin draws nA.
+
+## DAC drivers leaking on AVDD-level codes
+With AVDD 1.62 V and DVDD 1.98 V each NAND input of dacdrv leaked 0.31 uA while P2D was high,
+because the comparator codes do not reach DVDD. Each output pair is now a cross-coupled latch on
+DVDD whose inputs are NMOS gates only. Its first draft used standard PMOS at L = 0.15 um and
+leaked 0.126 uA in all at ff_hot; high-Vt PMOS brought it to 0.002 uA.
+
+## Comparator clock buffer leaking with DVDD below AVDD
+The StrongARM's local clock buffer is an AVDD inverter on CK_CMP. Its standard PMOS leaked 22.5 nA
+a comparator with CK_CMP high at 1.62 V and AVDD 1.98 V; a high-Vt PMOS of the same size leaks
+2.9 nA.
+
+## Power-down current read during settling
+Averaged from 1 us, the pd bench read the arrays still settling after the phases stopped (REFN 17
+to 52 nA from run to run). It now runs 6 us and averages over 4 to 6 us.
+
+## Whole circuit not converging at fast, cold, high passives (open)
+At ff, 1.98 V, -40 C with high res and cap, the dc bench failed at both inputs: the operating
+point failed every gmin and source step, and the transient stopped with too many iterations
+without convergence (make crossings, trapezoidal settings). Not analysed yet; it is on the
+pending list with the other crossing misses.
