@@ -35,6 +35,7 @@ file. Rows marked pending are listed, with their reasons, in `signoff/pending`.
 |---|---|---|---|---|
 | first-integrator settling in a 40 ns integration phase | at most 0.1 % FS | 0.0776 % FS | ss_cold | extracted integ1, `signoff run signoff/integ1.toml` |
 | same, schematic with tight tolerances | | 0.0188 % FS | ss_cold | schematic, settle bench |
+| first-integrator supply rejection at 300 kHz | at least 40 dB (stretch 50) | 63.5 dB | tt, no mismatch | extracted integ1, psrr bench; the 20 samples at every corner not yet seen |
 | weighted DC mean at +0.5 FS | at most 1 % FS | 0.0243 % FS | tt | transistors, schematic integ1, trapezoidal |
 | power while converting | at most 4 mW | 1.187 mW | tt, 1.8 V, 27 C | same run |
 | wake-up from overload, -0.97 to +0.97 FS (W2) | at most 1 % FS | 0.0248 % FS | tt | transistors, trapezoidal |

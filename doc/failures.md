@@ -147,3 +147,20 @@ At ff, 1.98 V, -40 C with high res and cap, the dc bench failed at both inputs: 
 point failed every gmin and source step, and the transient stopped with too many iterations
 without convergence (make crossings, trapezoidal settings). Not analysed yet; it is on the
 pending list with the other crossing misses.
+
+## Layout script: integer division and swapped arguments
+Tcl divided `$w / 2` as integers, which put pads and strips of W = 1, 3, 5 and 17 um devices in
+the wrong place and shorted OUTP to OUTN, OUTP to VBNC and VBP to AVDD. A routing call with its x
+arguments swapped put vias on device strips instead of buses, and in two OTA cascode rows the even
+and odd strips went to the wrong bars, so FOLD and OUT were exchanged (`signoff extract`). Fixed by
+dividing by 2.0, ordering the arguments and the bar levels.
+
+## MIM spacing in the first array
+Bottom-plate straps came within 1.34 um of a MIM edge and other metal 3 within 1.2 um of other
+plates (capm.11, capm.2b_a). Bottom plates are now reached only from their contact side, the unit
+pitch is 8.0 um and the channel tracks keep clear. Smaller DRC faults (a metal 2 spacing at the
+reset switches, a metal 3 notch, metal 3 minimum area at via stacks) were fixed in place.
+
+## Cells drawn twice on a second run
+A second Magic run loaded the .mag files of the first and placed every cell twice. `make layout`
+deletes them before it draws.
