@@ -88,8 +88,8 @@ wrdata [file join $dir $name.txt] [join $names { }]
 
     # codes from VALID on
     set record [measure::read_wrdata [file join $dir $name.txt] $names [expr {$tstop - 1e-9}]]
-    foreach name $names {
-        dict set record [string map {v( {} ( {} ) {}} $name] [dict get $record $name]
+    foreach vector $names {
+        dict set record [string map {v( {} ( {} ) {}} $vector] [dict get $record $vector]
     }
     set sampled [measure::clocked $record clk {y0 y1 y2 y3 y4 y5 y6 valid} $dvdd 50e-9]
     if {$wake} {
