@@ -205,7 +205,10 @@ for {set r 0} {$r < 8} {incr r} {
     }
 }
 
-foreach r {0 7} { hwire m2 [uy $r] [ux 0] [ux 8] }
+# the row lines run to the contact side of the last column's units, so that column 8, joined
+# only on metal 3, is on the ring too (netgen drops a capacitor with both plates on one net, so
+# LVS cannot see a dummy that floats)
+foreach r {0 7} { hwire m2 [uy $r] [ux 0] [expr {[ux 8] + $BX + 0.185}] }
 
 # dummy ring to AVSS
 via 2 $BX -69.5

@@ -36,10 +36,12 @@ proc ::bench::sources {root dcin release wake {amplitude 0} {frequency 1e5}} {
 }
 
 # Integration settings of the whole-circuit decks
-# Gear integration, at the truncation tolerance that ngspice sets for a deck with d_cosim. With
-# trapezoidal integration and that tolerance loosened seven times, the sc_hd flops of clkgen
-# released the integrators on the wrong CLK edge at ff and 105 C, and now and then reset both
-# integrators mid-run; the dc rows release_edge and integ_resets watch for it at every corner.
+# Gear integration with the truncation tolerance loosened to xtrtol=7. With trapezoidal
+# integration at that tolerance the sc_hd flops of clkgen released the integrators on the wrong
+# CLK edge at ff and 105 C, and now and then reset both integrators mid-run; under gear they keep
+# their states and edges there (the dc rows release_edge and integ_resets watch for it at every
+# corner). Gear at the truncation tolerance that ngspice sets for a deck with d_cosim gave the
+# same dc figures at 13 s a clock, against about 3 s a clock at xtrtol=7.
 proc ::bench::settings {} {
     return ".option klu method=gear"
 }
@@ -69,6 +71,7 @@ proc ::bench::whole {name dcin wake count {amplitude 0} {frequency 1e5}} {
     puts $fh "[settings]
 .control
 set num_threads=1
+set xtrtol=7
 save [join $names { }]
 tran 0.2n $tstop 0 10n
 set wr_singlescale

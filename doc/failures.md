@@ -164,3 +164,20 @@ reset switches, a metal 3 notch, metal 3 minimum area at via stacks) were fixed 
 ## Cells drawn twice on a second run
 A second Magic run loaded the .mag files of the first and placed every cell twice. `make layout`
 deletes them before it draws.
+
+## A floating column of dummy capacitors
+The metal 2 lines that join the dummy ring along its top and bottom rows stopped at the last
+column's origin, short of the contact side where that column's units have their vias, so the
+eight dummies of column 8 (joined only on metal 3) floated. LVS passed, because netgen drops a
+capacitor with both plates on one net; the whole-circuit deck showed it: its operating point
+failed every gmin and source step with a singular matrix on that net, and ngspice fell back to
+a transient operating point. The row lines now reach the contact side; all 30 dummies extract
+on AVSS.
+
+## Whole circuit at 13 s a clock under gear at the d_cosim tolerance
+With method=gear at the truncation tolerance that ngspice sets for a deck with d_cosim, the dc
+bench took 13.0 s a clock at tt, so CI did not finish within its time limit. Gear with
+`set xtrtol=7` took 3.06 s a clock at tt (136 clocks in 417 s) and about 3.2 s at ff_hot, gave
+the same dc figure at tt +0.5 FS as gear at the tighter tolerance (0.656 % against 0.68 % FS),
+no integrator reset and the release on the falling CLK edge at ff_hot. The whole-circuit decks
+now run gear with xtrtol=7.
