@@ -162,10 +162,13 @@ proc chmid {i} { return [expr {[uy $i] - $::PY / 2}] }
 array set col {OUTP 69.0 OUTN 69.8 sum_n 71.5 sum_p 73.5 tpp 75.5 tpn 77.5}
 array set collayer {OUTP 3 OUTN 3 sum_n 4 sum_p 4 tpp 4 tpn 4}
 
-# supply and control lines across the top
-array set top {AVSS 5.0 AVDD 5.8 VCM 6.6 P1 7.4 P1B 8.2 P2 9.0 P2B 9.8 RST 10.6 RSTB 11.4}
+# supply and control lines across the top. Each phase runs beside its own complement, and an
+# AVSS shield line separates the pairs (P1, P2, RST) and VCM: unshielded, P1B beside P2 and RST
+# coupled 13 fF each, and the glitches moved the DC transfer by 0.7 % FS at tt (doc/failures.md).
+array set top {AVSS 5.0 AVDD 5.8 VCM 6.6 P1 8.2 P1B 9.0 P2 10.6 P2B 11.4 RST 13.0 RSTB 13.8}
+set topshield {7.4 9.8 12.2}
 set topx1 -26.0
-set topx2 149.0
+set topx2 150.5
 
 # metal 2 bar at y from x1 to a vertical of layer lay at x2, with its vias
 proc reach {y x1 x2 lay} {
@@ -310,14 +313,17 @@ foreach b {REFN P1D VINP VINN P1DB REFP} {
     vwire m3 $bus($b) -68.0 1.6
     pin $b m3 $bus($b) -30.0
 }
-vwire m3 $bus(AVSS) -69.7 [expr {$top(AVSS) + 0.2}]
+vwire m3 $bus(AVSS) -69.7 [expr {[lindex $topshield end] + 0.2}]
 vwire m3 $bus(AVDD) -67.0 [expr {$top(AVDD) + 0.2}]
 via 2 $bus(AVSS) $top(AVSS)
+foreach y $topshield { via 2 $bus(AVSS) $y }
 via 2 $bus(AVDD) $top(AVDD)
 
 # --- top-plate and reset switches -----------------------------------------------------------
 
-array set tbus {VCM 79.3 AVSS 80.8 AVDD 87.46 P1 88.3 P2 89.1 RST 89.9 P1B 90.7 P2B 91.5 RSTB 92.3}
+# phase pairs apart, with AVSS shields between them (as on the top lines)
+array set tbus {VCM 79.3 AVSS 80.8 AVDD 87.46 P1 88.3 P1B 89.1 P2 90.7 P2B 91.5 RST 93.1 RSTB 93.9}
+set tshield {89.9 92.3}
 set tn 82.5
 set tp 85.86
 
@@ -349,6 +355,10 @@ foreach {yt w a b g} $tgs {
 foreach b {AVSS AVDD VCM P1 P2 RST P1B P2B RSTB} {
     vwire m3 $tbus($b) -61.0 [expr {$top($b) + 0.2}]
     via 2 $tbus($b) $top($b)
+}
+foreach x $tshield {
+    vwire m3 $x -61.0 [expr {$top(AVSS) + 0.2}]
+    via 2 $x $top(AVSS)
 }
 
 # --- OTA ------------------------------------------------------------------------------------
@@ -493,7 +503,8 @@ reach -79.1 [expr {$xo - 3.7}] 133.0 3
 # Sensing and switched capacitors in one column, mirrored about its middle; switches beside it.
 
 array set cbus {TOPP 129.0 BOTP 129.8 TOPN 130.6 BOTN 131.4 OUTP 132.2 OUTN 133.0 VCMFB 133.8
-    VCM 134.6 VBCM 135.4 AVSS 136.6 AVDD 143.26 P1 144.1 P2 144.9 RST 145.7 P1B 146.5 P2B 147.3 RSTB 148.1}
+    VCM 134.6 VBCM 135.4 AVSS 136.6 AVDD 143.26 P1 144.1 P1B 144.9 P2 146.5 P2B 147.3 RST 148.9 RSTB 149.7}
+set cshield {145.7 148.1}
 set cx 124.0
 foreach {yc tnet bnet} {-4 TOPP BOTP  -18 OUTP VCMFB  -32 OUTN VCMFB  -46 TOPN BOTN} {
     box [q $cx]um [q $yc]um [q $cx]um [q $yc]um
@@ -539,6 +550,10 @@ foreach b {VCM AVSS AVDD P1 P2 RST P1B P2B RSTB} {
     vwire m3 $cbus($b) -62.5 [expr {$top($b) + 0.2}]
     via 2 $cbus($b) $top($b)
 }
+foreach x $cshield {
+    vwire m3 $x -62.5 [expr {$top(AVSS) + 0.2}]
+    via 2 $x $top(AVSS)
+}
 pin VBCM m3 $cbus(VBCM) -20.0
 
 # P2D and P2DB reach no device of this cell
@@ -562,6 +577,7 @@ foreach {name y} [array get top] {
     hwire m2 $y $topx1 $topx2 0.4
     pin $name m2 [expr {$topx1 + 0.5}] $y
 }
+foreach y $topshield { hwire m2 $y $topx1 $topx2 0.4 }
 
 save integ1
 gds write integ1.gds

@@ -181,3 +181,16 @@ bench took 13.0 s a clock at tt, so CI did not finish within its time limit. Gea
 the same dc figure at tt +0.5 FS as gear at the tighter tolerance (0.656 % against 0.68 % FS),
 no integrator reset and the release on the falling CLK edge at ff_hot. The whole-circuit decks
 now run gear with xtrtol=7.
+
+## Phase lines coupled to each other and to RST
+On the first extracted integ1 the whole circuit's DC transfer was off by 0.66 % FS at tt
+(+0.5 FS) and by 2.08 % FS at ff_hot (-0.5 FS, over the 1 % row), against 0.055 % and 0.003 %
+on the schematic at the same settings (dc bench, `signoff sim ... --schematic`). The phase lines
+ran at minimum pitch across the top of the cell and down the switch buses, in the order P1 P2
+RST P1B P2B RSTB, so P1B lay beside P2, P2B and RST with 13 to 13.5 fF each, and P1 beside P2
+with 13.3 fF. Deleting the extracted capacitors in groups from the deck at tt located it: all of
+them gave 0.000 %, those on P2, P2B, P2D and P2DB 0.064 %, those on P1 and P1B 0.158 %, those on
+RST and RSTB 0.267 %, those on the bottom plates or the summing nodes none (0.98 to 1.33 %).
+Each phase now runs beside its own complement, with an AVSS shield line between the pairs and
+beside VCM, on the top lines and on both switch buses; the couplings between pairs are under
+1 fF.
