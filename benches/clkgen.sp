@@ -7,13 +7,14 @@ Rclk clks CLK 50
 Vrst rsti 0 pwl(0 {dvdd} 321n {dvdd} 321.2n 0)
 Xg CLK rsti p1 p1b p1d p1db p2 p2b p2d p2db ckc rst rstb dvdd 0 clkgen
 
-* phase loads: switch gates of both integrators and the comparators (estimate)
-Cp1 p1 0 40f
-Cp1b p1b 0 40f
+* phase loads: switch gates of both integrators and the comparators (estimate); on P1, P2 and
+* their complements the extracted integ1 alone has 65 to 68 fF of wiring besides its gates
+Cp1 p1 0 130f
+Cp1b p1b 0 130f
 Cp1d p1d 0 120f
 Cp1db p1db 0 120f
-Cp2 p2 0 40f
-Cp2b p2b 0 40f
+Cp2 p2 0 130f
+Cp2b p2b 0 130f
 Cp2d p2d 0 20f
 Cp2db p2db 0 20f
 Cckc ckc 0 60f

@@ -23,7 +23,10 @@ XC1d a1d DVSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 Xd1e a1d DVSS DVSS DVDD DVDD a1e sky130_fd_sc_hd__inv_1
 XC1e a1e DVSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 Xd1g a1e DVSS DVSS DVDD DVDD p1i sky130_fd_sc_hd__inv_2
-Xd1h p1i DVSS DVSS DVDD DVDD p1dn sky130_fd_sc_hd__inv_1
+* P1D follows the driven P1 line, so that the top-plate switches are off before the bottom-plate
+* switches open, whatever the line's load (bottom-plate sampling); from p1i, P1D fell 0.2 ns
+* before the extracted P1 line did
+Xd1h P1 DVSS DVSS DVDD DVDD p1dn sky130_fd_sc_hd__inv_1
 XC1h p1dn DVSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 Xd1i p1dn DVSS DVSS DVDD DVDD p1di sky130_fd_sc_hd__inv_2
 
@@ -32,17 +35,19 @@ Xn2 clkp p1di DVSS DVSS DVDD DVDD a2 sky130_fd_sc_hd__nor2_1
 Xd2a a2 DVSS DVSS DVDD DVDD a2a sky130_fd_sc_hd__inv_1
 XC2a a2a DVSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 Xd2b a2a DVSS DVSS DVDD DVDD p2i sky130_fd_sc_hd__inv_2
-Xd2c p2i DVSS DVSS DVDD DVDD p2dn sky130_fd_sc_hd__inv_1
+* P2D follows the driven P2 line likewise: the DAC switches open after the top-plate switches
+Xd2c P2 DVSS DVSS DVDD DVDD p2dn sky130_fd_sc_hd__inv_1
 XC2c p2dn DVSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 Xd2d p2dn DVSS DVSS DVDD DVDD p2d_fb sky130_fd_sc_hd__inv_2
 
-* phase drivers
-Xp1a p1i DVSS DVSS DVDD DVDD P1B sky130_fd_sc_hd__inv_2
-Xp1b P1B DVSS DVSS DVDD DVDD P1 sky130_fd_sc_hd__inv_2
+* phase drivers; P1, P2 and their complements carry the top-plate TG gates of both integrators
+* and the CMFB; the extracted integ1 alone puts 65 fF of wiring on each, hence inv_4
+Xp1a p1i DVSS DVSS DVDD DVDD P1B sky130_fd_sc_hd__inv_4
+Xp1b P1B DVSS DVSS DVDD DVDD P1 sky130_fd_sc_hd__inv_4
 Xq1a p1di DVSS DVSS DVDD DVDD P1DB sky130_fd_sc_hd__inv_4
 Xq1b P1DB DVSS DVSS DVDD DVDD P1D sky130_fd_sc_hd__inv_4
-Xp2a p2i DVSS DVSS DVDD DVDD P2B sky130_fd_sc_hd__inv_2
-Xp2b P2B DVSS DVSS DVDD DVDD P2 sky130_fd_sc_hd__inv_2
+Xp2a p2i DVSS DVSS DVDD DVDD P2B sky130_fd_sc_hd__inv_4
+Xp2b P2B DVSS DVSS DVDD DVDD P2 sky130_fd_sc_hd__inv_4
 Xq2a p2d_fb DVSS DVSS DVDD DVDD P2DB sky130_fd_sc_hd__inv_2
 Xq2b P2DB DVSS DVSS DVDD DVDD P2D sky130_fd_sc_hd__inv_2
 

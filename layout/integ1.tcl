@@ -163,8 +163,8 @@ array set col {OUTP 69.0 OUTN 69.8 sum_n 71.5 sum_p 73.5 tpp 75.5 tpn 77.5}
 array set collayer {OUTP 3 OUTN 3 sum_n 4 sum_p 4 tpp 4 tpn 4}
 
 # supply and control lines across the top. Each phase runs beside its own complement, and an
-# AVSS shield line separates the pairs (P1, P2, RST) and VCM: unshielded, P1B beside P2 and RST
-# coupled 13 fF each, and the glitches moved the DC transfer by 0.7 % FS at tt (doc/failures.md).
+# AVSS shield line separates the pairs (P1, P2, RST) and VCM: unshielded at minimum pitch,
+# neighbouring lines of different pairs coupled 13 to 15 fF.
 array set top {AVSS 5.0 AVDD 5.8 VCM 6.6 P1 8.2 P1B 9.0 P2 10.6 P2B 11.4 RST 13.0 RSTB 13.8}
 set topshield {7.4 9.8 12.2}
 set topx1 -26.0

@@ -181,6 +181,36 @@ proc ::measure::release {time rst clk level t_release} {
     return [dict create delay [expr {$released - $clock_fall}] resets $resets]
 }
 
+# Bottom-plate sampling order: for each fall of the phase early through 10 % of vdd in t0..t1,
+# the time from there until the phase late starts to fall (through 90 % of vdd); the smallest such
+# lag. A negative lag means late began to open before early was off. No fall of early in t0..t1,
+# or one with no fall of late after it, is an error.
+proc ::measure::phase_lag {time early late vdd t0 t1} {
+    CheckLengths phase_lag $time $early $late
+    set offs {}
+    foreach edge [falling_edges $time $early [expr {0.1 * $vdd}]] {
+        if {$edge >= $t0 && $edge <= $t1} {lappend offs $edge}
+    }
+    if {![llength $offs]} {
+        error "phase_lag: no fall of the early phase between $t0 and $t1 s"
+    }
+    set starts [falling_edges $time $late [expr {0.9 * $vdd}]]
+    set worst {}
+    foreach off $offs {
+        # each phase falls once a clock: the late phase's fall nearest to this one belongs to it
+        set start {}
+        foreach edge $starts {
+            if {$start eq {} || abs($edge - $off) < abs($start - $off)} {set start $edge}
+        }
+        if {$start eq {}} {
+            error "phase_lag: the late phase never falls"
+        }
+        set lag [expr {$start - $off}]
+        if {$worst eq {} || $lag < $worst} {set worst $lag}
+    }
+    return $worst
+}
+
 # Values of wave at increasing times, by linear interpolation.
 proc ::measure::sample_at {time wave times} {
     CheckLengths sample_at $time $wave

@@ -329,6 +329,40 @@ test release-2.17 {a fall before the power-down release is not the release} -bod
     list [format %.2f [expr {[dict get $result delay] * 1e9}]] [dict get $result resets]
 } -result {1.50 0}
 
+# sampling order: two phases high from 0 to 40 ns + k*100 ns, 1 ns ramps; late falls d ns after early
+proc phase_record {d} {
+    set time {}
+    set early {}
+    set late {}
+    for {set t 0.0} {$t < 1.0e-6} {set t [expr {$t + 0.1e-9}]} {
+        lappend time $t
+        set e {}
+        set l {}
+        for {set k 0} {$k < 10} {incr k} {
+            lappend e [expr {40e-9 + $k * 100e-9}] 0.0 [expr {90e-9 + $k * 100e-9}] 1.8
+            lappend l [expr {40e-9 + $d * 1e-9 + $k * 100e-9}] 0.0 [expr {92e-9 + $k * 100e-9}] 1.8
+        }
+        lappend early [level $t 1.8 $e]
+        lappend late [level $t 1.8 $l]
+    }
+    list $time $early $late
+}
+
+test phase-2.19 {the late phase starts to fall 0.7 ns after the early one is off} -body {
+    lassign [phase_record 1.5] time early late
+    format %.2f [expr {[::measure::phase_lag $time $early $late 1.8 200e-9 800e-9] * 1e9}]
+} -result {0.70}
+
+test phase-2.20 {a late phase that falls first gives a negative lag} -body {
+    lassign [phase_record -0.3] time early late
+    format %.2f [expr {[::measure::phase_lag $time $early $late 1.8 200e-9 800e-9] * 1e9}]
+} -result {-1.10}
+
+test phase-2.21 {no fall of the early phase in the window fails} -body {
+    lassign [phase_record 1.5] time early late
+    ::measure::phase_lag $time $early $late 1.8 950e-9 990e-9
+} -returnCodes error -match glob -result {phase_lag: no fall of the early phase*}
+
 test release-2.18 {rst that never falls fails} -body {
     lassign [release_record {}] time rst clock
     ::measure::release $time $rst $clock 0.9 300e-9

@@ -182,15 +182,22 @@ the same dc figure at tt +0.5 FS as gear at the tighter tolerance (0.656 % again
 no integrator reset and the release on the falling CLK edge at ff_hot. The whole-circuit decks
 now run gear with xtrtol=7.
 
-## Phase lines coupled to each other and to RST
+## Input switches opening before the top-plate switches (bottom-plate sampling lost)
 On the first extracted integ1 the whole circuit's DC transfer was off by 0.66 % FS at tt
 (+0.5 FS) and by 2.08 % FS at ff_hot (-0.5 FS, over the 1 % row), against 0.055 % and 0.003 %
-on the schematic at the same settings (dc bench, `signoff sim ... --schematic`). The phase lines
-ran at minimum pitch across the top of the cell and down the switch buses, in the order P1 P2
-RST P1B P2B RSTB, so P1B lay beside P2, P2B and RST with 13 to 13.5 fF each, and P1 beside P2
-with 13.3 fF. Deleting the extracted capacitors in groups from the deck at tt located it: all of
-them gave 0.000 %, those on P2, P2B, P2D and P2DB 0.064 %, those on P1 and P1B 0.158 %, those on
-RST and RSTB 0.267 %, those on the bottom plates or the summing nodes none (0.98 to 1.33 %).
-Each phase now runs beside its own complement, with an AVSS shield line between the pairs and
-beside VCM, on the top lines and on both switch buses; the couplings between pairs are under
-1 fF.
+on the schematic at the same settings (dc bench, `signoff sim ... --schematic`). Deleting the
+extracted capacitors in groups from the deck at tt (trapezoidal integration, for speed) moved
+the error both ways: all of them gave
+0.000 %, those on P2, P2B, P2D and P2DB 0.064 %, those on P1 and P1B 0.158 %, those on P1D and
+P1DB 1.20 %. The phase lines ran at minimum pitch in the order P1 P2 RST P1B P2B RSTB, with 13 to
+15 fF between neighbours; shielding each phase pair with AVSS lines took those couplings under
+1 fF but made the error larger (1.69 % FS at tt, -0.5 FS), because it loaded P1 further.
+The edges at integ1's pins showed the cause: P1D, two inverters behind P1 in clkgen, fell 0.2 ns
+before the extracted P1 line (0.5 ns from 90 to 10 %), so the input switches opened while the
+top-plate switches still conducted and their input-dependent charge reached the sampling
+capacitors: a gain error of about 2.5 %. On the schematic P1D lagged P1 by only 0.26 ns.
+P1D's delay chain now starts from the driven P1 line and P2D's from the P2 line, and the four
+phase drivers are inv_4: P1D now starts to fall 0.34 ns (ff_hot) to 0.47 ns (tt) after P1 is
+off, and the DC error is 0.17 % FS at tt and 0.18 % FS at ff_hot at -0.5 FS (dc bench). The
+own rows sampling_order and dac_order hold both lags on the extracted integ1 at every corner.
+The shields stay.
