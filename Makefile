@@ -6,7 +6,7 @@ HOME ?= $(CURDIR)/build/home
 
 SYMBOLS := $(wildcard xschem/*.sym)
 
-.PHONY: all netlist rtl layout layout-png test signoff dc sine crossings crossing-blocks crossing-dc clean
+.PHONY: all netlist rtl layout layout-png test signoff dc sine accuracy crossings crossing-blocks crossing-dc clean
 
 all: netlist rtl layout
 
@@ -53,6 +53,22 @@ sine: all
 	signoff sim long/sine.toml sine
 	mkdir -p build/sine
 	cp build/signoff/scarp-sine.sim.sine/spec/table.md build/sine/table.md
+
+# simulator accuracy, not in CI: the sine at tt with the whole-circuit truncation tolerance
+# tightened from xtrtol=7 to 2 (several hours; compare with the tt figure of make sine), and the
+# settle and loop1 decks at ss_cold once more with tighter tolerances than their own
+accuracy: all
+	mkdir -p build/accuracy
+	signoff sim signoff/scarp.toml settle loop1 --corner ss_cold --out build/accuracy/blocks; \
+	  echo "exit = $$?" > build/accuracy/blocks.exit
+	tclsh scripts/accuracy.tcl build/accuracy/blocks/spec/settle/ss_cold build/accuracy/settle \
+	  '.options reltol=1e-4' '.options reltol=1e-5' \
+	  'tran 0.1n 2.05u 0 0.2n' 'tran 0.05n 2.05u 0 0.05n' > build/accuracy/settle.txt
+	tclsh scripts/accuracy.tcl build/accuracy/blocks/spec/loop1/ss_cold build/accuracy/loop1 \
+	  '.control' '.options reltol=1e-5 abstol=1e-14 vntol=1e-7\n.control' \
+	  'ac dec 40 1k 10G' 'ac dec 200 1k 10G' > build/accuracy/loop1.txt
+	signoff sim long/accuracy.toml sine --out build/accuracy/sine
+	cat build/accuracy/settle.txt build/accuracy/loop1.txt build/accuracy/sine/spec/table.md
 
 # every block's short bench and the whole-circuit DC rows at the crossings of long/crossings.toml;
 # not in CI. Each run keeps its log under build/crossings/CORNER/, then doc/crossings.md is written.

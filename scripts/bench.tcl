@@ -46,6 +46,19 @@ proc ::bench::settings {} {
     return ".option klu method=gear"
 }
 
+# The truncation tolerance factor of the whole-circuit decks: 7, or the bench parameter xtrtol,
+# with which the accuracy runs of `make accuracy` tighten it.
+proc ::bench::xtrtol {} {
+    if {[info exists ::env(SIGNOFF_XTRTOL)] && $::env(SIGNOFF_XTRTOL) ne {}} {
+        set value $::env(SIGNOFF_XTRTOL)
+        if {![string is double -strict $value] || $value <= 0} {
+            error "xtrtol must be a positive number, not '$value'"
+        }
+        return $value
+    }
+    return 7
+}
+
 # The whole modulator from power-down release, with the input dcin + amplitude*sin(2 pi frequency t)
 # of full scale: writes and runs the deck NAME.sp in the run folder and returns the record, the
 # codes of the count clocks from VALID on, the time window of those clocks and the release time.
@@ -71,7 +84,7 @@ proc ::bench::whole {name dcin wake count {amplitude 0} {frequency 1e5}} {
     puts $fh "[settings]
 .control
 set num_threads=1
-set xtrtol=7
+set xtrtol=[xtrtol]
 save [join $names { }]
 tran 0.2n $tstop 0 10n
 set wr_singlescale
