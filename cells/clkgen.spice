@@ -35,8 +35,11 @@ Xn2 clkp p1di DVSS DVSS DVDD DVDD a2 sky130_fd_sc_hd__nor2_1
 Xd2a a2 DVSS DVSS DVDD DVDD a2a sky130_fd_sc_hd__inv_1
 XC2a a2a DVSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 Xd2b a2a DVSS DVSS DVDD DVDD p2i sky130_fd_sc_hd__inv_2
-* P2D follows the driven P2 line likewise: the DAC switches open after the top-plate switches
-Xd2c P2 DVSS DVSS DVDD DVDD p2dn sky130_fd_sc_hd__inv_1
+* P2D rises with p2i, as early as before, so that the DAC charge has the whole phase to settle,
+* and falls only after the driven P2 line has fallen: the DAC switches open after the top-plate
+* switches. From the P2 line on both edges, P2D rose later and the settle bench read 0.0986 % FS
+* at ss_cold.
+Xd2c p2i P2 DVSS DVSS DVDD DVDD p2dn sky130_fd_sc_hd__nor2_1
 XC2c p2dn DVSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 Xd2d p2dn DVSS DVSS DVDD DVDD p2d_fb sky130_fd_sc_hd__inv_2
 

@@ -201,3 +201,11 @@ phase drivers are inv_4: P1D now starts to fall 0.34 ns (ff_hot) to 0.47 ns (tt)
 off, and the DC error is 0.17 % FS at tt and 0.18 % FS at ff_hot at -0.5 FS (dc bench). The
 own rows sampling_order and dac_order hold both lags on the extracted integ1 at every corner.
 The shields stay.
+
+## Settling margin lost to a later P2D
+With P2D's delay chain started from the driven P2 line on both edges, P2D also rose two driver
+stages later, the DAC charge had that much less of the integration phase, and the settle bench
+read 0.0986 % FS at ss_cold on the extracted integ1 (limit 0.1 %; CI run of commit cca694d on a
+clean clone). P2D's first stage is now a NOR of p2i and the P2 line: it rises with p2i as before
+and falls only after the P2 line has fallen. The settle bench reads 0.0776 % FS at ss_cold
+again (`signoff sim signoff/scarp.toml settle --corner ss_cold`).
