@@ -112,8 +112,8 @@ The whole circuit at typical was reviewed after it landed, with runs the benches
        estimates, against 0.1 % on the extracted layout.
      - high
      - A quarter more OTA current; tight tolerances in the settle bench.
-     - settle bench on the schematic (0.019 %) and on the extracted integ1 (0.078 %, integ1
-       configuration)
+     - settle bench on the schematic (0.019 %) and on the extracted integ1 (0.0776 % at ss_cold,
+       `signoff sim signoff/scarp.toml settle --corner ss_cold` at commit 3ff9d8f)
    * - D2
      - PD from DVDD drives AVDD PMOS gates in the bias: 5.4 uA in power-down with AVDD 1.98 V and
        DVDD 1.62 V at ff_hot.
@@ -154,6 +154,38 @@ The whole circuit at typical was reviewed after it landed, with runs the benches
      - Trapezoidal integration at a loosened truncation tolerance upset the sc_hd flops at ff and
        105 C: release on the wrong edge and one-clock resets mid-run; a sine read 50 dB at ff_hot.
      - high
-     - Gear integration at ngspice's own tolerance in every whole-circuit deck.
-     - own dc rows release_edge and integ_resets at every corner; `make sine` at every corner is
-       built but not run yet (pending list, sine)
+     - Gear integration in every whole-circuit deck, with the truncation tolerance factor
+       xtrtol=7 (ngspice's own tolerance for a deck with d_cosim gave the same dc figures at four
+       times the time, so CI did not finish).
+     - own dc rows release_edge and integ_resets at every corner; `make sine` at every corner
+       (README); `make accuracy` for how far a tighter tolerance moves the sine
+
+Found in drawing integ1
+=======================
+
+Cases that the first extraction of the drawn integ1 showed in the whole circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - shown by
+   * - L1
+     - P1D, two inverters behind P1, fell before the extracted P1 line, so the input switches
+       opened while the top-plate switches conducted: a 2.5 % gain error, 2.08 % FS at ff_hot
+       against 1 % (doc/failures.md).
+     - high
+     - P1D's delay chain starts from the driven P1 line; P2D falls only after the P2 line; inv_4
+       phase drivers; the phase pairs shielded from each other.
+     - own dc rows sampling_order and dac_order at every corner; dc_mean
+   * - L2
+     - A column of dummy capacitors floated; LVS passed because netgen drops a capacitor with
+       both plates on one net.
+     - medium
+     - The ring's row lines reach the last column's contact side.
+     - whole-circuit operating point (it fell back to a transient one); all 30 dummies extract
+       on AVSS

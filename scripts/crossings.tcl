@@ -8,7 +8,7 @@ package require Tcl 8.6
 # figures kept where no row holds them
 set recorded {
     ota_gain {gain_db gain_mid_db}
-    dc       {power_mw vref_v}
+    dc       {power_mw vref_v sample_lag_ns dac_lag_ns}
     pd       {idvdd_ua irefp_ua}
 }
 
@@ -213,7 +213,8 @@ puts $out ""
 puts $out "# Crossings"
 puts $out ""
 puts $out "Each block's short bench and the whole-circuit DC rows run once at the crossings of the"
-puts $out "specification's ranges, outside CI, on the schematic with estimated wire loads and no mismatch."
+puts $out "specification's ranges, outside CI, with no mismatch: integ1 as extracted from its layout, the"
+puts $out "other blocks on the schematic with estimated wire loads."
 puts $out "A row is held to the limit of the sign-off configuration, and a row that the sign-off"
 puts $out "configuration holds at the slow corner alone is held at the slow crossings. Figures that no row"
 puts $out "holds at a crossing are recorded. Slow transistors with low passives run at 1.62 V (headroom,"

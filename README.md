@@ -23,53 +23,93 @@ a 7-bit two's-complement code in -42..42. VALID rises on the 32nd rising CLK edg
 
 ## Results
 
-The figures below come from single-bench runs (`signoff sim signoff/scarp.toml BENCH --corner C`)
-and from `signoff run signoff/integ1.toml`, all made on 2026-12-23 on the sources of commit a5c655c
-or on the working tree just before it. Whole-circuit figures marked "trapezoidal" were made with
-the earlier integration settings (trapezoidal, truncation tolerance loosened seven times), before
-the change to gear integration; they have not been run again under gear yet. The figures of the
-last CI run of the earlier version (about 17 minutes on 8 cores) are in the git history of this
-file. Rows marked pending are listed, with their reasons, in `signoff/pending`.
+Unless a row says otherwise, the figures below come from one CI run (`.ci/run`) of commit 3ff9d8f
+on a clean clone with an empty HOME, on two cores, made on 2026-12-23 (91 minutes); it printed
+`SIGNOFF PASS` for signoff/integ1.toml and `SIGNOFF FAIL` for signoff/scarp.toml, whose failed rows
+were those of the model and the logic, which the pending list holds, and two mismatch rows that it
+found missed (dc_offset_mismatch and flash_offset), which are now on the pending list too. "Extracted" means integ1 as extracted from its
+layout (capacitance only); the other blocks are schematics with estimated wire loads. Rows not yet
+built are listed, with their reasons, in `signoff/pending`.
 
-| row of the specification | limit | result | where | from, run |
+| row of the specification | limit | result | where | from |
 |---|---|---|---|---|
-| first-integrator settling in a 40 ns integration phase | at most 0.1 % FS | 0.0776 % FS | ss_cold | extracted integ1, `signoff run signoff/integ1.toml` |
-| same, schematic with tight tolerances | | 0.0188 % FS | ss_cold | schematic, settle bench |
-| first-integrator supply rejection at 300 kHz | at least 40 dB (stretch 50) | 63.5 dB | tt, no mismatch | extracted integ1, psrr bench; the 20 samples at every corner not yet seen |
-| weighted DC mean at +0.5 FS | at most 1 % FS | 0.0243 % FS | tt | transistors, schematic integ1, trapezoidal |
-| power while converting | at most 4 mW | 1.187 mW | tt, 1.8 V, 27 C | same run |
-| wake-up from overload, -0.97 to +0.97 FS (W2) | at most 1 % FS | 0.0248 % FS | tt | transistors, trapezoidal |
-| power-down analog supply current, clock running | at most 5 uA | 0.0068 uA | ff_hot | transistors, pd bench |
-| bias within 2 % after PD release | at most 2 us | 0.243 us | ss_cold | transistors, startup bench |
-| phase margin of OTA1, differential / common mode | at least 60 / 45 deg | 108.6 / 94.3 deg | ss_cold | loop1 bench |
-| phase margin of OTA2, differential / common mode | at least 60 / 45 deg | 108.2 / 77.2 deg | ss_cold | loop2 bench |
-| OTA DC gain | budget 50 dB | 60.8 dB | ss_cold | ota_gain bench |
+| first-integrator settling in a 40 ns integration phase | at most 0.1 % FS | 0.0785 % FS (integ1 configuration), 0.0776 % FS (whole-chip configuration) | ss_cold | extracted integ1, settle bench |
+| first-integrator supply rejection at 300 kHz, worst of 20 mismatch samples | at least 40 dB (stretch 50) | 59.6 / 59.0 / 60.1 dB | tt / ss_cold / ff_hot | extracted integ1, psrr bench |
+| weighted DC mean at -0.5 and +0.5 FS | at most 1 % FS | 0.173 / 0.082 / 0.194 % FS, worst of the two inputs | tt / ss_cold / ff_hot | transistors, extracted integ1, dc bench |
+| weighted DC mean at -0.875, 0 and +0.875 FS | at most 1 % FS | 0.0364 to 0.2035 % FS | tt | same |
+| weighted DC mean at 0 FS, 5 fixed-seed mismatch samples | at most 1 % FS | missed: -0.085, -0.510, -0.550, +0.389, -1.057 % FS (pending) | tt | same, with mismatch |
+| power while converting | at most 4 mW | 1.201 mW | tt, 1.8 V, 27 C | dc bench at +0.5 FS |
+| wake-up from overload, -0.97 to +0.97 FS (W2) | at most 1 % FS | 0.0946 % FS | tt | dc bench with wake = 1 |
+| power-down analog supply current, clock running | at most 5 uA | 0.0074 uA | ff_hot | pd bench |
+| bias within 2 % after PD release | at most 2 us | 0.243 us | ss_cold | startup bench |
+| phase margin of OTA1, differential / common mode | at least 60 / 45 deg | 99.3 / 94.6 deg | ff_hot / ss_cold | loop1 bench |
+| phase margin of OTA2, differential / common mode | at least 60 / 45 deg | 90.3 / 77.2 deg | ff_hot / ss_cold | loop2 bench |
+| worst flash trip-point error, 20 mismatch samples | at most 15 mV | missed: 15.07 mV, the samples 5.69 to 15.07 mV (pending) | tt | offset bench |
 | peak SNDR, model with extracted parameters | at least 54 dB | pending | | model not built |
 
-The drawn integ1 is 16030 um2 and carries 1365 fF of extracted wiring capacitance
-(`signoff run signoff/integ1.toml`, which passed DRC, LVS and its settling row, and caught the
-planted layout fault). Its layout is in doc/integ1_layout.png.
+Own rows on the whole circuit hold the sequencing and the switch order at every corner: no
+integrator reset after the release, the release within 1.23 ns of a falling CLK edge, the input
+switches starting to open 0.34 ns (ff_hot) to 1.07 ns (ss_cold) after the top-plate switches are
+off, and the DAC switches 0.39 to 1.49 ns after them (dc bench, same CI run). Without that order
+the extracted integ1 read 2.08 % FS at ff_hot (doc/failures.md). The decision gap of the phase
+generator is 8.79 ns at ss_cold (at least 5).
+
+The drawn integ1 is 16591 um2 (`signoff run signoff/integ1.toml`, which passed DRC, LVS and
+extraction and caught the planted layout fault). Its layout is in doc/integ1_layout.png.
 
 Every pin's current in power-down with the clock running, at ff_hot (pd bench, 4 to 6 us after
-the start, after the phases have stopped):
+the start, after the phases have stopped; same CI run):
 
 | pin | equal supplies | DVDD 1.62 V, AVDD 1.98 V | AVDD 1.62 V, DVDD 1.98 V |
 |---|---|---|---|
-| AVDD | 0.0068 uA | 0.0075 uA | 0.0067 uA |
-| DVDD (logic excluded) | 0.0120 uA | 0.0078 uA | 0.0120 uA |
+| AVDD | 0.0074 uA | 0.0076 uA | 0.0065 uA |
+| DVDD (logic excluded) | 0.0134 uA | 0.0087 uA | 0.0135 uA |
 | REFP | 0.34 nA | 0.97 nA | 0.32 nA |
-| REFN | 0.05 nA | 0.86 nA | 0.12 nA |
-| VINP, VINN | 0.05, 0.03 nA | 0.08, 0.21 nA | 0.06, 0.04 nA |
+| REFN | 0.08 nA | 0.86 nA | 0.12 nA |
+| VINP, VINN | 0.05, 0.03 nA | 0.08, 0.22 nA | 0.05, 0.04 nA |
+
+### Transistor sine
+
+`make sine` runs the whole circuit on transistors, with the extracted integ1, for 1024 clocks of a
+0.7 FS (-3.1 dBFS) sine at 107.4 kHz (11 cycles in the record), read with the Hann window of the
+measurement code. At commit 3ff9d8f it read:
+
+| corner | SNDR | time |
+|---|---|---|
+| tt | 62.29 dB | 3.51 s a clock |
+| ss_cold | 58.38 dB | 4.00 s a clock |
+| ff_hot | 58.97 dB | 3.27 s a clock |
+
+Every corner meets the specification's 54 dB. Each figure is one record at one start phase;
+the spread of such records over start phases has not been measured on transistors. Under the
+earlier trapezoidal settings ff_hot read 50 dB, because the clock generator's flops misbehaved
+(the review of the first landing, case D8).
+
+### Accuracy of the simulator settings
+
+`make accuracy` runs the same decks with tighter settings. The settle deck at ss_cold with reltol
+1e-5 instead of 1e-4 and a 0.05 ns step limit instead of 0.2 ns reads 0.0771 % FS against 0.0776 %;
+the loop1 deck at ss_cold with reltol 1e-5 and 200 points a decade instead of 40 reads 109.45 deg
+against 109.42 deg of differential phase margin (both at commit 3ff9d8f, the steps of `make
+accuracy` run one by one).
+The 1024-clock sine at tt with the truncation tolerance factor 2 instead of 7 (long/accuracy.toml)
+had not finished when this was written; it is on the pending list.
+
+### Crossings
 
 The crossings outside CI (slow and cold, fast and hot at low supply, passives against
-transistors) are in doc/crossings.md, with their runs and three open misses. The 1024-clock
-transistor sine (`make sine`) is built but has not been run under gear integration; under the
-earlier settings it read about 61 dB at tt, 60 dB at ss_cold and 50 dB at ff_hot, where the
-clock generator's flops misbehaved (the review of the first landing, case D8).
+transistors) are in doc/crossings.md: every block's bench and the dc bench at -0.5 and +0.5 FS at
+six crossings, run by `make crossings` at commit 3ff9d8f. One row is missed there: the worst flash
+trip-point error without mismatch is 16.2 mV (limit 15 mV) at ss, 1.62 V, -40 C with low res and
+cap; it is on the pending list.
 
-The whole circuit has 805 MOSFETs against a budget of 700. The earlier version ran 2.6 to 3.5 s a
-clock on one core under trapezoidal integration; the review of the first landing (case D8) found
-gear integration about 1.5 times slower on a 187-clock deck.
+### Size and speed
+
+The whole circuit has 878 MOSFETs (counted by flattening the netlist of the dc deck at commit
+3ff9d8f, the sc_hd cells' transistors included), against the plan's budget of 700. On one core
+the dc deck runs 2.9 to 3.5 s a clock in the CI run above (gear integration, truncation
+tolerance factor 7); gear at ngspice's own tolerance for a deck with d_cosim took about 13 s a
+clock (doc/failures.md).
 
 PD must be held high until AVDD and DVDD are both valid: the wake-up counter and the code
 pipeline are reset only by PD. The bias start-up watches the bias current whenever PD is low, so
