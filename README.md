@@ -92,8 +92,10 @@ earlier trapezoidal settings ff_hot read 50 dB, because the clock generator's fl
 the loop1 deck at ss_cold with reltol 1e-5 and 200 points a decade instead of 40 reads 109.45 deg
 against 109.42 deg of differential phase margin (both at commit 3ff9d8f, the steps of `make
 accuracy` run one by one).
-The 1024-clock sine at tt with the truncation tolerance factor 2 instead of 7 (long/accuracy.toml)
-had not finished when this was written; it is on the pending list.
+The 1024-clock sine at tt with the truncation tolerance factor 2 instead of 7 (long/accuracy.toml,
+`signoff sim long/accuracy.toml sine` at commit 3ff9d8f, 4.66 s a clock) reads 60.98 dB against the
+62.29 dB of `make sine`, so the settings move the sine's SNDR by about 1.3 dB, and the transistor
+sines above carry at least that uncertainty.
 
 ### Crossings
 
