@@ -48,7 +48,7 @@ signoff: all
 dc: all
 	signoff sim signoff/scarp.toml dc --corner tt --at dcin=0.5
 
-# the 1024-clock transistor sine at every corner, about an hour and a half on three cores, on the extracted integ1; not in CI
+# the 1024-clock transistor sine at every corner, about 70 minutes on three cores, on the extracted integ1; not in CI
 sine: all
 	signoff sim long/sine.toml sine
 	mkdir -p build/sine

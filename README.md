@@ -136,6 +136,8 @@ Run the tests of the measurement code:
     make test
 
 `make signoff` runs the whole sign-off, as CI does after building from source (`.ci/run`).
+Outside CI, `make sine` (about 70 minutes on three cores), `make crossings` and `make accuracy`
+(several hours) make the long runs of the Results.
 
 ## Layout of the project
 
@@ -144,7 +146,7 @@ Run the tests of the measurement code:
 | cells/ | one SPICE subcircuit a block: bias, ota, cmfb, integ1 and integ1_array, integ2, strongarm, flash, clkgen, dacdrv |
 | xschem/ | the top-level schematic scarp.sch and the block symbols |
 | layout/ | the Magic script that draws integ1 (`make layout`) and the script of its picture |
-| long/ | configurations outside CI: the crossings (`make crossings`) and the transistor sine (`make sine`) |
+| long/ | configurations outside CI: the crossings (`make crossings`), the transistor sine (`make sine`) and the tighter-tolerance sine of `make accuracy` |
 | rtl/ | the cancellation network and wake-up sequencer, scarp_cancel.sv |
 | benches/ | ngspice decks of every bench, the d_cosim wrapper of the logic and the bench sources |
 | scripts/ | Tcl measurement code (measure.tcl), the command benches (dc.tcl) and their common parts |
