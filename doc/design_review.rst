@@ -177,7 +177,8 @@ Cases that the first extraction of the drawn integ1 showed in the whole circuit.
    * - L1
      - P1D, two inverters behind P1, fell before the extracted P1 line, so the input switches
        opened while the top-plate switches conducted: a 2.5 % gain error, 2.08 % FS at ff_hot
-       against 1 % (doc/failures.md).
+       against 1 % (Design failures, "Input switches opening before the top-plate
+       switches").
      - high
      - P1D's delay chain starts from the driven P1 line; P2D falls only after the P2 line; inv_4
        phase drivers; the phase pairs shielded from each other.

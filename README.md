@@ -27,13 +27,13 @@ Unless a row says otherwise, the figures below come from one CI run (`.ci/run`) 
 on a clean clone with an empty HOME, on two cores, made on 2026-12-23 (91 minutes); it printed
 `SIGNOFF PASS` for signoff/integ1.toml and `SIGNOFF FAIL` for signoff/scarp.toml, whose failed rows
 were those of the model and the logic, which the pending list holds, and two mismatch rows that it
-found missed (dc_offset_mismatch and flash_offset), which are now on the pending list too. "Extracted" means integ1 as extracted from its
-layout (capacitance only); the other blocks are schematics with estimated wire loads. Rows not yet
+found missed (dc_offset_mismatch and flash_offset), which are now on the pending list too.
+"Extracted" means integ1 as extracted from its layout (capacitance only); the other blocks are schematics with estimated wire loads. Rows not yet
 built are listed, with their reasons, in `signoff/pending`.
 
 | row of the specification | limit | result | where | from |
 |---|---|---|---|---|
-| first-integrator settling in a 40 ns integration phase | at most 0.1 % FS | 0.0785 % FS (integ1 configuration), 0.0776 % FS (whole-chip configuration) | ss_cold | extracted integ1, settle bench |
+| first-integrator settling in a 40 ns integration phase | at most 0.1 % FS | 0.0785 % FS (integ1 configuration), 0.0776 % FS (signoff/scarp.toml) | ss_cold | extracted integ1, settle bench |
 | first-integrator supply rejection at 300 kHz, worst of 20 mismatch samples | at least 40 dB (stretch 50) | 59.6 / 59.0 / 60.1 dB | tt / ss_cold / ff_hot | extracted integ1, psrr bench |
 | weighted DC mean at -0.5 and +0.5 FS | at most 1 % FS | 0.173 / 0.082 / 0.194 % FS, worst of the two inputs | tt / ss_cold / ff_hot | transistors, extracted integ1, dc bench |
 | weighted DC mean at -0.875, 0 and +0.875 FS | at most 1 % FS | 0.0364 to 0.2035 % FS | tt | same |
@@ -50,8 +50,10 @@ built are listed, with their reasons, in `signoff/pending`.
 Own rows on the whole circuit hold the sequencing and the switch order at every corner: no
 integrator reset after the release, the release within 1.23 ns of a falling CLK edge, the input
 switches starting to open 0.34 ns (ff_hot) to 1.07 ns (ss_cold) after the top-plate switches are
-off, and the DAC switches 0.39 to 1.49 ns after them (dc bench, same CI run). Without that order
-the extracted integ1 read 2.08 % FS at ff_hot (doc/failures.md). The decision gap of the phase
+off, and P2D, which opens the DAC switches through dacdrv, falling 0.39 to 1.49 ns after P2 is
+off (dc bench, same CI run). Without that order
+the extracted integ1 read 2.08 % FS at ff_hot (Design failures, "Input switches opening before
+the top-plate switches"). The decision gap of the phase
 generator is 8.79 ns at ss_cold (at least 5).
 
 The drawn integ1 is 16591 um2 (`signoff run signoff/integ1.toml`, which passed DRC, LVS and
@@ -100,7 +102,7 @@ sines above carry at least that uncertainty.
 ### Crossings
 
 The crossings outside CI (slow and cold, fast and hot at low supply, passives against
-transistors) are in doc/crossings.md: every block's bench and the dc bench at -0.5 and +0.5 FS at
+transistors) are in the Crossings document of doc/: every block's bench and the dc bench at -0.5 and +0.5 FS at
 six crossings, run by `make crossings` at commit 3ff9d8f. One row is missed there: the worst flash
 trip-point error without mismatch is 16.2 mV (limit 15 mV) at ss, 1.62 V, -40 C with low res and
 cap; it is on the pending list.
@@ -111,7 +113,7 @@ The whole circuit has 878 MOSFETs (counted by flattening the netlist of the dc d
 3ff9d8f, the sc_hd cells' transistors included), against the plan's budget of 700. On one core
 the dc deck runs 2.9 to 3.5 s a clock in the CI run above (gear integration, truncation
 tolerance factor 7); gear at ngspice's own tolerance for a deck with d_cosim took about 13 s a
-clock (doc/failures.md).
+clock (Design failures, "Whole circuit at 13 s a clock under gear at the d_cosim tolerance").
 
 PD must be held high until AVDD and DVDD are both valid: the wake-up counter and the code
 pipeline are reset only by PD. The bias start-up watches the bias current whenever PD is low, so
