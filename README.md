@@ -28,8 +28,9 @@ on a clean clone with an empty HOME, on two cores, made on 2026-12-23 (91 minute
 `SIGNOFF PASS` for signoff/integ1.toml and `SIGNOFF FAIL` for signoff/scarp.toml, whose failed rows
 were those of the model and the logic, which the pending list holds, and two mismatch rows that it
 found missed (dc_offset_mismatch and flash_offset), which are now on the pending list too.
-"Extracted" means integ1 as extracted from its layout (capacitance only); the other blocks are schematics with estimated wire loads. Rows not yet
-built are listed, with their reasons, in `signoff/pending`.
+"Extracted" means integ1 as extracted from its layout (capacitance only); the other blocks are
+schematics with estimated wire loads. Rows not yet built are listed, with their reasons, in
+`signoff/pending`.
 
 | row of the specification | limit | result | where | from |
 |---|---|---|---|---|
