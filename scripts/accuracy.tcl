@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # Accuracy of the simulator settings: runs a deck that `signoff sim` wrote (run.sp in a run
 # folder) once more with tightened settings and prints each figure that the bench echoes, as
-# written and tightened. It judges nothing; doc/accuracy.md records the figures.
+# written and tightened. It judges nothing; the README records the figures.
 #
 # usage: tclsh scripts/accuracy.tcl RUN_DIR OUT_DIR FROM TO [FROM TO ...]
 # Every FROM is a piece of text of run.sp, replaced everywhere by TO, in which \n is a new line; a
@@ -57,7 +57,7 @@ close $fh
 
 cd $out
 set started [clock milliseconds]
-if {[catch {exec ngspice -b run.sp >& run.log} message options]} {
+if {[catch {exec ngspice -b run.sp >& run.log} message]} {
     # ngspice exits non-zero on failed analyses; the log says which
     if {![file exists [file join $out run.log]]} {
         puts stderr "accuracy: ngspice did not run: $message"

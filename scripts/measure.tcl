@@ -183,8 +183,9 @@ proc ::measure::release {time rst clk level t_release} {
 
 # Bottom-plate sampling order: for each fall of the phase early through 10 % of vdd in t0..t1,
 # the time from there until the phase late starts to fall (through 90 % of vdd); the smallest such
-# lag. A negative lag means late began to open before early was off. No fall of early in t0..t1,
-# or one with no fall of late after it, is an error.
+# lag, the late phase's fall nearest to each being the one that belongs to it. A negative lag
+# means late began to open before early was off. No fall of early in t0..t1, or no fall of late at
+# all, is an error.
 proc ::measure::phase_lag {time early late vdd t0 t1} {
     CheckLengths phase_lag $time $early $late
     set offs {}

@@ -329,6 +329,11 @@ test release-2.17 {a fall before the power-down release is not the release} -bod
     list [format %.2f [expr {[dict get $result delay] * 1e9}]] [dict get $result resets]
 } -result {1.50 0}
 
+test release-2.18 {rst that never falls fails} -body {
+    lassign [release_record {}] time rst clock
+    ::measure::release $time $rst $clock 0.9 300e-9
+} -returnCodes error -result {release: rst never falls after 3e-07 s}
+
 # sampling order: two phases high from 0 to 40 ns + k*100 ns, 1 ns ramps; late falls d ns after early
 proc phase_record {d} {
     set time {}
@@ -362,11 +367,6 @@ test phase-2.21 {no fall of the early phase in the window fails} -body {
     lassign [phase_record 1.5] time early late
     ::measure::phase_lag $time $early $late 1.8 950e-9 990e-9
 } -returnCodes error -match glob -result {phase_lag: no fall of the early phase*}
-
-test release-2.18 {rst that never falls fails} -body {
-    lassign [release_record {}] time rst clock
-    ::measure::release $time $rst $clock 0.9 300e-9
-} -returnCodes error -result {release: rst never falls after 3e-07 s}
 
 test release-2.19 {unequal lists fail} -body {
     ::measure::release {0 1 2} {1.8 1.8 0} {0 0} 0.9 0.5
