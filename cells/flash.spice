@@ -52,8 +52,9 @@ XCM3 VCM AVSS sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 * and reference gates, and reaches the OTA output and the taps only slowly. Without the 100 fF the
 * dummies' early charge wins and the outer trip points move by 9 to 14 mV. A larger resistor gives
 * less offset but puts a slow doublet into the first integrator's settling: at tt the outer trip
-* point is off by 1.0, 3.7 and 5.9 mV at 20, 10 and 7 kohm, and the settling error at ss_cold is
-* 0.11 % FS at 10 kohm against 0.07 % at 7 kohm (offset and settle benches).
+* point was off by 1.0, 3.7 and 5.9 mV at 20, 10 and 7 kohm with the kick dummies at 0.53 um, and the
+* settling error at ss_cold was 0.11 % FS at 10 kohm against 0.07 % at 7 kohm (offset and settle benches,
+* before the dummies were shortened and OTA1's input pair enlarged).
 * comparator 0: threshold -342.9 mV
 XRSP0 INP GSP0 AVSS sky130_fd_pr__res_high_po_0p35 l=6.69
 XRSN0 INN GSN0 AVSS sky130_fd_pr__res_high_po_0p35 l=6.69

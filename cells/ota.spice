@@ -5,8 +5,11 @@
 XTAIL TAIL VBN AVSS AVSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=10 m=10 ; Vds 0.21 V at ss_cold, Vdsat 0.10 V
 
 * input pair
-XINP FOLDN INP TAIL AVSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; lvt for tail headroom at 0.9 V
-XINN FOLDP INN TAIL AVSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* lvt for tail headroom at 0.9 V. W*L = 40 um^2 a side: the pair's Vt spread sets OTA1's offset, which
+* reaches the DC output unscaled (the first integrator has no offset cancellation); at 10/0.5 the OTA's
+* offset spread was 4.3 mV, at 40/1 2.2 mV. The higher W/L more than pays for the gate load in settling.
+XINP FOLDN INP TAIL AVSS sky130_fd_pr__nfet_01v8_lvt W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XINN FOLDP INN TAIL AVSS sky130_fd_pr__nfet_01v8_lvt W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * top sources, eleven units a side
 * Regular PMOS, not lvt: at Vds = 0.2 V the lvt device has about a fifth of the output resistance.

@@ -23,22 +23,26 @@ XM2 DP RN  S AVSS sky130_fd_pr__nfet_01v8 W=8 L=0.8 ad=2.32 as=2.32 pd=16.58 ps=
 XM3 DN INN S AVSS sky130_fd_pr__nfet_01v8 W=8 L=0.8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM4 DN RP  S AVSS sky130_fd_pr__nfet_01v8 W=8 L=0.8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* kick dummies, 2/3 of each input's area, source and drain on CK
-* An input gains a saturated channel, 2/3 W*L*Cox*(Vgs - Vt), as the tail fires; its dummy loses a
-* triode channel of the same size at the same edge. The gate charge then no longer depends on the gate
-* voltage, which otherwise differs by up to 343 mV across a pair and is drawn unequally through the
-* signal and ladder source impedances.
-XD1 CK INP CK AVSS sky130_fd_pr__nfet_01v8 W=8 L=0.53 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XD2 CK RN  CK AVSS sky130_fd_pr__nfet_01v8 W=8 L=0.53 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XD3 CK INN CK AVSS sky130_fd_pr__nfet_01v8 W=8 L=0.53 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XD4 CK RP  CK AVSS sky130_fd_pr__nfet_01v8 W=8 L=0.53 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* kick dummies, source and drain on CK
+* An input gains a saturated channel as the tail fires; its dummy loses a triode channel at the same
+* edge, so the gate charge depends less on the gate voltage, which differs by up to 343 mV across a
+* pair and is drawn unequally through the signal and ladder source impedances. The first-order
+* charge balance asks for 2/3 of the input's length, but what is left over grows the trip points
+* away from zero in proportion to the threshold. At 0.53 um it was 5.9 mV at the outer threshold at
+* tt and 16.2 mV at ss, 1.62 V, -40 C with low res and cap; at 0.45, 0.30 and 0.25 um the latter read
+* 12.6, 5.0 and 2.1 mV, and 0.30 um keeps every corner and crossing within 5 mV (offset bench).
+XD1 CK INP CK AVSS sky130_fd_pr__nfet_01v8 W=8 L=0.30 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XD2 CK RN  CK AVSS sky130_fd_pr__nfet_01v8 W=8 L=0.30 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XD3 CK INN CK AVSS sky130_fd_pr__nfet_01v8 W=8 L=0.30 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XD4 CK RP  CK AVSS sky130_fd_pr__nfet_01v8 W=8 L=0.30 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * cross-coupled latch
 * DP and DN fall to ground first, and XP, XN then hang near one Vt until the latch takes over. lvt
 * NMOS regenerate from there faster: they cut the ss_cold decision from 4.0 to 2.6 ns.
-* The input stage gain divides their Vt spread by about 4 at the input.
-XM5 XP XN DP AVSS sky130_fd_pr__nfet_01v8_lvt W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XM6 XN XP DN AVSS sky130_fd_pr__nfet_01v8_lvt W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* The input stage gain divides their Vt spread by about 4 at the input; at 6/0.5 rather than 3/0.5
+* the trip points' spread over 20 mismatch samples fell from 3.6 to 3.3 mV (offset bench, tt).
+XM5 XP XN DP AVSS sky130_fd_pr__nfet_01v8_lvt W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XM6 XN XP DN AVSS sky130_fd_pr__nfet_01v8_lvt W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XM7 XP XN AVDD AVDD sky130_fd_pr__pfet_01v8 W=2 L=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM8 XN XP AVDD AVDD sky130_fd_pr__pfet_01v8 W=2 L=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

@@ -137,7 +137,7 @@ foreach {dev w l nf} {
     nfet_01v8_lvt 6 0.15 1      pfet_01v8_lvt 6 0.35 1
     nfet_01v8_lvt 2 0.15 1      pfet_01v8_lvt 2 0.35 1
     nfet_01v8_lvt 1 0.15 1
-    nfet_01v8 4 1 6   nfet_01v8 4 1 10   nfet_01v8 3 0.5 6   nfet_01v8_lvt 5 0.5 4
+    nfet_01v8 4 1 6   nfet_01v8 4 1 10   nfet_01v8 3 0.5 6   nfet_01v8_lvt 10 1 8
     pfet_01v8 17 0.5 11   pfet_01v8 20 0.5 6
 } { devcell $dev $w $l $nf }
 capcell
@@ -366,7 +366,7 @@ foreach x $tshield {
 
 set xo 107.0
 array set obus {AVDD 95.5 AVSS 118.5}
-set ys {R1 -11.0 R2 -33.38 R3 -48.735 R4 -56.065 R5 -64.995 R6 -73.925}
+set ys {R1 -11.0 R2 -33.38 R3 -48.735 R4 -56.065 R5 -67.495 R6 -78.925}
 array set oy $ys
 
 # odd strips up to level lodd, even strips up to level leven
@@ -450,23 +450,28 @@ via 2 133.8 $lc
 gate $r $lc
 tie $r 1 $obus(AVSS)
 
-# R5 input pair, fingers A B B A: FOLDN, TAIL, FOLDP, TAIL, FOLDN
-set qd [fet nfet_01v8_lvt 5 0.5 4 $xo $oy(R5)]
+# R5 input pair, fingers A B B A A B B A: FOLDN on strips 0 4 8, TAIL on the odd ones, FOLDP on 2 6
+set qd [fet nfet_01v8_lvt 10 1 8 $xo $oy(R5)]
 set la [expr {[ringtop $qd] + 0.6}] ; set lb [expr {$la + 0.6}] ; set lc [expr {$lb + 0.6}]
-set t1 [up $qd 1 $la] ; set t3 [up $qd 3 $la]
-hwire m2 $la $t1 $t3 ; via 2 $xo $la
-set f0 [up $qd 0 $lb] ; set f4 [up $qd 4 $lb]
-hwire m2 $lb $f0 $f4 ; via 2 [expr {$xo - 1.0}] $lb
-set f2 [up $qd 2 $lc]
-hwire m2 $lc $f2 [expr {$xo + 1.0}] ; via 2 [expr {$xo + 1.0}] $lc
+set t1 [up $qd 1 $la] ; up $qd 3 $la ; up $qd 5 $la ; set t7 [up $qd 7 $la]
+hwire m2 $la $t1 $t7 ; via 2 $xo $la
+set f0 [up $qd 0 $lb] ; up $qd 4 $lb ; set f8 [up $qd 8 $lb]
+hwire m2 $lb $f0 $f8 ; via 2 [expr {$xo - 1.0}] $lb
+set f2 [up $qd 2 $lc] ; set f6 [up $qd 6 $lc]
+hwire m2 $lc $f2 $f6 ; via 2 [expr {$xo + 1.0}] $lc
 set tail_top $la
+set foldn_in $lb ; set foldp_in $lc
 set d1 [expr {[ringbot $qd] - 0.6}] ; set d2 [expr {$d1 - 0.6}]
-set gb [gate $qd $d1 1 {1 2}]
-reach $d1 $gb $col(sum_n) 4
+set gb1 [gate $qd $d1 1 {1 2}]
+set gb5 [gate $qd $d1 5 {5 6}]
+hwire m2 $d1 $gb1 $gb5
+reach $d1 $gb1 $col(sum_n) 4
 set ga0 [gate $qd $d2 0 {0}]
-set ga3 [gate $qd $d2 3 {3}]
-hwire m2 $d2 $ga0 $ga3
+gate $qd $d2 3 {3 4}
+set ga7 [gate $qd $d2 7 {7}]
+hwire m2 $d2 $ga0 $ga7
 reach $d2 $ga0 $col(sum_p) 4
+set sum_bot $d2
 tie $qd 1 $obus(AVSS)
 
 # R6 tail: AVSS on the even strips, TAIL on the odd
@@ -480,24 +485,26 @@ hwire m2 $lc [gate $td $lc] [expr {$xo + 2.0}]
 pin VBN m2 [expr {$xo + 1.0}] $lc
 tie $td 1 $obus(AVSS)
 
-# OTA verticals
-vwire m3 [expr {$xo - 1.0}] [expr {$fold_top + 0.2}] [expr {$oy(R5) + 4.4}]
-vwire m3 [expr {$xo + 1.0}] [expr {$fold_top + 0.2}] [expr {$oy(R5) + 5.0}]
-vwire m3 [expr {$xo - 3.7}] [expr {$out_top + 0.2}] -79.1
-vwire m3 [expr {$xo + 3.7}] [expr {$out_top + 0.2}] -78.5
+# OTA verticals; the output lines run below the tail
+set out_p_y [expr {[ringbot $td] - 1.86}]
+set out_n_y [expr {$out_p_y - 0.6}]
+vwire m3 [expr {$xo - 1.0}] [expr {$fold_top + 0.2}] [expr {$foldn_in - 0.015}]
+vwire m3 [expr {$xo + 1.0}] [expr {$fold_top + 0.2}] [expr {$foldp_in - 0.015}]
+vwire m3 [expr {$xo - 3.7}] [expr {$out_top + 0.2}] $out_n_y
+vwire m3 [expr {$xo + 3.7}] [expr {$out_top + 0.2}] $out_p_y
 vwire m3 [expr {$xo - 2.5}] [expr {$sink_top + 0.2}] [expr {$sink_bot - 0.2}]
 vwire m3 [expr {$xo + 2.5}] [expr {$sink_top + 0.2}] [expr {$sink_bot - 0.2}]
 vwire m3 $xo [expr {$tail_top + 0.2}] [expr {$oy(R6) + 3.1}]
 foreach b {AVDD AVSS} {
-    vwire m3 $obus($b) -76.0 [expr {$top($b) + 0.2}]
+    vwire m3 $obus($b) [expr {[ringbot $td] + 0.64}] [expr {$top($b) + 0.2}]
     via 2 $obus($b) $top($b)
 }
 
 # outputs: OUTP to the collector below the OTA, OUTN to the CMFB below it
-via 2 [expr {$xo + 3.7}] -78.5
-reach -78.5 [expr {$xo + 3.7}] $col(OUTP) 3
-via 2 [expr {$xo - 3.7}] -79.1
-reach -79.1 [expr {$xo - 3.7}] 133.0 3
+via 2 [expr {$xo + 3.7}] $out_p_y
+reach $out_p_y [expr {$xo + 3.7}] $col(OUTP) 3
+via 2 [expr {$xo - 3.7}] $out_n_y
+reach $out_n_y [expr {$xo - 3.7}] 133.0 3
 
 # --- CMFB -------------------------------------------------------------------------------------
 # Sensing and switched capacitors in one column, mirrored about its middle; switches beside it.
@@ -543,9 +550,10 @@ foreach {yt a b g} $ctgs {
     tie [dict get $t n] -1 $cbus(AVSS)
     tie [dict get $t p] 1 $cbus(AVDD)
 }
-foreach b {TOPP BOTP TOPN BOTN OUTP OUTN VCMFB VBCM} {
+foreach b {TOPP BOTP TOPN BOTN OUTP VCMFB VBCM} {
     vwire m3 $cbus($b) -80.0 1.0
 }
+vwire m3 $cbus(OUTN) [expr {$out_n_y - 0.9}] 1.0
 foreach b {VCM AVSS AVDD P1 P2 RST P1B P2B RSTB} {
     vwire m3 $cbus($b) -62.5 [expr {$top($b) + 0.2}]
     via 2 $cbus($b) $top($b)
@@ -564,10 +572,10 @@ pin P2DB m2 -1.0 -72.8
 
 # --- collectors, top lines and pins ------------------------------------------------------------
 
-vwire m3 $col(OUTP) -79.0 -4.4
+vwire m3 $col(OUTP) [expr {$out_p_y - 0.5}] -4.4
 vwire m3 $col(OUTN) -55.6 -14.0
-vwire m4 $col(sum_n) -69.3 -9.0 1.3
-vwire m4 $col(sum_p) -69.9 -18.6 1.3
+vwire m4 $col(sum_n) [expr {$sum_bot + 0.1}] -9.0 1.3
+vwire m4 $col(sum_p) [expr {$sum_bot - 0.5}] -18.6 1.3
 vwire m4 $col(tpp) -44.1 0.0 1.3
 vwire m4 $col(tpn) -35.1 -23.0 1.3
 pin OUTP m3 $col(OUTP) -30.0

@@ -42,6 +42,10 @@ proc ::bench::sources {root dcin release wake {amplitude 0} {frequency 1e5}} {
 # their states and edges there (the dc rows release_edge and integ_resets watch for it at every
 # corner). Gear at the truncation tolerance that ngspice sets for a deck with d_cosim gave the
 # same dc figures at 13 s a clock, against about 3 s a clock at xtrtol=7.
+#
+# The operating point, in power-down, falls back on a transient of 1 us in 1 ns steps where gmin and
+# source stepping fail (ngspice's own fallback runs 10 us in 100 ns steps). Some mismatch samples
+# need it: at tt, sample 3 at 0 FS spent over 30 minutes in the default fallback, and 20 s in this one.
 proc ::bench::settings {} {
     return ".option klu method=gear"
 }
@@ -85,6 +89,7 @@ proc ::bench::whole {name dcin wake count {amplitude 0} {frequency 1e5}} {
 .control
 set num_threads=1
 set xtrtol=[xtrtol]
+optran 1 1 1 1n 1u 0
 save [join $names { }]
 tran 0.2n $tstop 0 10n
 set wr_singlescale

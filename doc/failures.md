@@ -209,3 +209,54 @@ read 0.0986 % FS at ss_cold on the extracted integ1 (limit 0.1 %; CI run of comm
 clean clone). P2D's first stage is now a NOR of p2i and the P2 line: it rises with p2i as before
 and falls only after the P2 line has fallen. The settle bench reads 0.0776 % FS at ss_cold
 again (`signoff sim signoff/scarp.toml settle --corner ss_cold`).
+
+## OTA1's offset at the DC output
+The own dc row at 0 FS over 5 fixed-seed mismatch samples at tt read -0.085, -0.510, -0.550,
++0.389 and -1.057 % FS (CI run of commit 3ff9d8f; limit 1 %). The first integrator has no offset
+cancellation, so OTA1's input offset reaches the output unscaled. Operating points of the OTA
+alone in unity feedback over 80 seeds (an exploratory deck, not kept in the project) put its
+offset spread at 4.3 mV; with the input pair's mismatch made negligible it fell to 1.3 mV, so the
+10/0.5 lvt pair carried most of it. First attempt: the pair at 40/1 a side, four times the W*L
+at twice the W/L. The OTA's spread fell to 2.2 mV, and the higher gm more than paid for the
+larger gate: the schematic settle bench at ss_cold read 0.002 % FS against 0.011 %, and phase
+margin at ss_cold stayed at 106 deg (loop1) and 99 deg (loop2). Top sources at 34/1 as well took
+the spread to 1.7 mV but would double the sources' row in the layout and the bias replica with it;
+they were not taken. The drawn pair is eight fingers of 10/1 as A B B A A B B A, and the rows
+below it moved down 5 um. The extracted integ1 settles to 0.037 % FS at ss_cold
+(`signoff run signoff/integ1.toml`, before the comparator change below). Four of the five samples
+at 0 FS then read 0.249, 0.361, 0.128 and 0.043 % FS (dc bench, `--samples 5`); the fifth is the
+next entry.
+
+## A mismatch sample's operating point (whole circuit)
+With the 40/1 pair, mismatch sample 3 at 0 FS failed gmin and source stepping, and ngspice's
+transient fallback (100 ns steps over 10 us) ran for over 40 minutes before it was stopped; the
+dc bench is allowed 60. The whole-circuit decks now set that fallback to 1 us in 1 ns steps
+(`optran 1 1 1 1n 1u 0`), which found the operating point in about 20 s; where gmin or source
+stepping succeeds, nothing changes. Open: the start state moves the figure at zero input. Sample
+4, whose operating point also needed the fallback, read +0.128 % FS after the default fallback
+and -0.434 % FS after the short one (dc bench at 0 FS, same netlist and seed); its stage-1 codes
+before VALID were constant at -12 in one run and +12 in the other. Not analysed further.
+
+## Flash trip points: kick-back gain error and mismatch spread
+Without mismatch, the flash trip points were off in proportion to the threshold: +5.9 mV at the
+outer threshold at tt and +16.2 mV at ss, 1.62 V, -40 C with low res and cap, over the 15 mV of
+flash_offset (make crossings at commit 3ff9d8f). With mismatch, 20 fixed-seed samples at tt read
+up to 15.07 mV, a spread of 3.6 mV a comparator (CI run of commit 3ff9d8f). The attempts, each on
+the offset bench (tt with 20 samples, and without mismatch at the corners and crossings):
+1. Input pairs and their dummies at twice the width, 16/0.8: more kick; the outer error at tt
+   rose to 10.2 mV without mismatch and 17.3 mV with it. Not kept.
+2. Latch NMOS at 6/0.5 rather than 3/0.5: worst sample 13.7 mV, spread 3.3 mV; the error without
+   mismatch did not change.
+3. Kick dummies shortened. The gain error fell with the dummies' length (ss, low res and cap,
+   without mismatch: 16.2, 12.6, 5.0 and 2.1 mV at 0.53, 0.45, 0.30 and 0.25 um; at 0.25 um the
+   errors change sign at the fast corners). At 0.30 um every corner and crossing stays within
+   5.0 mV (the worst at ss, low res and cap, -40 C); with the wider latch added, tt, ss_cold and
+   ff_hot stay within 3.3 mV, and the extracted integ1 settles to 0.011 % FS at ss_cold, the
+   smaller dummies loading OTA1 less.
+   The 20 samples read 4.35 to 17.52 mV: sample 5's comparator 6 has +14.5 mV from its draw, which
+   the old design's -4.35 mV at that threshold had partly cancelled. This is the design kept.
+4. Input pairs at 16/0.8 with dummies retuned to 0.35 um and the wider latch: spread 2.6 mV and
+   worst sample 15.7 mV, but 11.3 mV without mismatch at ss, low res and cap, -40 C, and the
+   extracted settling at ss_cold 0.067 % FS; with the gate resistors at 10 kohm as well it read
+   0.11 % FS. Not kept.
+flash_offset stays on the pending list with the figure of the kept design.
