@@ -129,18 +129,83 @@ wrdata [file join $dir $name.txt] [join $names { }]
     return [dict create record $record codes $window t0 $t0 t1 $t1 restart $restart]
 }
 
-proc ::bench::ngspice {deck log} {
-    if {[catch {exec ngspice -b $deck >& $log} message]} {
-        error "ngspice failed on $deck (see $log): [string range $message 0 200]"
+# Runs ngspice on a deck, its output in log, and fails on ngspice's own error messages.
+# The Icarus bridge of d_cosim (ivlng.so) hands control between ngspice and VVP with condition
+# variables that have no predicate; now and then both threads end up waiting on each other at the
+# start of the transient, and ngspice sleeps for ever with no CPU time spent (seen under load on
+# 16 ngspice runs on 8 cores). Such a run is stopped and started again, at most twice; the
+# simulation is deterministic, so the run that finishes gives the same figures. A deadlock is
+# declared after [deadlock_polls] polls in a row, 2 s apart, in which every thread of ngspice waits
+# on a futex and its CPU time has not moved.
+proc ::bench::deadlock_polls {} { return 15 }
+
+proc ::bench::ngspice {deck log {command {ngspice -b}}} {
+    set out [open $log w]
+    for {set attempt 1} {$attempt <= 3} {incr attempt} {
+        set chan [open "|$command [list $deck] 2>@1" r]
+        fconfigure $chan -blocking 0
+        set id [pid $chan]
+        set text {}
+        set stuck 0
+        set ticks -1
+        while {1} {
+            set data [read $chan]
+            append text $data
+            puts -nonewline $out $data
+            if {[eof $chan]} { break }
+            after 2000
+            set now [cpu_ticks $id]
+            if {$now >= 0 && $now == $ticks && [all_waiting $id]} { incr stuck } else { set stuck 0 }
+            set ticks $now
+            if {$stuck >= [deadlock_polls]} { break }
+        }
+        if {$stuck >= [deadlock_polls]} {
+            catch {exec kill -KILL $id}
+            catch {close $chan}
+            puts $out "\nbench: attempt $attempt of ngspice on $deck deadlocked (every thread waiting on a\
+                futex, no CPU time for [deadlock_polls] polls); stopped it"
+            flush $out
+            continue
+        }
+        close $out
+        fconfigure $chan -blocking 1
+        if {[catch {close $chan} message]} {
+            error "ngspice failed on $deck (see $log): [string range $message 0 200]"
+        }
+        foreach pattern {{timestep too small} {doAnalyses: } {Error on line} {simulation(s) aborted}} {
+            if {[string first $pattern $text] >= 0} {
+                error "ngspice reported '$pattern' on $deck (see $log)"
+            }
+        }
+        return
     }
-    set fh [open $log]
+    close $out
+    error "ngspice deadlocked three times on $deck (see $log)"
+}
+
+# CPU time of a process in clock ticks, or -1 where /proc does not have it
+proc ::bench::cpu_ticks {id} {
+    if {[catch {open /proc/$id/stat} fh]} { return -1 }
     set text [read $fh]
     close $fh
-    foreach pattern {{timestep too small} {doAnalyses: } {Error on line} {simulation(s) aborted}} {
-        if {[string first $pattern $text] >= 0} {
-            error "ngspice reported '$pattern' on $deck (see $log)"
-        }
+    # the fields after the command name, which is in parentheses
+    set fields [split [string trim [string range $text [expr {[string last ")" $text] + 2}] end]]]
+    return [expr {[lindex $fields 11] + [lindex $fields 12]}]
+}
+
+# 1 if every thread of the process sleeps in a futex wait
+proc ::bench::all_waiting {id} {
+    set tasks [glob -nocomplain -directory /proc/$id/task *]
+    if {$tasks eq {}} { return 0 }
+    foreach task $tasks {
+        if {[catch {
+            set fh [open $task/wchan]
+            set wchan [read $fh]
+            close $fh
+        }]} { return 0 }
+        if {[string first futex $wchan] < 0} { return 0 }
     }
+    return 1
 }
 
 # Times at which wave crosses level in either direction, interpolated.

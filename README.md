@@ -134,7 +134,7 @@ Set up and convert a DC input of half full scale on the whole circuit at typical
 It converts correctly but ends in make's Error 1 for now, because `signoff sim` counts the
 model_agreement row, which has no figure until the dc bench runs the model.
 
-Run the tests of the measurement code:
+Run the tests of the measurement code and of the benches' ngspice runner:
 
     make test
 
@@ -153,6 +153,6 @@ Outside CI, `make sine` (about 70 minutes on three cores), `make crossings` and 
 | rtl/ | the cancellation network and wake-up sequencer, scarp_cancel.sv |
 | benches/ | ngspice decks of every bench, the d_cosim wrapper of the logic and the bench sources |
 | scripts/ | Tcl measurement code (measure.tcl), the command benches (dc.tcl) and their common parts |
-| tests/ | tcltest cases of the measurement code; tests/cases holds their small inputs; tests/faults the planted faults |
+| tests/ | tcltest cases of the measurement code and of the benches' ngspice runner; tests/cases holds their small inputs and stand-in processes; tests/faults the planted faults |
 | signoff/ | the sign-off configuration, its copy of the locked limits, and the pending list |
 | doc/ | the design review table, the notes on design failures, the crossings table and the layout picture |

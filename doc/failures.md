@@ -260,3 +260,18 @@ the offset bench (tt with 20 samples, and without mismatch at the corners and cr
    extracted settling at ss_cold 0.067 % FS; with the gate resistors at 10 kohm as well it read
    0.11 % FS. Not kept.
 flash_offset stays on the pending list with the figure of the kept design.
+
+## Whole-circuit runs that never finished (d_cosim's Icarus bridge)
+In a CI run of commit 38d7807 that shared eight cores with `make crossings` (about 16 ngspice
+runs at once), five whole-circuit dc runs stopped at the start of the transient and stayed there
+for over 40 minutes with 2 to 3 s of CPU time each. A debugger showed both threads of ngspice in
+pthread_cond_wait: ngspice in the bridge's cr_yield_to_sim, called from the d_cosim step, and the
+VVP thread in run_vvp (ivlng.so, ngspice's Icarus bridge). The bridge's condition variables have
+no predicate, so a wake-up that comes early or gets lost leaves each side waiting for the other.
+The same deck without the operating-point setting of the entry above also hung, one of 16 copies
+run at once, so that setting is not the cause. The bench's ngspice runner now watches every
+whole-circuit run: a run in which every thread waits on a futex and no CPU time is spent over 15
+polls 2 s apart is stopped and started again, at most twice, and a third deadlock fails the bench.
+The planted cases in tests/bench.test hold it (a stand-in process that deadlocks, one that
+finishes, one that fails). The pd bench is a plain deck run by `signoff` and has no such watch; a
+deadlock there ends in the bench's time-out, which fails.
