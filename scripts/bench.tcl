@@ -133,15 +133,17 @@ wrdata [file join $dir $name.txt] [join $names { }]
 # The Icarus bridge of d_cosim (ivlng.so) hands control between ngspice and VVP with condition
 # variables that have no predicate; now and then both threads end up waiting on each other at the
 # start of the transient, and ngspice sleeps for ever with no CPU time spent (seen under load on
-# 16 ngspice runs on 8 cores). Such a run is stopped and started again, at most twice; the
-# simulation is deterministic, so the run that finishes gives the same figures. A deadlock is
-# declared after [deadlock_polls] polls in a row, 2 s apart, in which every thread of ngspice waits
-# on a futex and its CPU time has not moved.
+# 16 ngspice runs on 8 cores, and in CI: one deck deadlocked three times in a row). Such a run is
+# stopped and started again, up to [deadlock_attempts] attempts in all; the simulation is
+# deterministic, so the run that finishes gives the same figures. A deadlock is declared after
+# [deadlock_polls] polls in a row, 2 s apart, in which every thread of ngspice waits on a futex and
+# its CPU time has not moved.
 proc ::bench::deadlock_polls {} { return 15 }
+proc ::bench::deadlock_attempts {} { return 8 }
 
 proc ::bench::ngspice {deck log {command {ngspice -b}}} {
     set out [open $log w]
-    for {set attempt 1} {$attempt <= 3} {incr attempt} {
+    for {set attempt 1} {$attempt <= [deadlock_attempts]} {incr attempt} {
         set chan [open "|$command [list $deck] 2>@1" r]
         fconfigure $chan -blocking 0
         set id [pid $chan]
@@ -180,7 +182,7 @@ proc ::bench::ngspice {deck log {command {ngspice -b}}} {
         return
     }
     close $out
-    error "ngspice deadlocked three times on $deck (see $log)"
+    error "ngspice deadlocked [deadlock_attempts] times on $deck (see $log)"
 }
 
 # CPU time of a process in clock ticks, or -1 where /proc does not have it

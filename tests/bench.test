@@ -31,18 +31,22 @@ test bench-1.3 {ngspice's own error messages fail the run} -body {
     bench::ngspice step $log {sh -c {echo "doAnalyses: TRAN:  Timestep too small"}}
 } -returnCodes error -match glob -result "ngspice reported 'doAnalyses: ' on step *"
 
-# Fewer polls keep this case short; the deadlock is the same.
-test bench-1.4 {a deadlocked run is stopped and started again, and three deadlocks fail} -setup {
+# Fewer polls and attempts keep this case short; the deadlock is the same.
+test bench-1.4 {a deadlocked run is stopped and started again, and the last allowed deadlock fails} -setup {
     rename bench::deadlock_polls saved_polls
     proc bench::deadlock_polls {} { return 2 }
+    rename bench::deadlock_attempts saved_attempts
+    proc bench::deadlock_attempts {} { return 3 }
 } -body {
     set log [file join $scratch deadlock.log]
     set code [catch {bench::ngspice [file join $cases deadlock.py] $log python3} message]
     set notes [regexp -all {deadlocked \(every thread waiting} [slurp $log]]
-    list $code [string match "ngspice deadlocked three times on *" $message] $notes
+    list $code [string match "ngspice deadlocked 3 times on *" $message] $notes
 } -cleanup {
     rename bench::deadlock_polls {}
     rename saved_polls bench::deadlock_polls
+    rename bench::deadlock_attempts {}
+    rename saved_attempts bench::deadlock_attempts
 } -result {1 1 3}
 
 removeDirectory bench_runs

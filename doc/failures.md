@@ -266,12 +266,17 @@ In a CI run of commit 38d7807 that shared eight cores with `make crossings` (abo
 runs at once), five whole-circuit dc runs stopped at the start of the transient and stayed there
 for over 40 minutes with 2 to 3 s of CPU time each. A debugger showed both threads of ngspice in
 pthread_cond_wait: ngspice in the bridge's cr_yield_to_sim, called from the d_cosim step, and the
-VVP thread in run_vvp (ivlng.so, ngspice's Icarus bridge). The bridge's condition variables have
-no predicate, so a wake-up that comes early or gets lost leaves each side waiting for the other.
+VVP thread in run_vvp (ivlng.so, ngspice's Icarus bridge). In the bridge's sources
+(coroutine_shim.h and icarus_shim.c of ngspice, as read) the hand-over between the two threads
+waits on condition variables with no predicate, so a wake-up sent before the other side waits is
+lost and each side then waits for the other (a likely cause, not proven).
 The same deck without the operating-point setting of the entry above also hung, one of 16 copies
 run at once, so that setting is not the cause. The bench's ngspice runner now watches every
 whole-circuit run: a run in which every thread waits on a futex and no CPU time is spent over 15
-polls 2 s apart is stopped and started again, at most twice, and a third deadlock fails the bench.
-The planted cases in tests/bench.test hold it (a stand-in process that deadlocks, one that
-finishes, one that fails). The pd bench is a plain deck run by `signoff` and has no such watch; a
+polls 2 s apart is stopped and started again, up to eight attempts in all, and the eighth deadlock
+fails the bench. Three attempts were not enough: in the CI run of commit 96ce69e (five cores, with
+`make crossings` on the other three) the dc deck at tt and +0.5 FS deadlocked three times in a row,
+and in eight copies of that deck started together on an idle machine one deadlocked. The planted
+cases in tests/bench.test hold the runner (a stand-in process that deadlocks, one that finishes,
+one that fails, one that reports an ngspice error). The pd bench is a plain deck run by `signoff` and has no such watch; a
 deadlock there ends in the bench's time-out, which fails.
