@@ -10,11 +10,24 @@ proc ::bench::env {name} {
 }
 
 # everything above the listed cells: integ2, flash, the logic and the top level
+# ngspice reads the deck in lower case, the d_cosim model's sim_args included, so the compiled logic
+# is reached through a link in the run folder, named in lower case, from ngspice started there.
 proc ::bench::includes {root} {
-    set cosim [file join [env DIR] scarp_cancel_cosim.spice]
+    set dir [env DIR]
+    set cosim [file join $dir scarp_cancel_cosim.spice]
+    set vvp [file join $root build rtl scarp_cancel_cosim]
+    if {![file isfile $vvp]} {
+        error "$vvp is missing: run make first"
+    }
+    set link [file join $dir logic.vvp]
+    file delete $link
+    file link -symbolic $link $vvp
     set in [open [file join $root benches scarp_cancel_cosim.spice]]
-    set text [string map [list {$ROOT} $root] [read $in]]
+    set text [string map [list {$ROOT/build/rtl/scarp_cancel_cosim} ./logic.vvp] [read $in]]
     close $in
+    if {[string first ./logic.vvp $text] < 0} {
+        error "benches/scarp_cancel_cosim.spice no longer names \$ROOT/build/rtl/scarp_cancel_cosim"
+    }
     set out [open $cosim w]
     puts -nonewline $out $text
     close $out
@@ -129,60 +142,58 @@ wrdata [file join $dir $name.txt] [join $names { }]
     return [dict create record $record codes $window t0 $t0 t1 $t1 restart $restart]
 }
 
-# Runs ngspice on a deck, its output in log, and fails on ngspice's own error messages.
-# The Icarus bridge of d_cosim (ivlng.so) hands control between ngspice and VVP with condition
-# variables that have no predicate; now and then both threads end up waiting on each other at the
-# start of the transient, and ngspice sleeps for ever with no CPU time spent (seen under load on
-# 16 ngspice runs on 8 cores, and in CI: one deck deadlocked three times in a row). Such a run is
-# stopped and started again, up to [deadlock_attempts] attempts in all; the simulation is
-# deterministic, so the run that finishes gives the same figures. A deadlock is declared after
-# [deadlock_polls] polls in a row, 2 s apart, in which every thread of ngspice waits on a futex and
-# its CPU time has not moved.
+# Runs ngspice on a deck, from the deck's folder, its output in log, and fails on ngspice's own
+# error messages and on a logic bridge that could not load the compiled logic.
+# A run whose every thread waits on a futex while no CPU time is spent, over [deadlock_polls] polls
+# 2 s apart, is stopped and fails. d_cosim's Icarus bridge (ivlng.so) ended that way, both threads
+# in pthread_cond_wait, whenever VVP could not open the compiled logic; ngspice had read its path
+# in lower case (Design failures, "Whole-circuit runs that never finished").
 proc ::bench::deadlock_polls {} { return 15 }
-proc ::bench::deadlock_attempts {} { return 8 }
 
 proc ::bench::ngspice {deck log {command {ngspice -b}}} {
     set out [open $log w]
-    for {set attempt 1} {$attempt <= [deadlock_attempts]} {incr attempt} {
-        set chan [open "|$command [list $deck] 2>@1" r]
-        fconfigure $chan -blocking 0
-        set id [pid $chan]
-        set text {}
-        set stuck 0
-        set ticks -1
-        while {1} {
-            set data [read $chan]
-            append text $data
-            puts -nonewline $out $data
-            if {[eof $chan]} { break }
-            after 2000
-            set now [cpu_ticks $id]
-            if {$now >= 0 && $now == $ticks && [all_waiting $id]} { incr stuck } else { set stuck 0 }
-            set ticks $now
-            if {$stuck >= [deadlock_polls]} { break }
-        }
+    set here [pwd]
+    cd [file dirname [file normalize $deck]]
+    set failed [catch {open "|$command [list [file normalize $deck]] 2>@1" r} chan]
+    cd $here
+    if {$failed} {
+        close $out
+        error "could not start ngspice on $deck: $chan"
+    }
+    fconfigure $chan -blocking 0
+    set id [pid $chan]
+    set text {}
+    set stuck 0
+    set ticks -1
+    while {1} {
+        set data [read $chan]
+        append text $data
+        puts -nonewline $out $data
+        if {[eof $chan]} { break }
+        after 2000
+        set now [cpu_ticks $id]
+        if {$now >= 0 && $now == $ticks && [all_waiting $id]} { incr stuck } else { set stuck 0 }
+        set ticks $now
         if {$stuck >= [deadlock_polls]} {
             catch {exec kill -KILL $id}
             catch {close $chan}
-            puts $out "\nbench: attempt $attempt of ngspice on $deck deadlocked (every thread waiting on a\
-                futex, no CPU time for [deadlock_polls] polls); stopped it"
-            flush $out
-            continue
+            puts $out "\nbench: ngspice deadlocked on $deck (every thread waiting on a futex, no CPU time\
+                for [deadlock_polls] polls); stopped it"
+            close $out
+            error "ngspice deadlocked on $deck (see $log)"
         }
-        close $out
-        fconfigure $chan -blocking 1
-        if {[catch {close $chan} message]} {
-            error "ngspice failed on $deck (see $log): [string range $message 0 200]"
-        }
-        foreach pattern {{timestep too small} {doAnalyses: } {Error on line} {simulation(s) aborted}} {
-            if {[string first $pattern $text] >= 0} {
-                error "ngspice reported '$pattern' on $deck (see $log)"
-            }
-        }
-        return
     }
     close $out
-    error "ngspice deadlocked [deadlock_attempts] times on $deck (see $log)"
+    fconfigure $chan -blocking 1
+    if {[catch {close $chan} message]} {
+        error "ngspice failed on $deck (see $log): [string range $message 0 200]"
+    }
+    foreach pattern {{timestep too small} {doAnalyses: } {Error on line} {simulation(s) aborted}
+        {Unable to open input file} {Icarus shim failed}} {
+        if {[string first $pattern $text] >= 0} {
+            error "ngspice reported '$pattern' on $deck (see $log)"
+        }
+    }
 }
 
 # CPU time of a process in clock ticks, or -1 where /proc does not have it

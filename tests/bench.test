@@ -31,23 +31,24 @@ test bench-1.3 {ngspice's own error messages fail the run} -body {
     bench::ngspice step $log {sh -c {echo "doAnalyses: TRAN:  Timestep too small"}}
 } -returnCodes error -match glob -result "ngspice reported 'doAnalyses: ' on step *"
 
-# Fewer polls and attempts keep this case short; the deadlock is the same.
-test bench-1.4 {a deadlocked run is stopped and started again, and the last allowed deadlock fails} -setup {
+# Fewer polls keep this case short; the deadlock is the same.
+test bench-1.4 {a deadlocked run is stopped and fails} -setup {
     rename bench::deadlock_polls saved_polls
     proc bench::deadlock_polls {} { return 2 }
-    rename bench::deadlock_attempts saved_attempts
-    proc bench::deadlock_attempts {} { return 3 }
 } -body {
     set log [file join $scratch deadlock.log]
     set code [catch {bench::ngspice [file join $cases deadlock.py] $log python3} message]
-    set notes [regexp -all {deadlocked \(every thread waiting} [slurp $log]]
-    list $code [string match "ngspice deadlocked 3 times on *" $message] $notes
+    list $code [string match "ngspice deadlocked on *" $message] \
+        [regexp -all {deadlocked on .* \(every thread waiting} [slurp $log]]
 } -cleanup {
     rename bench::deadlock_polls {}
     rename saved_polls bench::deadlock_polls
-    rename bench::deadlock_attempts {}
-    rename saved_attempts bench::deadlock_attempts
-} -result {1 1 3}
+} -result {1 1 1}
+
+test bench-1.5 {a logic bridge that could not open the compiled logic fails the run} -body {
+    set log [file join $scratch bridge.log]
+    bench::ngspice vvp $log {sh -c {echo "/tmp/a/logic: Unable to open input file."}}
+} -returnCodes error -match glob -result "ngspice reported 'Unable to open input file' on vvp *"
 
 removeDirectory bench_runs
 cleanupTests

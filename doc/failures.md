@@ -276,7 +276,7 @@ whole-circuit run: a run in which every thread waits on a futex and no CPU time 
 polls 2 s apart is stopped and started again, up to eight attempts in all, and the eighth deadlock
 fails the bench. Three attempts were not enough: in the CI run of commit 96ce69e (five cores, with
 `make crossings` on the other three) the dc deck at tt and +0.5 FS deadlocked three times in a row,
-and in eight copies of that deck started together on an idle machine one deadlocked. The planted
+and of eight copies of that deck run beside that CI run, one deadlocked. The planted
 cases in tests/bench.test hold the runner (a stand-in process that deadlocks, one that finishes,
 one that fails, one that reports an ngspice error). The pd bench is a plain deck run by `signoff` and has no such watch; a
 deadlock there ends in the bench's time-out, which fails.
