@@ -261,22 +261,21 @@ the offset bench (tt with 20 samples, and without mismatch at the corners and cr
    0.11 % FS. Not kept.
 flash_offset stays on the pending list with the figure of the kept design.
 
-## Whole-circuit runs that never finished (d_cosim's Icarus bridge)
-In a CI run of commit 38d7807 that shared eight cores with `make crossings` (about 16 ngspice
-runs at once), five whole-circuit dc runs stopped at the start of the transient and stayed there
-for over 40 minutes with 2 to 3 s of CPU time each. A debugger showed both threads of ngspice in
-pthread_cond_wait: ngspice in the bridge's cr_yield_to_sim, called from the d_cosim step, and the
-VVP thread in run_vvp (ivlng.so, ngspice's Icarus bridge). In the bridge's sources
-(coroutine_shim.h and icarus_shim.c of ngspice, as read) the hand-over between the two threads
-waits on condition variables with no predicate, so a wake-up sent before the other side waits is
-lost and each side then waits for the other (a likely cause, not proven).
-The same deck without the operating-point setting of the entry above also hung, one of 16 copies
-run at once, so that setting is not the cause. The bench's ngspice runner now watches every
-whole-circuit run: a run in which every thread waits on a futex and no CPU time is spent over 15
-polls 2 s apart is stopped and started again, up to eight attempts in all, and the eighth deadlock
-fails the bench. Three attempts were not enough: in the CI run of commit 96ce69e (five cores, with
-`make crossings` on the other three) the dc deck at tt and +0.5 FS deadlocked three times in a row,
-and of eight copies of that deck run beside that CI run, one deadlocked. The planted
-cases in tests/bench.test hold the runner (a stand-in process that deadlocks, one that finishes,
-one that fails, one that reports an ngspice error). The pd bench is a plain deck run by `signoff` and has no such watch; a
-deadlock there ends in the bench's time-out, which fails.
+## Whole-circuit runs that never finished, or never saw VALID (the logic's path)
+In CI runs of commits 38d7807 and 96ce69e on clean clones in /tmp/ci_A and /tmp/ci_B, whole-circuit
+dc runs either stopped at the start of the transient for over 40 minutes with 2 to 3 s of CPU time
+(a debugger showed both threads of ngspice in pthread_cond_wait: ngspice in cr_yield_to_sim of
+d_cosim's Icarus bridge ivlng.so, the VVP thread in run_vvp) or finished with "first_valid: valid
+never goes high". Every one of their logs had "/tmp/ci_b/build/rtl/scarp_cancel_cosim: Unable to
+open input file": ngspice reads the deck in lower case, and the d_cosim model's sim_args held the
+clone's absolute path, so a project path with a capital letter lost the logic. VVP then ended at
+once; in the bridge's sources (coroutine_shim.h and icarus_shim.c of ngspice, as read) the
+hand-over between the threads waits on condition variables with no predicate, and a run either went
+on with the logic's outputs stuck or hung (a likely account of the hang, not proven). Each
+whole-circuit deck now reaches the compiled logic through a link named logic.vvp in its run folder,
+and ngspice starts there; the deck benches that signoff runs (pd) already got such a link from
+signoff. The bench's ngspice runner now fails a run whose log says that VVP could not open its
+input or that the bridge failed, and stops and fails a run in which every thread waits on a futex
+and no CPU time is spent over 15 polls 2 s apart, rather than waiting for the bench's time-out.
+tests/bench.test holds the runner with stand-in processes (one that finishes, one that fails, one
+that reports an ngspice error, one that deadlocks, one that prints VVP's message).
