@@ -67,7 +67,9 @@ circuit or a wrong code is flagged valid; medium means a figure is misread.
      - Flash offsets of a quarter LSB give g*E1 = 0.86 at g = 4, not 0.72.
      - medium
      - Worst flash offset at most 15 mV; G2 = 0.35; g = 5 only with a smaller worst offset.
-     - offset bench with fixed-seed mismatch; the model's largest g*E1 (not built yet)
+     - offset bench with fixed-seed mismatch: 17.52 mV worst of 20 samples at tt, on the pending
+       list (CI run of commit 60f7314); without mismatch every corner and crossing within 4.8 mV
+       (make crossings at commit 96ce69e); the model's largest g*E1 (not built yet)
    * - R9
      - About 900 MOSFETs and 400 time points a clock make a 1024-clock transistor sine take 40 to
        90 minutes.
@@ -111,9 +113,11 @@ The whole circuit at typical was reviewed after it landed, with runs the benches
      - Settling 0.069 % FS at ss_cold on the schematic, about 0.098 % with first extraction
        estimates, against 0.1 % on the extracted layout.
      - high
-     - A quarter more OTA current; tight tolerances in the settle bench.
+     - A quarter more OTA current; tight tolerances in the settle bench; later OTA1's input pair
+       at 40/1 (for its offset, with more gm) and shorter comparator kick dummies (less load).
      - settle bench on the schematic (0.019 %) and on the extracted integ1 (0.0776 % at ss_cold,
-       `signoff sim signoff/scarp.toml settle --corner ss_cold` at commit 3ff9d8f)
+       `signoff sim signoff/scarp.toml settle --corner ss_cold` at commit 3ff9d8f; 0.034 % at
+       ff_hot and 0.011 % at ss_cold in the CI run of commit 60f7314)
    * - D2
      - PD from DVDD drives AVDD PMOS gates in the bias: 5.4 uA in power-down with AVDD 1.98 V and
        DVDD 1.62 V at ff_hot.

@@ -23,41 +23,41 @@ a 7-bit two's-complement code in -42..42. VALID rises on the 32nd rising CLK edg
 
 ## Results
 
-Unless a row says otherwise, the figures below come from one CI run (`.ci/run`) of commit 3ff9d8f
-on a clean clone with an empty HOME, on two cores, made on 2026-12-23 (91 minutes); it printed
-`SIGNOFF PASS` for signoff/integ1.toml and `SIGNOFF FAIL` for signoff/scarp.toml, whose failed rows
-were those of the model and the logic, which the pending list holds, and two mismatch rows that it
-found missed (dc_offset_mismatch and flash_offset), which are now on the pending list too.
+Unless a row says otherwise, the figures below come from one CI run (`.ci/run`) of commit 60f7314
+on a clean clone in /tmp/ci_E with an empty HOME, on eight cores shared with `make crossings`,
+made on 2026-12-24 (30 minutes); it printed `SIGNOFF PASS` for signoff/integ1.toml and
+`SIGNOFF OPEN` for signoff/scarp.toml, whose failed rows are all on the pending list: those of the
+model and the logic, which are not built yet, and flash_offset, which one mismatch sample misses.
 "Extracted" means integ1 as extracted from its layout (capacitance only); the other blocks are
 schematics with estimated wire loads. Rows not yet built are listed, with their reasons, in
 `signoff/pending`.
 
 | row of the specification | limit | result | where | from |
 |---|---|---|---|---|
-| first-integrator settling in a 40 ns integration phase | at most 0.1 % FS | 0.0785 % FS (integ1 configuration), 0.0776 % FS (signoff/scarp.toml) | ss_cold | extracted integ1, settle bench |
-| first-integrator supply rejection at 300 kHz, worst of 20 mismatch samples | at least 40 dB (stretch 50) | 59.6 / 59.0 / 60.1 dB | tt / ss_cold / ff_hot | extracted integ1, psrr bench |
-| weighted DC mean at -0.5 and +0.5 FS | at most 1 % FS | 0.173 / 0.082 / 0.194 % FS, worst of the two inputs | tt / ss_cold / ff_hot | transistors, extracted integ1, dc bench |
-| weighted DC mean at -0.875, 0 and +0.875 FS | at most 1 % FS | 0.0364 to 0.2035 % FS | tt | same |
-| weighted DC mean at 0 FS, 5 fixed-seed mismatch samples | at most 1 % FS | missed: -0.085, -0.510, -0.550, +0.389, -1.057 % FS (pending) | tt | same, with mismatch |
-| power while converting | at most 4 mW | 1.201 mW | tt, 1.8 V, 27 C | dc bench at +0.5 FS |
-| wake-up from overload, -0.97 to +0.97 FS (W2) | at most 1 % FS | 0.0946 % FS | tt | dc bench with wake = 1 |
-| power-down analog supply current, clock running | at most 5 uA | 0.0074 uA | ff_hot | pd bench |
-| bias within 2 % after PD release | at most 2 us | 0.243 us | ss_cold | startup bench |
-| phase margin of OTA1, differential / common mode | at least 60 / 45 deg | 99.3 / 94.6 deg | ff_hot / ss_cold | loop1 bench |
-| phase margin of OTA2, differential / common mode | at least 60 / 45 deg | 90.3 / 77.2 deg | ff_hot / ss_cold | loop2 bench |
-| worst flash trip-point error, 20 mismatch samples | at most 15 mV | missed: 15.07 mV, the samples 5.69 to 15.07 mV (pending) | tt | offset bench |
+| first-integrator settling in a 40 ns integration phase | at most 0.1 % FS | 0.034 % FS in both configurations (0.011 % at ss_cold) | ff_hot | extracted integ1, settle bench |
+| first-integrator supply rejection at 300 kHz, worst of 20 mismatch samples | at least 40 dB (stretch 50) | 60.2 / 59.5 / 62.3 dB | tt / ss_cold / ff_hot | extracted integ1, psrr bench |
+| weighted DC mean at -0.5 and +0.5 FS | at most 1 % FS | 0.125 / 0.076 / 0.134 % FS, worst of the two inputs | tt / ss_cold / ff_hot | transistors, extracted integ1, dc bench |
+| weighted DC mean at -0.875, 0 and +0.875 FS | at most 1 % FS | 0.064 to 0.137 % FS | tt | same |
+| weighted DC mean at 0 FS, 5 fixed-seed mismatch samples | at most 1 % FS | +0.182, +0.085, +0.240, -0.328, -0.197 % FS (mean -0.004, spread 0.21 % FS) | tt | same, with mismatch |
+| power while converting | at most 4 mW | 1.202 mW | tt, 1.8 V, 27 C | dc bench at +0.5 FS |
+| wake-up from overload, -0.97 to +0.97 FS (W2) | at most 1 % FS | 0.0855 % FS | tt | dc bench with wake = 1 |
+| power-down analog supply current, clock running | at most 5 uA | 0.0084 uA | ff_hot | pd bench |
+| bias within 2 % after PD release | at most 2 us | 0.245 us | ss_cold | startup bench |
+| phase margin of OTA1, differential / common mode | at least 60 / 45 deg | 95.8 / 93.7 deg | ff_hot / ss_cold | loop1 bench |
+| phase margin of OTA2, differential / common mode | at least 60 / 45 deg | 87.1 / 76.0 deg | ff_hot / ss_cold | loop2 bench |
+| worst flash trip-point error, 20 mismatch samples | at most 15 mV | missed: 17.52 mV, the samples 4.35 to 17.52 mV, without mismatch 3.2 mV (pending) | tt | offset bench |
 | peak SNDR, model with extracted parameters | at least 54 dB | pending | | model not built |
 
 Own rows on the whole circuit hold the sequencing and the switch order at every corner: no
 integrator reset after the release, the release within 1.23 ns of a falling CLK edge, the input
-switches starting to open 0.34 ns (ff_hot) to 1.07 ns (ss_cold) after the top-plate switches are
-off, and P2D, which opens the DAC switches through dacdrv, falling 0.39 to 1.49 ns after P2 is
+switches starting to open 0.34 ns (ff_hot) to 1.08 ns (ss_cold) after the top-plate switches are
+off, and P2D, which opens the DAC switches through dacdrv, falling 0.39 to 1.50 ns after P2 is
 off (dc bench, same CI run). Without that order
 the extracted integ1 read 2.08 % FS at ff_hot (Design failures, "Input switches opening before
 the top-plate switches"). The decision gap of the phase
 generator is 8.79 ns at ss_cold (at least 5).
 
-The drawn integ1 is 16591 um2 (`signoff run signoff/integ1.toml`, which passed DRC, LVS and
+The drawn integ1 is 17474 um2 (`signoff run signoff/integ1.toml`, which passed DRC, LVS and
 extraction and caught the planted layout fault). Its layout is in doc/integ1_layout.png.
 
 Every pin's current in power-down with the clock running, at ff_hot (pd bench, 4 to 6 us after
@@ -65,17 +65,19 @@ the start, after the phases have stopped; same CI run):
 
 | pin | equal supplies | DVDD 1.62 V, AVDD 1.98 V | AVDD 1.62 V, DVDD 1.98 V |
 |---|---|---|---|
-| AVDD | 0.0074 uA | 0.0076 uA | 0.0065 uA |
+| AVDD | 0.0084 uA | 0.0084 uA | 0.0075 uA |
 | DVDD (logic excluded) | 0.0134 uA | 0.0087 uA | 0.0135 uA |
 | REFP | 0.34 nA | 0.97 nA | 0.32 nA |
 | REFN | 0.08 nA | 0.86 nA | 0.12 nA |
-| VINP, VINN | 0.05, 0.03 nA | 0.08, 0.22 nA | 0.05, 0.04 nA |
+| VINP, VINN | 0.05, 0.03 nA | 0.08, 0.22 nA | 0.06, 0.04 nA |
 
 ### Transistor sine
 
 `make sine` runs the whole circuit on transistors, with the extracted integ1, for 1024 clocks of a
 0.7 FS (-3.1 dBFS) sine at 107.4 kHz (11 cycles in the record), read with the Hann window of the
-measurement code. At commit 3ff9d8f it read:
+measurement code. At commit 3ff9d8f, before OTA1's input pair and the comparators changed
+(Design failures, "OTA1's offset at the DC output" and "Flash trip points: kick-back gain error
+and mismatch spread"), it read; it has not been run on the present design:
 
 | corner | SNDR | time |
 |---|---|---|
@@ -93,7 +95,7 @@ earlier trapezoidal settings ff_hot read 50 dB, because the clock generator's fl
 `make accuracy` runs the same decks with tighter settings. The settle deck at ss_cold with reltol
 1e-5 instead of 1e-4 and a 0.05 ns step limit instead of 0.2 ns reads 0.0771 % FS against 0.0776 %;
 the loop1 deck at ss_cold with reltol 1e-5 and 200 points a decade instead of 40 reads 109.45 deg
-against 109.42 deg of differential phase margin (both at commit 3ff9d8f, the steps of `make
+against 109.42 deg of differential phase margin (both at commit 3ff9d8f, before the changes above, the steps of `make
 accuracy` run one by one).
 The 1024-clock sine at tt with the truncation tolerance factor 2 instead of 7 (long/accuracy.toml,
 `signoff sim long/accuracy.toml sine` at commit 3ff9d8f, 4.66 s a clock) reads 60.98 dB against the
@@ -104,16 +106,20 @@ sines above carry at least that uncertainty.
 
 The crossings outside CI (slow and cold, fast and hot at low supply, passives against
 transistors) are in the Crossings document of doc/: every block's bench and the dc bench at -0.5 and +0.5 FS at
-six crossings, run by `make crossings` at commit 3ff9d8f. One row is missed there: the worst flash
-trip-point error without mismatch is 16.2 mV (limit 15 mV) at ss, 1.62 V, -40 C with low res and
-cap; it is on the pending list.
+six crossings, run by `make crossings`: the block benches at commit 96ce69e and the dc bench at
+commit 60f7314 (the first pass's dc runs had lost the compiled logic; Design failures,
+"Whole-circuit runs that never finished, or never saw VALID"). Every held row is met at every
+crossing; the worst flash trip-point error without mismatch is 4.8 mV (ff, 1.98 V, 105 C, high res
+and cap), against 16.2 mV at ss, 1.62 V, -40 C with low res and cap before the kick dummies were
+shortened.
 
 ### Size and speed
 
 The whole circuit has 878 MOSFETs (counted by flattening the netlist of the dc deck at commit
-3ff9d8f, the sc_hd cells' transistors included), against the plan's budget of 700. On one core
-the dc deck runs 2.9 to 3.5 s a clock in the CI run above (gear integration, truncation
-tolerance factor 7); gear at ngspice's own tolerance for a deck with d_cosim took about 13 s a
+3ff9d8f, the sc_hd cells' transistors included; the later changes resized devices and added
+none), against the plan's budget of 700. On one core the dc deck runs 2.6 to 3.7 s a clock in the
+CI run above (gear integration, truncation tolerance factor 7, eight cores shared with `make
+crossings`); gear at ngspice's own tolerance for a deck with d_cosim took about 13 s a
 clock (Design failures, "Whole circuit at 13 s a clock under gear at the d_cosim tolerance").
 
 PD must be held high until AVDD and DVDD are both valid: the wake-up counter and the code

@@ -225,7 +225,8 @@ they were not taken. The drawn pair is eight fingers of 10/1 as A B B A A B B A,
 below it moved down 5 um. The extracted integ1 settles to 0.037 % FS at ss_cold
 (`signoff run signoff/integ1.toml`, before the comparator change below). Four of the five samples
 at 0 FS then read 0.249, 0.361, 0.128 and 0.043 % FS (dc bench, `--samples 5`); the fifth is the
-next entry.
+next entry. With the comparator change below as well, the CI run of commit 60f7314 reads +0.182,
++0.085, +0.240, -0.328 and -0.197 % FS.
 
 ## A mismatch sample's operating point (whole circuit)
 With the 40/1 pair, mismatch sample 3 at 0 FS failed gmin and source stepping, and ngspice's
