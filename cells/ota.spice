@@ -7,7 +7,8 @@ XTAIL TAIL VBN AVSS AVSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58
 * input pair
 * lvt for tail headroom at 0.9 V. W*L = 40 um^2 a side: the pair's Vt spread sets OTA1's offset, which
 * reaches the DC output unscaled (the first integrator has no offset cancellation); at 10/0.5 the OTA's
-* offset spread was 4.3 mV, at 40/1 2.2 mV. The higher W/L more than pays for the gate load in settling.
+* offset spread was 4.3 mV, at 40/1 2.2 mV (operating points of the OTA in unity feedback, 80 seeds).
+* The higher W/L more than pays for the gate load in settling.
 XINP FOLDN INP TAIL AVSS sky130_fd_pr__nfet_01v8_lvt W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XINN FOLDP INN TAIL AVSS sky130_fd_pr__nfet_01v8_lvt W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 

@@ -30,7 +30,8 @@ XM4 DN RP  S AVSS sky130_fd_pr__nfet_01v8 W=8 L=0.8 ad=2.32 as=2.32 pd=16.58 ps=
 * charge balance asks for 2/3 of the input's length, but what is left over grows the trip points
 * away from zero in proportion to the threshold. At 0.53 um it was 5.9 mV at the outer threshold at
 * tt and 16.2 mV at ss, 1.62 V, -40 C with low res and cap; at 0.45, 0.30 and 0.25 um the latter read
-* 12.6, 5.0 and 2.1 mV, and 0.30 um keeps every corner and crossing within 5 mV (offset bench).
+* 12.6, 5.0 and 2.1 mV; at 0.30 um, with the latch below, every corner and crossing stays within
+* 4.8 mV (offset bench, make crossings).
 XD1 CK INP CK AVSS sky130_fd_pr__nfet_01v8 W=8 L=0.30 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XD2 CK RN  CK AVSS sky130_fd_pr__nfet_01v8 W=8 L=0.30 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XD3 CK INN CK AVSS sky130_fd_pr__nfet_01v8 W=8 L=0.30 ad=2.32 as=2.32 pd=16.58 ps=16.58

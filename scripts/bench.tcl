@@ -58,7 +58,8 @@ proc ::bench::sources {root dcin release wake {amplitude 0} {frequency 1e5}} {
 #
 # The operating point, in power-down, falls back on a transient of 1 us in 1 ns steps where gmin and
 # source stepping fail (ngspice's own fallback runs 10 us in 100 ns steps). Some mismatch samples
-# need it: at tt, sample 3 at 0 FS spent over 30 minutes in the default fallback, and 20 s in this one.
+# need it: at tt, sample 3 at 0 FS spent over 40 minutes in the default fallback before it was
+# stopped; with this one the whole 136-clock run took 256 s.
 proc ::bench::settings {} {
     return ".option klu method=gear"
 }

@@ -232,8 +232,8 @@ next entry. With the comparator change below as well, the CI run of commit 60f73
 With the 40/1 pair, mismatch sample 3 at 0 FS failed gmin and source stepping, and ngspice's
 transient fallback (100 ns steps over 10 us) ran for over 40 minutes before it was stopped; the
 dc bench is allowed 60. The whole-circuit decks now set that fallback to 1 us in 1 ns steps
-(`optran 1 1 1 1n 1u 0`), which found the operating point in about 20 s; where gmin or source
-stepping succeeds, nothing changes. Open: the start state moves the figure at zero input. Sample
+(`optran 1 1 1 1n 1u 0`); with it the whole 136-clock run of that sample took 256 s. Where gmin or
+source stepping succeeds, nothing changes. Open: the start state moves the figure at zero input. Sample
 4, whose operating point also needed the fallback, read +0.128 % FS after the default fallback
 and -0.434 % FS after the short one (dc bench at 0 FS, same netlist and seed); its stage-1 codes
 before VALID were constant at -12 in one run and +12 in the other. Not analysed further.
