@@ -6,7 +6,7 @@ HOME ?= $(CURDIR)/build/home
 
 SYMBOLS := $(wildcard xschem/*.sym)
 
-.PHONY: all netlist rtl layout layout-png test signoff dc sine accuracy crossings crossing-blocks crossing-dc clean
+.PHONY: all netlist rtl layout layout-png test signoff dc model plots sine accuracy crossings crossing-blocks crossing-dc clean
 
 all: netlist rtl layout
 
@@ -23,6 +23,12 @@ rtl: build/rtl/scarp_cancel_cosim
 build/rtl/scarp_cancel_cosim: rtl/scarp_cancel.sv benches/scarp_cancel_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $^
+
+# the cancellation network through the kit's stock OpenROAD flow on sky130hd, as the flow bench
+# runs it (a few minutes on NUM_CORES, default 2), in build/flow
+.PHONY: flow
+flow:
+	SIGNOFF_DIR=$(CURDIR)/build/flow tclsh scripts/flow.tcl
 
 # integ1 drawn in Magic batch; the device cells are drawn afresh on every run
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -44,9 +50,20 @@ test:
 signoff: all
 	signoff run signoff/scarp.toml
 
-# the whole circuit at typical on a DC input of half full scale
+# the whole circuit at typical on a DC input of half full scale, without mismatch (the wake-up
+# rows add a second run, with a power-down before it), then the model at the same input
 dc: all
-	signoff sim signoff/scarp.toml dc --corner tt --at dcin=0.5
+	signoff sim signoff/scarp.toml dc --corner tt --samples 0 --at dcin=0.5
+
+# the real-number model at typical without mismatch: its block runs, then the amplitude sweep
+model: all
+	signoff sim signoff/scarp.toml model --corner tt --samples 0
+
+# the datasheet's plots from a whole sign-off run and `make sine`; needs numpy and matplotlib
+# (not in CI): make plots PYTHON=path/to/python
+PYTHON ?= python3
+plots:
+	$(PYTHON) doc/plots.py build/signoff/scarp/spec build/signoff/scarp-sine.sim.sine/spec doc
 
 # the 1024-clock transistor sine at every corner, about 70 minutes on three cores, on the extracted integ1; not in CI
 sine: all

@@ -97,7 +97,7 @@ proc ::bench::whole {name dcin wake count {amplitude 0} {frequency 1e5}} {
     puts $fh "Xdut AVDD AVSS DVDD DVSS VINP VINN REFP REFN CLK PD Y0 Y1 Y2 Y3 Y4 Y5 Y6 VALID\
         T0 T1 T2 T3 T4 T5 T6 V2 scarp"
     set vectors {clk valid y0 y1 y2 y3 y4 y5 y6 t0 t1 t2 t3 t4 t5 t6 v2 xdut.ckc xdut.p1 xdut.p1d xdut.p2 xdut.p2d xdut.rst
-        refp refn avdd dvdd i(vavdd) i(vdvdd) i(vrefp) i(vrefn)}
+        xdut.u1p xdut.u1n refp refn avdd dvdd i(vavdd) i(vdvdd) i(vrefp) i(vrefn)}
     set names [lmap v $vectors {expr {[string match i(*) $v] ? $v : "v($v)"}}]
     puts $fh "[settings]
 .control

@@ -374,6 +374,48 @@ proc ::measure::dc_error_pct {codes x {scale 28}} {
     return [expr {100.0 * abs([triangular_mean $codes] / double($scale) - $x)}]
 }
 
+# The second stage following the first stage's error (the cancellation, the review of the first
+# landing, case D3). Stage 2 integrates s - v2 with s = g (w1 - v1), w1 = u1/(G1 vref) the first
+# integrator's state and v1 = (2k - 7)/7 the stage-1 level; while v2 follows s, the running sum
+# of s - v2 is stage 2's own state and stays within a few units. Returns the spread (largest minus
+# smallest) of that running sum over the record, in units of stage 2's DAC step. u1 in volts,
+# ones the stage-1 ones (0..7), v2 the stage-2 bits (0 or 1), one of each a clock.
+proc ::measure::stage2_spread {u1 ones v2 vref {g1 0.5} {g 4}} {
+    CheckLengths stage2_spread $u1 $ones $v2
+    if {[llength $u1] == 0} {
+        error "stage2_spread: no clocks"
+    }
+    if {$vref <= 0} {
+        error "stage2_spread: reference $vref V is not positive"
+    }
+    set sum 0.0
+    set low 0.0
+    set high 0.0
+    foreach u $u1 k $ones b $v2 {
+        if {$k < 0 || $k > 7 || $b ni {0 1}} {
+            error "stage2_spread: codes $k, $b out of range"
+        }
+        set s [expr {$g * ($u / ($g1 * $vref) - (2.0 * $k - 7.0) / 7.0)}]
+        set sum [expr {$sum + $s - ($b ? 1.0 : -1.0)}]
+        set low [expr {min($low, $sum)}]
+        set high [expr {max($high, $sum)}]
+    }
+    return [expr {$high - $low}]
+}
+
+# Number of codes at the start of a record that sit at a stage-1 end code with no stage-2 step,
+# +-end (the first codes after wake-up, the review of the first landing, case D4).
+proc ::measure::end_run {codes {end 28}} {
+    set run 0
+    foreach code $codes {
+        if {abs($code) != $end} {
+            break
+        }
+        incr run
+    }
+    return $run
+}
+
 # Time average of wave over t0..t1 by the trapezoid rule.
 proc ::measure::average {time wave {t0 {}} {t1 {}}} {
     CheckLengths average $time $wave
@@ -427,8 +469,9 @@ proc ::measure::reference {time refp refn {t0 {}} {t1 {}}} {
 # 2..band with two bins each side (the Hann main lobe), the noise is every
 # other bin in 2..band. The tone must sit on, or very near, a whole bin:
 # half a bin off, the Hann sidelobes put -32 dBc into the noise bins.
-# Window rect is a test hook.
-proc ::measure::sndr {codes {osr 16} {window hann}} {
+# Window rect is a test hook. sndr_powers gives the signal's and the noise's power, sndr their
+# ratio in dB.
+proc ::measure::sndr_powers {codes {osr 16} {window hann}} {
     set count [llength $codes]
     if {$count % (2 * $osr) != 0} {
         error "sndr: $count samples is not a multiple of 2*osr = [expr {2 * $osr}]"
@@ -499,6 +542,29 @@ proc ::measure::sndr {codes {osr 16} {window hann}} {
     }
     if {$noise <= 0} {
         error "sndr: no noise power in band"
+    }
+    return [list $signal $noise]
+}
+
+proc ::measure::sndr {codes {osr 16} {window hann}} {
+    lassign [sndr_powers $codes $osr $window] signal noise
+    return [expr {10.0 * log10($signal / $noise)}]
+}
+
+# SNDR in dB of a long record read as consecutive records of length each, every one windowed and
+# binned as sndr does, with the signal and noise powers summed over them (an averaged periodogram).
+# The tone must make whole cycles in each record. A record not a whole number of such records fails.
+proc ::measure::sndr_pooled {codes length {osr 16}} {
+    set count [llength $codes]
+    if {$length <= 0 || $count == 0 || $count % $length != 0} {
+        error "sndr_pooled: $count samples is not a whole number of records of $length"
+    }
+    set signal 0.0
+    set noise 0.0
+    for {set start 0} {$start < $count} {incr start $length} {
+        lassign [sndr_powers [lrange $codes $start [expr {$start + $length - 1}]] $osr] s n
+        set signal [expr {$signal + $s}]
+        set noise [expr {$noise + $n}]
     }
     return [expr {10.0 * log10($signal / $noise)}]
 }

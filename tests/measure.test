@@ -491,5 +491,32 @@ test worst-4.8 {no pairs fail} -body {
     ::measure::worst {} min
 } -returnCodes error -result {worst: no pairs}
 
+test end_run-1.1 {leading end codes of either sign are counted} -body {
+    list [::measure::end_run {28 28 -28 14 28}] [::measure::end_run {14 28 28}] [::measure::end_run {28 28}]
+} -result {3 0 2}
+
+test stage2_spread-1.1 {a stage 2 that follows s stays within a few steps} -body {
+    # u1 at w1 = 0.05 above a level of 1/7: s = 0.2, and v2 toggles to follow it
+    set u1 {} ; set ones {} ; set v2 {}
+    set w2 0.0
+    for {set n 0} {$n < 96} {incr n} {
+        lappend u1 [expr {0.5 * 0.8 * (1.0 / 7.0 + 0.05)}]
+        lappend ones 4
+        set bit [expr {$w2 > 0}]
+        lappend v2 $bit
+        set w2 [expr {$w2 + 0.2 - ($bit ? 1.0 : -1.0)}]
+    }
+    expr {[::measure::stage2_spread $u1 $ones $v2 0.8] < 2.5}
+} -result 1
+
+test stage2_spread-1.2 {a stuck stage 2 ramps} -body {
+    set u1 [lrepeat 96 [expr {0.5 * 0.8 * (1.0 / 7.0 + 0.05)}]]
+    format %.3f [::measure::stage2_spread $u1 [lrepeat 96 4] [lrepeat 96 1] 0.8]
+} -result 76.800
+
+test stage2_spread-1.3 {codes out of range fail} -body {
+    ::measure::stage2_spread {0.1 0.1} {8 4} {0 1} 0.8
+} -returnCodes error -result {stage2_spread: codes 8, 0 out of range}
+
 file delete -force $scratch
 cleanupTests

@@ -112,6 +112,27 @@ test sndr-5.10 {a constant record has no signal} -body {
     ::measure::sndr [lrepeat 1024 3]
 } -returnCodes error -result {sndr: no signal in band}
 
+test sndr-6.1 {a long record read as pooled records of 1024: repeats read as one} -body {
+    expr {abs([::measure::sndr_pooled [concat $full $full $full] 1024] - [::measure::sndr $full]) < 1e-9}
+} -result 1
+
+test sndr-6.2 {pooled records sum powers, not decibels} -body {
+    lassign [::measure::sndr_powers $full] s1 n1
+    lassign [::measure::sndr_powers $half] s2 n2
+    set expected [expr {10.0 * log10(($s1 + $s2) / ($n1 + $n2))}]
+    expr {abs([::measure::sndr_pooled [concat $full $half] 1024] - $expected) < 1e-9}
+} -result 1
+
+test sndr-6.3 {a record that is not whole records fails} -body {
+    ::measure::sndr_pooled [concat $full [lrange $full 0 511]] 1024
+} -returnCodes error -result {sndr_pooled: 1536 samples is not a whole number of records of 1024}
+
+test sndr-6.4 {the powers without the window miss the known SNDR, as sndr does} -body {
+    # the known stream's out-of-band tones reach the band without the window
+    lassign [::measure::sndr_powers $full 16 rect] s n
+    expr {abs(10.0 * log10($s / $n) - [known_sndr 14]) > 3.0}
+} -result 1
+
 test sndr-5.11 {no records have no peak} -body {
     ::measure::sndr_peak {}
 } -returnCodes error -result {sndr_peak: no records}

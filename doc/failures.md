@@ -280,3 +280,62 @@ input or that the bridge failed, and stops and fails a run in which every thread
 and no CPU time is spent over 15 polls 2 s apart, rather than waiting for the bench's time-out.
 tests/bench.test holds the runner with stand-in processes (one that finishes, one that fails, one
 that reports an ngspice error, one that deadlocks, one that prints VVP's message).
+
+## The model's block runs: signoff's simulator settings and the listed cells
+The model bench runs the block decks of benches/ itself, with the bench's header and netlist. In the
+first tries (tt, no mismatch), the list of cells that the netlist defines, read with a sorted list
+of regular-expression matches, lost clkgen and dacdrv (sorting broke the pairs of whole match and
+name), so their files were included again beside the netlist's copies; and the decks ran with a
+.spiceinit of one line, not with signoff's own (ngbehavior=hsa, numdgt=10 and others), so a block
+run could differ from the same deck run as a signoff deck bench. The netlist's cells are now read
+pair by pair (params::listed), and each block run copies the .spiceinit of the signoff run that
+holds it (params::spiceinit), and fails where there is none.
+
+## Parameter decks of the model
+Found while writing the decks of the model's parameters (units, integ2_coef, offset2, noise):
+- units: `meas` passed on its result with seven digits, which quantised the charge meter to parts
+  in 1e6 of a step (up and down steps disagreed by about 1e-6); the deck reads 2 ns window means
+  from the vectors instead. With 20 ns steps the top plates had not settled at ss_cold (3.5e-3 of
+  error); the steps are 40 ns.
+- integ2_coef: u1 read at P1's crossing caught the opening's kick (k_s read 2.726); it is read 1 ns
+  before. The first settings assumed the designed signs, so with the Cf2 controls exchanged u2 ran
+  to 1.4 V and no figure came out; the settings now come in negated pairs, which keep u2 bounded
+  whatever the signs. With mismatch, OTA2's offset adds 6 to 21 mV a clock and drifted u2 out of
+  range; the run repeats once with u1 shifted to cancel it. With the flash in place a run took 75
+  to 86 s; the flash is now its load estimates (the figures moved by under 3e-4).
+- noise: nutmeg's brace substitution inside foreach lists dropped the tails of device names, so 56
+  switches went uncounted and the remainder came out negative; the names are spelled out.
+- offset2: with clkgen in place a run took about 100 s; the bench drives CK_CMP with the edges read
+  from a run with clkgen (0.38 ns rise, 0.17 ns fall).
+- nutmeg traps met on the way: `<` inside `let` is not a comparison (`lt` is); `vector(2)` is
+  [0, 1]; vectors made after an analysis vanish with its plot.
+
+## integ2's sampling switches at ss_cold (open)
+The integ2_coef deck showed u1 recovering from the kick of Cs2a's sampling switches (XSpn 1.0/0.15,
+XSpp 1.5/0.35, lvt) with a time constant of about 7.6 ns at ss_cold (about 26 kohm into 280 fF),
+against 1.4 ns at tt and the plan's 2 ns budget for a switch's Ron C. The sampled u1 falls short by
+an amount that depends on u1: the coefficient k_s reads about 1 % low at ss_cold and its residue
+0.3 to 0.6 mV. Stage 2's errors are shaped and divided by g, so this costs little (the transistor
+sine read 61.87 dB at ss_cold, `make sine` at commit 999fdea), but the switches are not within the
+budget; wider switches, with their kick on u1 checked in the settle bench, are the fix. Not done yet.
+
+## The logic bench's first build
+A task of the self-checking logic bench was named `release`, a SystemVerilog keyword, and iverilog
+stopped with a cascade of syntax errors; the task is named `wake`. The first text of the logic
+fault's patch said that the second stage's error is added to y; worked through, the first stage's
+error appears twice in y instead of cancelling, and the patch now says so.
+
+## Wake-up: the integrators released with the comparators
+The first planted fault for the wake-up rows released the integrators on the same falling edge as
+the comparators (RST from the comparator enable's flop), the case the review of the first landing
+(D4) names. It was not a fault here: at tt with the wake_overload sequence it read end_run 0 and
+0.0977 % FS, against 0 and 0.0855 % FS as built (`signoff sim signoff/scarp.toml dc --corner tt
+--samples 0 --at dcin=0.97 --at wake=1` in a patched copy). The record shows why: the comparator
+clock is NOR2B(p2i, cmpen), so when cmpen rises on a falling CLK edge, while p2i is still low,
+CK_CMP rises at once and both banks decide on the integrators' zero state before that edge's P2
+begins; the first integration then uses fresh codes whichever edge releases the integrators. The
+planted fault is now the slip that defeats this: the integrators' reset and the comparator clock's
+enable take each other's flop, so the integrators are released one falling edge before the
+comparators are enabled. Its run read end_run 25 (25 codes from VALID at the full-scale end code)
+and 0.0724 % FS on the weighted mean, which the wake_overload row cannot tell from the built
+circuit; the own row wake_first_codes (at most 4) catches it.
