@@ -28,7 +28,10 @@ circuit or a wrong code is flagged valid; medium means a figure is misread.
        reads 47 dB.
      - high
      - The model is written on u: u[n+1] = beta*u[n] + alpha*VREF*(x - v).
-     - not built yet: the model and its ideal-loop test
+     - tests/model.test: the model follows the loop's equations, written apart on w, clock by
+       clock (ideal, and with every error term); the ideal loop's pooled SQNR at -2 dBFS lies in
+       the architecture's 59 to 66 dB; copies with alpha and beta exchanged, or G applied twice,
+       fail the clock-by-clock comparison
    * - R3
      - A coherent 1024-clock record read with a rectangular window lets the end step of the shaped
        noise into the band: an ideal loop reads 43 dB in 40 % of start phases.
@@ -49,14 +52,17 @@ circuit or a wrong code is flagged valid; medium means a figure is misread.
      - high
      - Ladder of about 80 kohm, VCM decoupling sized for the 20 kohm midpoint; the model takes VREF
        from the pins.
-     - dc bench prints the on-chip V(REFP) - V(REFN); offset bench prints the ladder current
+     - dc bench prints the on-chip V(REFP) - V(REFN) and gives it to its model run; the model
+       bench takes it from the integ2_coef deck's run through the pin impedances; offset bench
+       prints the ladder current
    * - R6
      - The integrators run while bias, VCM and CMFB still start, and PD is asynchronous, so VALID
        at 32 clocks can flag codes from an integrator still recovering from clipping.
      - high
      - RSTI holds integrators, CMFB and CK_CMP until 20 clocks after the synchronised release;
        benches release PD off any clock edge.
-     - dc_transfer_tt at -0.875 and +0.875 FS; logic bench (not built yet) for every release phase
+     - dc_transfer_tt at -0.875 and +0.875 FS; logic bench: RSTI and VALID checked for 12
+       releases of PD, 3 ps either side of a rising and of a falling CLK edge among them
    * - R7
      - An armed start-up injects about 12 uA in power-down at ff_hot; one that disarms itself and
        is not re-armed never starts the core at a second release.
@@ -69,7 +75,8 @@ circuit or a wrong code is flagged valid; medium means a figure is misread.
      - Worst flash offset at most 15 mV; G2 = 0.35; g = 5 only with a smaller worst offset.
      - offset bench with fixed-seed mismatch: 17.52 mV worst of 20 samples at tt, on the pending
        list (CI run of commit 60f7314); without mismatch every corner and crossing within 4.8 mV
-       (make crossings at commit 96ce69e); the model's largest g*E1 (not built yet)
+       (make crossings at commit 96ce69e); the model bench prints the largest |g*E1| (s_max) at
+       its peak amplitude
    * - R9
      - About 900 MOSFETs and 400 time points a clock make a 1024-clock transistor sine take 40 to
        90 minutes.
@@ -128,20 +135,34 @@ The whole circuit at typical was reviewed after it landed, with runs the benches
    * - D3
      - No DC row sees the second stage: with its sign reversed every DC row stays under 0.26 % FS.
      - high
-     - A row on the transistor records that shows E1 cancelled, and the stage-2 sign as a model
-       parameter.
-     - not built yet: part of the model work, with its planted fault
+     - An own row on the transistor records, stage2_tracking: the spread of the running sum of
+       g (w1 - v1) - v2 over the 96 clocks after valid, from u1 sampled at the end of P1 and the
+       codes, at most 12 (a stage 2 that follows the first stage's error keeps it near its own
+       state; a stuck one ramps). The interstage coefficients of integ2, signs included, are
+       measured by the integ2_coef deck and are the model's parameters.
+     - row stage2_tracking at every corner at -0.5 and +0.5 FS; planted fault stage2_sign (Cf2's
+       controls exchanged between the sides of integ2), which fails stage2_tracking (96.3 against
+       2.7 as built, tt, +0.5 FS) and the model's sndr_peak (49.7 dB against 63.8 dB at tt without
+       mismatch), while dc_mean still reads 0.134 % FS; runs in patched copies with `signoff sim`
    * - D4
      - The wake-from-overload row reads a weighted mean that moves only to 0.3 to 0.4 % FS when
        the first codes are wrong.
      - medium
-     - Judge the first valid codes without weights.
-     - not built yet: part of the model work, with its planted fault
+     - An own row, wake_first_codes, on the wake_overload run: the codes from VALID on at a stage-1
+       end code with no stage-2 step, unweighted, at most 4. Releasing the integrators together
+       with the comparators turned out harmless here, because the comparator clock's enable gives
+       a decision on the zero state before that edge's P2 (Design failures, "Wake-up: the
+       integrators released with the comparators"); the planted fault is the slip that defeats
+       it.
+     - row wake_first_codes (0 as built); planted fault enables_exchanged (the integrators' reset
+       and the comparator clock's enable take each other's flop), which reads 25, and 0.0724 % FS
+       on the weighted mean
    * - D5
      - `make dc` ends in Error 1 on a clean clone because model_agreement has no figure.
      - low
-     - Said in the README until the dc bench prints gap_pct.
-     - README, Use
+     - The dc bench runs the model at its corner and input and prints gap_pct; `make dc` runs
+       without mismatch samples.
+     - a clean clone: `make dc` exits 0 (README, Use)
    * - D6
      - The top-level schematic and symbols were written by a script; `make sine` did nothing; the
        loop benches copied the arrays; two document folders.

@@ -12,7 +12,8 @@ module model_tb;
   localparam real FS_VOLTS = 0.8;
   localparam real PI = 3.14159265358979323846;
 
-  logic clk = 1'b0;
+  // CLK as the transistor benches drive it: rising at 0, 100 ns, ..., falling at 50 ns, 150 ns, ...
+  logic clk = 1'b1;
   logic pd = 1'b1;
   logic [6:0] t1, y;
   logic v2, valid, rsti;

@@ -14,7 +14,7 @@
 //   - the stage-1 DAC level v1 = sum_k (1 + e_k) (2 t1[k] - 1) / 7, with e_k the error of unit k's
 //     charge against the mean of the seven (the input is sampled on all seven, so it sees the mean);
 //   - comparator k of the flash trips at u1 = (k - 3) * vref / 7 + off_k, and the stage-2
-//     comparator at u2 = off2;
+//     comparator at u2 = off2 (field offv2);
 //   - the OTAs' outputs are bounded at +-swing, which matters only to an overloaded loop.
 //
 // Timing follows clkgen and the transistors: the comparators decide on the rising CLK edge (the

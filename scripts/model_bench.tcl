@@ -21,9 +21,10 @@ params::write $params $fields " at [params::label [bench::env HEADER]]"
 # Sweep: a sine of 11 cycles in 1024 clocks (107.4 kHz), 64 records of 1024 clocks each, read one by
 # one and pooled. One 1024-clock record of the ideal loop at 0.7 FS reads 57.8 to 63.8 dB over the
 # 64 records of such a run; the pooled figure averages that scatter away.
+# The amplitudes run from -12 dBFS to full scale.
 set records 64
 set length 1024
-set amplitudes {0.25 0.5 0.63 0.7 0.79 0.84 0.89 0.94}
+set amplitudes {0.25 0.5 0.63 0.7 0.79 0.84 0.89 0.94 0.97 1.0}
 
 set vvp [model::compile $root $dir]
 set peak {}

@@ -137,8 +137,10 @@ Set up and convert a DC input of half full scale on the whole circuit at typical
 
     make dc
 
-It converts correctly but ends in make's Error 1 for now, because `signoff sim` counts the
-model_agreement row, which has no figure until the dc bench runs the model.
+It runs the whole circuit without mismatch (and a second time after a power-down, for the
+wake-up rows), then the real-number model at the same corner and input, and prints every row that
+reads the dc bench. `make model` runs the model bench at typical without mismatch: its block
+decks, then the amplitude sweep.
 
 Run the tests of the measurement code and of the benches' ngspice runner:
 

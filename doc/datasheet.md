@@ -1,0 +1,173 @@
+# scarp-cascade datasheet
+
+A SKY130 hard macro that digitises the scaled core-rail sense of a power manager: a fully
+differential 1-1 MASH delta-sigma modulator, 10 MHz clock, oversampling ratio 16 (312.5 kHz band),
+full scale 0.8 V differential.
+
+Every figure below says where it comes from: **model** (the real-number model with block
+parameters from this corner's runs on the extracted integ1), **extracted** (transistors, with integ1
+as extracted from its layout, capacitance only, and the other blocks as schematics with estimated
+wire loads) or **schematic**, and names the run that made it. "CI run @@CI@@" is one run of
+`.ci/run` on a clean clone with an empty HOME, on eight cores (@@CIWHEN@@).
+
+## The design
+
+- **Stage 1** (integ1): a stray-insensitive switched-capacitor integrator whose sampling capacitors
+  are also the 3-bit DAC: seven 50 fF MIM units a side (Cs1 = 350 fF), Ci1 = 14 units (G1 = 1/2),
+  bottom-plate sampling, lvt transmission-gate switches. OTA1 is a fully differential folded
+  cascode with an NMOS lvt input pair (40/1 a side, drawn as eight fingers in common centroid)
+  and switched-capacitor common-mode feedback. integ1 is the drawn core (17474 um2, layout
+  below).
+- **Flash** (3 bits): seven StrongARM comparators with an SR latch each, on an 80 kohm
+  res_high_po ladder from REFP to REFN whose midpoint is VCM; kick-back dummies at the inputs.
+- **Stage 2** (integ2): samples u1 on Cs2a (14 units of 20 fF a side), subtracts the stage-1 DAC
+  on Cd2 (7 units) and its own 1-bit DAC on Cf2 (35 fF); Cs2a G1 = Cd2 cancels the first
+  integrator's state, so stage 2 digitises g(w1 - v1) = -g E1 with g = Cd2/Cf2 = 4 and
+  G2 = Cf2/Ci2 = 0.35. A StrongARM gives the bit v2.
+- **Phases** (clkgen, sky130_fd_sc_hd): non-overlapping P1, P1D, P2, P2D; the comparators decide
+  in the gap after P2 falls and before P1D rises (8.79 ns at ss_cold, CI run @@CI@@), so Cs2a never
+  loads u1 while the flash decides. **DAC drivers** (dacdrv) switch each unit to REFP or REFN
+  from its code bit in P2D.
+- **Cancellation** (rtl/scarp_cancel.sv): y = 4(2k[n-1] - 7) + 7(v2[n] - v2[n-1]), k the ones of
+  the stage-1 code: Y = z^-2 X + (1 - z^-1)^2 E2/g. The output Y[6:0] is y as a 7-bit
+  two's-complement code in -42..42, in units of FS/28. y is always even, so Y[0] is always 0 (the
+  flow ties it to a constant cell).
+- **Wake-up**: PD is synchronised on release; RSTI holds both integrators, the CMFB capacitors
+  and the comparator clock until 20 clocks after the synchronised release; the comparators are
+  enabled on the next falling edge and decide at once on the zero state, the integrators one
+  falling edge later; VALID rises on the 32nd rising CLK edge after PD falls.
+- **Bias**: a beta multiplier with a start-up circuit that PD cuts and re-arms, watching the bias
+  current whenever PD is low.
+
+## Pins
+
+| pin | domain | direction | function |
+|---|---|---|---|
+| AVDD, AVSS | analog | supply | integrators, comparators, ladder, bias |
+| DVDD, DVSS | digital | supply | clkgen, dacdrv, cancellation logic |
+| VINP, VINN | analog | input | differential input, common mode 0.9 V |
+| REFP, REFN | analog | input | reference, 1.3 V and 0.5 V; full scale is V(REFP) - V(REFN) |
+| CLK | DVDD | input | 10 MHz sampling clock, 50 % duty |
+| PD | DVDD | input | power-down, high active, asynchronous |
+| Y[6:0] | DVDD | output | combined code, two's complement, FS/28 a step; Y[0] is always 0 |
+| VALID | DVDD | output | high from the 32nd rising CLK edge after PD falls |
+| T[6:0], V2 | AVDD | output | stage codes, for test |
+
+## Operating conditions
+
+| quantity | range |
+|---|---|
+| AVDD, DVDD | 1.62 to 1.98 V each; either may be up to 0.36 V above the other |
+| temperature | -40 to 105 C |
+| REFP, REFN | 1.3 V and 0.5 V, source impedance up to 50 ohm each |
+| VINP, VINN | common mode 0.9 V, source impedance up to 1 kohm each; differential input up to full scale |
+| CLK | 10 MHz, 50 % duty, edges about 1 ns, source 50 ohm |
+| PD | held high until AVDD and DVDD are both valid: the wake-up counter and the code pipeline are reset only by PD |
+
+## Pin currents
+
+Converting, at tt (1.8 V, 27 C), mean over the 96 clocks after VALID, positive into the macro
+(dc bench at +0.5 FS, extracted, CI run @@CI@@):
+
+| pin | current |
+|---|---|
+| AVDD | @@IAVDD@@ uA |
+| DVDD (clkgen and dacdrv; the logic runs in Icarus and is not counted) | @@IDVDD@@ uA |
+| REFP | @@IREFP@@ uA |
+| REFN | @@IREFN@@ uA |
+| power from every supply and reference pin | @@POWER@@ mW |
+
+At ss_cold AVDD draws @@IAVDDSS@@ uA and at ff_hot @@IAVDDFF@@ uA (same run, +0.5 FS).
+
+In power-down with the clock running, at ff_hot (pd bench, extracted, 4 to 6 us after the start,
+CI run @@CI@@):
+
+| pin | equal supplies | DVDD 1.62 V, AVDD 1.98 V | AVDD 1.62 V, DVDD 1.98 V |
+|---|---|---|---|
+| AVDD | @@PDAVDD@@ uA | @@PDAVDDX@@ uA | 0.0075 uA |
+| DVDD (logic excluded) | @@PDDVDD@@ uA | 0.0087 uA | @@PDDVDDX@@ uA |
+| REFP | @@PDREFP@@ nA | 0.97 nA | 0.32 nA |
+| REFN | @@PDREFN@@ nA | 0.86 nA | 0.12 nA |
+| VINP, VINN | 0.05, 0.03 nA | 0.08, 0.22 nA | 0.06, 0.04 nA |
+
+The last two columns' figures that no row reads (the second column's DVDD and reference pins,
+the third's AVDD and reference pins, and the input pins) are from the pd bench of the CI run of
+commit 60f7314, before the changes since then, which touched no block that draws in power-down.
+
+## Results
+
+| figure | specification | result | corner | from | run |
+|---|---|---|---|---|---|
+@@RESULTS@@
+
+## Curves
+
+SNDR against input amplitude, the model at each corner with its five mismatch samples:
+
+![SNDR against amplitude](sndr_amplitude.png)
+
+The model's and the transistors' spectra at tt, 0.7 FS:
+
+![spectra](spectra.png)
+
+DC transfer at tt, transistors and model:
+
+![DC transfer](dc_transfer.png)
+
+The drawn integ1 (17474 um2):
+
+![integ1 layout](integ1_layout.png)
+
+The plots are written by doc/plots.py (`make plots`) from @@PLOTRUNS@@.
+
+## The model beside the transistor sine
+
+The transistor sine of `make sine` (1024 clocks of a 0.7 FS sine at 107.4 kHz after VALID, whole
+circuit with the extracted integ1, no mismatch, commit 999fdea, whose circuits are those of
+@@CI@@) against the model at the same corner, input and amplitude, with the parameters that the dc
+bench's block runs gave at that corner without mismatch (CI run @@CI@@, dc at +0.5 FS), run by
+`tclsh scripts/model_sine.tcl build/signoff/scarp/spec/dc/CORNER_dcin_0.5/model.params`:
+
+| corner | transistors, one record | model, the same record | model, 64 records pooled | model, range of single records |
+|---|---|---|---|---|
+| tt | 61.95 dB | @@MS_TT@@ |
+| ss_cold | 61.87 dB | @@MS_SS@@ |
+| ff_hot | 59.88 dB | @@MS_FF@@ |
+
+Single 1024-clock records of the same loop scatter by several dB over start phases (the model's
+64 records at tt span the range in the last column), and the simulator's settings alone move the
+transistor sine by about 1.3 dB (`make accuracy`, README). Every transistor figure lies inside the
+model's range of single records and within 2.3 dB of its pooled figure, so these runs show no
+mechanism that the model lacks; they cannot resolve one smaller than about 2 dB. Mechanisms the
+model leaves out, each estimated small: the thermal noise (below), OTA1's slewing and nonlinear
+settling (settling is one linear fraction of each step), the DAC unit errors of integ2 (shaped by
+the second stage and divided by g), and the input-dependent shortfall of integ2's sampling at
+ss_cold (Design failures, "integ2's sampling switches at ss_cold"), which the integ2_coef deck
+folds into its coefficient.
+
+## Noise
+
+In-band thermal noise, referred to the input against a full-scale sine, is an **estimate from
+.noise**, not a simulation of the clocked circuit: ngspice has no periodic noise analysis, and its
+devices are silent in a transient. The noise deck adds 4kT/(Cs1 OSR) for both phases to OTA1's
+noise in its integration-phase network from .noise (CI run @@CI@@):
+
+| corner | total | kT/C | OTA1 | other | OTA1's 1/f, not in the total |
+|---|---|---|---|---|---|
+@@NOISE@@
+
+Against a 0.7 FS sine the total sits about 78 dB below the signal, some 15 dB under the
+quantisation noise that sets the model's SNDR.
+
+## Open items
+
+- **Flash offset**: the specification's worst trip-point error of 15 mV is missed by one of 20
+  mismatch samples (17.52 mV, CI run @@CI@@), four attempts recorded (Design failures, "Flash trip
+  points: kick-back gain error and mismatch spread"). The model carries each sample's offsets; at
+  g = 4 the largest |g E1| it saw is @@SMAX@@, under the stage-2 overload.
+- **Supply domains**: the comparator codes enter the logic's sc_hd inputs and the test pins at
+  AVDD level; with AVDD at 1.62 V and DVDD at 1.98 V each such input leaks about 0.055 uA at
+  ff, 105 C. No level shifter is placed yet.
+- **integ2's sampling switches** settle with a 7.6 ns time constant at ss_cold against the plan's
+  2 ns budget (Design failures).
+- Only integ1 is drawn; the other blocks are schematics with estimated wire loads.
