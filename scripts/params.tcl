@@ -87,8 +87,8 @@ proc ::params::deck_text {root file listed} {
     return [join $out \n]
 }
 
-# Runs benches/NAME.sp in the folder DIR/blocks/NAME and returns the figures it printed.
-proc ::params::run {root name listed} {
+# Writes benches/NAME.sp, as a block run, into the folder DIR/blocks/NAME; returns the deck's path.
+proc ::params::prepare {root name listed} {
     set dir [file join [bench::env DIR] blocks $name]
     file mkdir $dir
     set text [deck_text $root [file join $root benches $name.sp] $listed]
@@ -103,9 +103,69 @@ proc ::params::run {root name listed} {
     close $fh
     # ngspice's settings of signoff's own deck runs, from the .spiceinit of this signoff run
     file copy -force [spiceinit [bench::env DIR]] [file join $dir .spiceinit]
-    set log [file join $dir $name.log]
-    bench::ngspice $deck $log
-    return [figures $log]
+    return $deck
+}
+
+# Runs the block decks side by side, one ngspice process each (one thread each, as the .spiceinit
+# sets), each from its own folder with its output in NAME.log there, and returns a dict of each
+# deck's figures. A deck that exits non-zero or whose log holds one of ngspice's error messages
+# fails the whole call. Side by side, the longest deck (settle, about 2 minutes) sets the time.
+proc ::params::run_all {root names listed} {
+    variable pending
+    variable text
+    variable status
+    set pending 0
+    set channels {}
+    foreach name $names {
+        set deck [prepare $root $name $listed]
+        set here [pwd]
+        cd [file dirname $deck]
+        set failed [catch {open "|ngspice -b [list $deck] 2>@1" r} chan]
+        cd $here
+        if {$failed} {
+            error "could not start ngspice on $deck: $chan"
+        }
+        fconfigure $chan -blocking 0
+        set text($name) {}
+        set status($name) {}
+        incr pending
+        fileevent $chan readable [list ::params::Collect $name $chan]
+        dict set channels $name $deck
+    }
+    while {$pending > 0} {
+        vwait ::params::pending
+    }
+    set result {}
+    dict for {name deck} $channels {
+        set log [file join [file dirname $deck] $name.log]
+        set fh [open $log w]
+        puts -nonewline $fh $text($name)
+        close $fh
+        if {$status($name) ne {}} {
+            error "ngspice failed on $deck (see $log): [string range $status($name) 0 200]"
+        }
+        foreach pattern {{timestep too small} {doAnalyses: } {Error on line} {simulation(s) aborted}} {
+            if {[string first $pattern $text($name)] >= 0} {
+                error "ngspice reported '$pattern' on $deck (see $log)"
+            }
+        }
+        dict set result $name [figures $log]
+    }
+    return $result
+}
+
+proc ::params::Collect {name chan} {
+    variable pending
+    variable text
+    variable status
+    append text($name) [read $chan]
+    if {[eof $chan]} {
+        fconfigure $chan -blocking 1
+        if {[catch {close $chan} message]} {
+            set status($name) "exit: $message"
+        }
+        incr pending -1
+    }
 }
 
 # The .spiceinit that signoff writes for its deck runs, in the folder spice/ of the signoff run
@@ -144,15 +204,13 @@ proc ::params::collect {root listed} {
     variable decks
     variable g1
     variable swing
-    set figures {}
+    set figures [run_all $root [dict keys $decks] $listed]
     dict for {name needed} $decks {
-        set got [run $root $name $listed]
         foreach figure $needed {
-            if {![dict exists $got $figure]} {
+            if {![dict exists $figures $name $figure]} {
                 error "block run $name printed no '$figure = number' (see [file join [bench::env DIR] blocks $name $name.log])"
             }
         }
-        dict set figures $name $got
     }
     return [list [fields $figures $g1 $swing] $figures]
 }
