@@ -140,10 +140,11 @@ The whole circuit at typical was reviewed after it landed, with runs the benches
        codes, at most 12 (a stage 2 that follows the first stage's error keeps it near its own
        state; a stuck one ramps). The interstage coefficients of integ2, signs included, are
        measured by the integ2_coef deck and are the model's parameters.
-     - row stage2_tracking at every corner at -0.5 and +0.5 FS; planted fault stage2_sign (Cf2's
-       controls exchanged between the sides of integ2), which fails stage2_tracking (96.3 against
-       2.7 as built, tt, +0.5 FS) and the model's sndr_peak (49.7 dB against 63.8 dB at tt without
-       mismatch), while dc_mean still reads 0.134 % FS; runs in patched copies with `signoff sim`
+     - row stage2_tracking at every corner at +0.5 FS (2.5 to 2.7); planted fault stage2_sign
+       (Cf2's controls exchanged between the sides of integ2), which fails stage2_tracking (94.1
+       to 96.3) and the model's row without mismatch, sndr_peak_nominal (50.6 to 51.6 dB against
+       63.6 to 64.3 dB as built), in the CI run of commit ff2637b; in a patched copy dc_mean still
+       read 0.134 % FS at tt, +0.5 FS
    * - D4
      - The wake-from-overload row reads a weighted mean that moves only to 0.3 to 0.4 % FS when
        the first codes are wrong.
@@ -155,8 +156,8 @@ The whole circuit at typical was reviewed after it landed, with runs the benches
        integrators released with the comparators"); the planted fault is the slip that defeats
        it.
      - row wake_first_codes (0 as built); planted fault enables_exchanged (the integrators' reset
-       and the comparator clock's enable take each other's flop), which reads 25, and 0.0724 % FS
-       on the weighted mean
+       and the comparator clock's enable take each other's flop), which reads 25 in the CI run of
+       commit ff2637b, and 0.0724 % FS on the weighted mean (patched copy)
    * - D5
      - `make dc` ends in Error 1 on a clean clone because model_agreement has no figure.
      - low

@@ -23,39 +23,55 @@ a 7-bit two's-complement code in -42..42. VALID rises on the 32nd rising CLK edg
 
 ## Results
 
-Unless a row says otherwise, the figures below come from one CI run (`.ci/run`) of commit 60f7314
-on a clean clone in /tmp/ci_E with an empty HOME, on eight cores shared with `make crossings`,
-made on 2026-12-24 (30 minutes); it printed `SIGNOFF PASS` for signoff/integ1.toml and
-`SIGNOFF OPEN` for signoff/scarp.toml, whose failed rows are all on the pending list: those of the
-model and the logic, which are not built yet, and flash_offset, which one mismatch sample misses.
-"Extracted" means integ1 as extracted from its layout (capacitance only); the other blocks are
-schematics with estimated wire loads. Rows not yet built are listed, with their reasons, in
-`signoff/pending`.
+Unless a row says otherwise, the figures below come from one CI run (`.ci/run`) of commit ff2637b
+on a clean clone in /tmp/ci_I with an empty HOME, on eight cores, made on 2026-12-24
+(56 minutes); it printed `SIGNOFF PASS` for signoff/integ1.toml and `SIGNOFF OPEN` for
+signoff/scarp.toml, whose one failed row, flash_offset, is on the pending list. "Model" means the
+real-number model with block parameters from runs at the same corner and seed; "extracted" means
+the transistors with integ1 as extracted from its layout (capacitance only), the other blocks as
+schematics with estimated wire loads. The datasheet (doc/datasheet.md) has every pin, condition
+and curve.
 
 | row of the specification | limit | result | where | from |
 |---|---|---|---|---|
-| first-integrator settling in a 40 ns integration phase | at most 0.1 % FS | 0.034 % FS in both configurations (0.011 % at ss_cold) | ff_hot | extracted integ1, settle bench |
+| peak in-band SNDR over an amplitude sweep, 5 mismatch samples | at least 54 dB (stretch 60) | 63.55 to 63.85 / 63.37 to 64.00 / 63.57 to 63.76 dB, all at full scale | tt / ss_cold / ff_hot | model, model bench |
+| model minus transistors, weighted DC mean at -0.5 and +0.5 FS | at most 0.5 % FS | 0.070 / 0.012 / 0.179 % FS, worst of the two inputs | tt / ss_cold / ff_hot | model and extracted, dc bench |
+| first-integrator settling in a 40 ns integration phase | at most 0.1 % FS | 0.034 % FS (0.011 % at ss_cold) | ff_hot | extracted integ1, settle bench |
 | first-integrator supply rejection at 300 kHz, worst of 20 mismatch samples | at least 40 dB (stretch 50) | 60.2 / 59.5 / 62.3 dB | tt / ss_cold / ff_hot | extracted integ1, psrr bench |
-| weighted DC mean at -0.5 and +0.5 FS | at most 1 % FS | 0.125 / 0.076 / 0.134 % FS, worst of the two inputs | tt / ss_cold / ff_hot | transistors, extracted integ1, dc bench |
+| weighted DC mean at -0.5 and +0.5 FS | at most 1 % FS | 0.125 / 0.076 / 0.134 % FS, worst of the two inputs | tt / ss_cold / ff_hot | extracted, dc bench |
 | weighted DC mean at -0.875, 0 and +0.875 FS | at most 1 % FS | 0.064 to 0.137 % FS | tt | same |
-| weighted DC mean at 0 FS, 5 fixed-seed mismatch samples | at most 1 % FS | +0.182, +0.085, +0.240, -0.328, -0.197 % FS (mean -0.004, spread 0.21 % FS) | tt | same, with mismatch |
+| weighted DC mean at 0 FS, 5 fixed-seed mismatch samples | at most 1 % FS | +0.182, +0.085, +0.240, -0.328, -0.197 % FS | tt | same, with mismatch |
 | power while converting | at most 4 mW | 1.202 mW | tt, 1.8 V, 27 C | dc bench at +0.5 FS |
 | wake-up from overload, -0.97 to +0.97 FS (W2) | at most 1 % FS | 0.0855 % FS | tt | dc bench with wake = 1 |
 | power-down analog supply current, clock running | at most 5 uA | 0.0084 uA | ff_hot | pd bench |
 | bias within 2 % after PD release | at most 2 us | 0.245 us | ss_cold | startup bench |
 | phase margin of OTA1, differential / common mode | at least 60 / 45 deg | 95.8 / 93.7 deg | ff_hot / ss_cold | loop1 bench |
 | phase margin of OTA2, differential / common mode | at least 60 / 45 deg | 87.1 / 76.0 deg | ff_hot / ss_cold | loop2 bench |
+| self-checking bench of the cancellation network around the model | no failed check | 0 of 73549 | | logic bench, Icarus |
+| reset test: output bits unknown after reset | none | 0 of 1979 | | logic bench, Icarus |
+| stock OpenROAD flow: violations, setup and hold slack at the slow and fast corners, 5 % derate | 0, at least 0, at least 0 ns | 0, 9.75 ns, 0.195 ns | sky130_fd_sc_hd ss_n40C_1v60 / ff_100C_1v95 | flow bench |
 | worst flash trip-point error, 20 mismatch samples | at most 15 mV | missed: 17.52 mV, the samples 4.35 to 17.52 mV, without mismatch 3.2 mV (pending) | tt | offset bench |
-| peak SNDR, model with extracted parameters | at least 54 dB | pending | | model not built |
 
 Own rows on the whole circuit hold the sequencing and the switch order at every corner: no
 integrator reset after the release, the release within 1.23 ns of a falling CLK edge, the input
 switches starting to open 0.34 ns (ff_hot) to 1.08 ns (ss_cold) after the top-plate switches are
 off, and P2D, which opens the DAC switches through dacdrv, falling 0.39 to 1.50 ns after P2 is
-off (dc bench, same CI run). Without that order
-the extracted integ1 read 2.08 % FS at ff_hot (Design failures, "Input switches opening before
-the top-plate switches"). The decision gap of the phase
-generator is 8.79 ns at ss_cold (at least 5).
+off. Without that order the extracted integ1 read 2.08 % FS at ff_hot (Design failures, "Input
+switches opening before the top-plate switches"). The decision gap of the phase generator is
+8.79 ns at ss_cold (at least 5). Two own rows answer the review of the first landing: the
+second stage follows the first stage's error (stage2_tracking, the spread of the running sum of
+g (w1 - v1) - v2 over the 96 clocks after valid: 2.5 to 2.7 at +0.5 FS, at most 12; 94 to 96 with
+the stage-2 sign reversed), and the first codes after wake-up leave the end code at once
+(wake_first_codes: 0 codes at the end code from VALID on, at most 4; 25 with the integrators
+released before the comparators). The in-band thermal noise, an estimate from .noise, is
+-78.8 / -81.1 / -77.1 dBFS at tt / ss_cold / ff_hot (at most -75, the plan's budget).
+
+Every planted fault is caught in the same run: the start-up injector on the wrong node
+(bias_startup), the stage-2 DAC's controls exchanged between the sides of integ2 (stage2_sign:
+the model's SNDR without mismatch and stage2_tracking), the integrators' reset and the comparator
+clock's enable on each other's flop (enables_exchanged: wake_first_codes), the cancellation's
+second-stage difference with the wrong sign (logic_stage2_sign: the logic bench), and, in
+signoff/integ1.toml, the last Ci unit of each row left off its nets in the layout (LVS).
 
 The drawn integ1 is 17474 um2 (`signoff run signoff/integ1.toml`, which passed DRC, LVS and
 extraction and caught the planted layout fault). Its layout is in doc/integ1_layout.png.
@@ -71,36 +87,57 @@ the start, after the phases have stopped; same CI run):
 | REFN | 0.08 nA | 0.86 nA | 0.12 nA |
 | VINP, VINN | 0.05, 0.03 nA | 0.08, 0.22 nA | 0.06, 0.04 nA |
 
+### The model
+
+model/scarp_model.sv holds both integrators, each on its own output u as
+u[n+1] = beta u[n] + alpha (vin - vref v) with alpha = G/(1 + mu(1 + G)) and
+beta = (1 + mu)/(1 + mu(1 + G)), integ2's three branches over 1 + mu(1 + G2tot), with the settling
+shortfall, the seven flash offsets and the stage-2 comparator's, the DAC units' errors and the
+reference at the pins; model/model_tb.sv runs it with the cancellation network's RTL. The model
+bench (scripts/model_bench.tcl) runs the block decks at its corner and seed with the bench's
+netlist (ota_gain for mu, settle for the settling, offset and offset2 for the comparators, units
+for the DAC units, integ2_coef for integ2's coefficients with their signs and for the reference
+through the pin impedances), writes the parameter file, and sweeps a 107.4 kHz sine from -12 dBFS
+to full scale, 64 records of 1024 clocks at each amplitude, each read with the Hann window and bins
+of the measurement code and their powers pooled. The dc bench runs the model at its own corner and
+input with the reference it measured. tests/model.test holds the model to the loop's equations
+clock by clock, to the ideal loop's SQNR, and to its parameter file.
+
+The model runs about 20800 clocks a second in the CI run above (model bench at tt without mismatch, Icarus, one
+core), against 1.9 to 3.0 s a clock for the transistor dc bench in the same run: about
+49000 times faster.
+
 ### Transistor sine
 
 `make sine` runs the whole circuit on transistors, with the extracted integ1, for 1024 clocks of a
 0.7 FS (-3.1 dBFS) sine at 107.4 kHz (11 cycles in the record), read with the Hann window of the
-measurement code. At commit 3ff9d8f, before OTA1's input pair and the comparators changed
-(Design failures, "OTA1's offset at the DC output" and "Flash trip points: kick-back gain error
-and mismatch spread"), it read; it has not been run on the present design:
+measurement code. At commit 999fdea (70 minutes on a shared machine; the circuits are those of
+ff2637b) it read:
 
-| corner | SNDR | time |
-|---|---|---|
-| tt | 62.29 dB | 3.51 s a clock |
-| ss_cold | 58.38 dB | 4.00 s a clock |
-| ff_hot | 58.97 dB | 3.27 s a clock |
+| corner | SNDR | time | model, same record | model, 64 records pooled |
+|---|---|---|---|---|
+| tt | 61.95 dB | 3.58 s a clock | 62.43 dB | 59.71 dB | |
+| ss_cold | 61.87 dB | 3.96 s a clock | 65.11 dB | 60.17 dB | |
+| ff_hot | 59.88 dB | 3.38 s a clock | 60.90 dB | 61.26 dB | |
 
-Every corner meets the specification's 54 dB. Each figure is one record at one start phase;
-the spread of such records over start phases has not been measured on transistors. Under the
-earlier trapezoidal settings ff_hot read 50 dB, because the clock generator's flops misbehaved
-(the review of the first landing, case D8).
+Every corner meets the specification's 54 dB. The model's columns come from
+`tclsh scripts/model_sine.tcl` with the parameters that the CI run's dc bench wrote at +0.5 FS at
+each corner (no mismatch, as the sine). Single 1024-clock records scatter by several dB over start
+phases (the model's 64 records at tt span 57.07 to 64.60 dB), and the simulator's settings alone move
+the transistor sine by about 1.3 dB (below), so these records show no mechanism that the model
+lacks to within about 2 dB (the datasheet, "The model beside the transistor sine").
 
 ### Accuracy of the simulator settings
 
 `make accuracy` runs the same decks with tighter settings. The settle deck at ss_cold with reltol
 1e-5 instead of 1e-4 and a 0.05 ns step limit instead of 0.2 ns reads 0.0771 % FS against 0.0776 %;
 the loop1 deck at ss_cold with reltol 1e-5 and 200 points a decade instead of 40 reads 109.45 deg
-against 109.42 deg of differential phase margin (both at commit 3ff9d8f, before the changes above, the steps of `make
-accuracy` run one by one).
-The 1024-clock sine at tt with the truncation tolerance factor 2 instead of 7 (long/accuracy.toml,
-`signoff sim long/accuracy.toml sine` at commit 3ff9d8f, 4.66 s a clock) reads 60.98 dB against the
-62.29 dB of `make sine`, so the settings move the sine's SNDR by about 1.3 dB, and the transistor
-sines above carry at least that uncertainty.
+against 109.42 deg of differential phase margin (both at commit 3ff9d8f, before OTA1's input pair
+and the comparators changed, the steps of `make accuracy` run one by one). The 1024-clock sine at
+tt with the truncation tolerance factor 2 instead of 7 (long/accuracy.toml, `signoff sim
+long/accuracy.toml sine` at commit 3ff9d8f, 4.66 s a clock) read 60.98 dB against the 62.29 dB of
+`make sine` at that commit, so the settings move the sine's SNDR by about 1.3 dB, and the
+transistor sines above carry at least that uncertainty. `make accuracy` has not been run since.
 
 ### Crossings
 
@@ -111,16 +148,23 @@ commit 60f7314 (the first pass's dc runs had lost the compiled logic; Design fai
 "Whole-circuit runs that never finished, or never saw VALID"). Every held row is met at every
 crossing; the worst flash trip-point error without mismatch is 4.8 mV (ff, 1.98 V, 105 C, high res
 and cap), against 16.2 mV at ss, 1.62 V, -40 C with low res and cap before the kick dummies were
-shortened.
+shortened. The circuits have not changed since; the benches and rows added with the model have not
+been run at the crossings.
 
 ### Size and speed
 
 The whole circuit has 878 MOSFETs (counted by flattening the netlist of the dc deck at commit
 3ff9d8f, the sc_hd cells' transistors included; the later changes resized devices and added
-none), against the plan's budget of 700. On one core the dc deck runs 2.6 to 3.7 s a clock in the
-CI run above (gear integration, truncation tolerance factor 7, eight cores shared with `make
-crossings`); gear at ngspice's own tolerance for a deck with d_cosim took about 13 s a
-clock (Design failures, "Whole circuit at 13 s a clock under gear at the d_cosim tolerance").
+none), against the plan's budget of 700. On one core the dc deck runs 1.9 to 3.0 s a clock in the
+CI run above (gear integration, truncation tolerance factor 7); gear at ngspice's own tolerance
+for a deck with d_cosim took about 13 s a clock (Design failures, "Whole circuit at 13 s a clock
+under gear at the d_cosim tolerance"). The whole CI run took 56 minutes on eight cores,
+against the specification's aim of 30: the spec check about 32 minutes, dominated by the
+15 whole-circuit dc runs (5 to 6 minutes each, plus about 2 minutes of block runs for the model in
+each run without mismatch) and the 18 model-bench runs (about 2.5 minutes each), and the faults
+check about 22 minutes, since signoff runs each fault's row with one job (the
+tracking fault's three dc runs set it). The two-core time has not been measured since commit
+3ff9d8f (91 minutes then, without the model).
 
 PD must be held high until AVDD and DVDD are both valid: the wake-up counter and the code
 pipeline are reset only by PD. The bias start-up watches the bias current whenever PD is low, so
@@ -129,8 +173,9 @@ a supply dip during conversion restarts it by itself.
 ## Use
 
 The project needs the machine's EDA tools on PATH: ngspice (with d_cosim and Icarus Verilog's
-libvvp), xschem, Icarus Verilog, Magic, Netgen, KLayout, Tcl 8.6 with tcllib, and `signoff`, the sign-off command, with the
-SKY130 kit under `$PDK_ROOT` (default /opt/pdk). Only a run whose last line is `SIGNOFF PASS` is
+libvvp), xschem, Icarus Verilog, Magic, Netgen, KLayout, Yosys, OpenROAD and the OpenROAD flow
+scripts under `$FLOW_HOME` (default /opt/orfs/flow), Tcl 8.6 with tcllib, and `signoff`, the
+sign-off command, with the SKY130 kit under `$PDK_ROOT` (default /opt/pdk). Only a run whose last line is `SIGNOFF PASS` is
 signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 Set up and convert a DC input of half full scale on the whole circuit at typical:
@@ -140,15 +185,18 @@ Set up and convert a DC input of half full scale on the whole circuit at typical
 It runs the whole circuit without mismatch (and a second time after a power-down, for the
 wake-up rows), then the real-number model at the same corner and input, and prints every row that
 reads the dc bench. `make model` runs the model bench at typical without mismatch: its block
-decks, then the amplitude sweep.
+decks, then the amplitude sweep. `make flow` takes the cancellation network through the kit's
+stock OpenROAD flow as the flow bench does, in build/flow.
 
-Run the tests of the measurement code and of the benches' ngspice runner:
+Run the tests of the measurement code, the model, the logic bench's script and the benches'
+ngspice runner:
 
     make test
 
 `make signoff` runs the whole sign-off, as CI does after building from source (`.ci/run`).
 Outside CI, `make sine` (about 70 minutes on three cores), `make crossings` and `make accuracy`
-(several hours) make the long runs of the Results.
+(several hours) make the long runs of the Results; `make plots PYTHON=...` redraws the datasheet's
+plots from a whole sign-off run and `make sine`, with a Python that has numpy and matplotlib.
 
 ## Layout of the project
 
@@ -159,8 +207,10 @@ Outside CI, `make sine` (about 70 minutes on three cores), `make crossings` and 
 | layout/ | the Magic script that draws integ1 (`make layout`) and the script of its picture |
 | long/ | configurations outside CI: the crossings (`make crossings`), the transistor sine (`make sine`) and the tighter-tolerance sine of `make accuracy` |
 | rtl/ | the cancellation network and wake-up sequencer, scarp_cancel.sv |
-| benches/ | ngspice decks of every bench, the d_cosim wrapper of the logic and the bench sources |
-| scripts/ | Tcl measurement code (measure.tcl), the command benches (dc.tcl) and their common parts |
-| tests/ | tcltest cases of the measurement code and of the benches' ngspice runner; tests/cases holds their small inputs and stand-in processes; tests/faults the planted faults |
+| model/ | the real-number model of both integrators and quantisers, scarp_model.sv, and its bench with the RTL, model_tb.sv |
+| flow/ | the OpenROAD flow's configuration and constraints of the cancellation network, and its slack report |
+| benches/ | ngspice decks of every bench (the model's block decks among them), the d_cosim wrapper of the logic, the bench sources, and the logic's self-checking and reset benches |
+| scripts/ | Tcl measurement code (measure.tcl), the command benches (dc, model, logic, flow) and their common parts (bench.tcl, params.tcl for the model's block runs, model.tcl) |
+| tests/ | tcltest cases of the measurement code, the model, the logic bench's script and the benches' ngspice runner; tests/cases holds their small inputs, stand-in processes and the deliberate test bugs of the model's tests; tests/faults the planted faults |
 | signoff/ | the sign-off configuration, its copy of the locked limits, and the pending list |
-| doc/ | the design review table, the notes on design failures, the crossings table and the layout picture |
+| doc/ | the datasheet and its plots (written by plots.py), the design review table, the notes on design failures, the crossings table and the layout picture |

@@ -7,8 +7,8 @@ full scale 0.8 V differential.
 Every figure below says where it comes from: **model** (the real-number model with block
 parameters from this corner's runs on the extracted integ1), **extracted** (transistors, with integ1
 as extracted from its layout, capacitance only, and the other blocks as schematics with estimated
-wire loads) or **schematic**, and names the run that made it. "CI run @@CI@@" is one run of
-`.ci/run` on a clean clone with an empty HOME, on eight cores (@@CIWHEN@@).
+wire loads) or **schematic**, and names the run that made it. "CI run of commit ff2637b" is the run of
+`.ci/run` on a clean clone with an empty HOME, on eight cores (in /tmp/ci_I, 2026-12-24).
 
 ## The design
 
@@ -25,7 +25,7 @@ wire loads) or **schematic**, and names the run that made it. "CI run @@CI@@" is
   integrator's state, so stage 2 digitises g(w1 - v1) = -g E1 with g = Cd2/Cf2 = 4 and
   G2 = Cf2/Ci2 = 0.35. A StrongARM gives the bit v2.
 - **Phases** (clkgen, sky130_fd_sc_hd): non-overlapping P1, P1D, P2, P2D; the comparators decide
-  in the gap after P2 falls and before P1D rises (8.79 ns at ss_cold, CI run @@CI@@), so Cs2a never
+  in the gap after P2 falls and before P1D rises (8.79 ns at ss_cold, CI run of commit ff2637b), so Cs2a never
   loads u1 while the flash decides. **DAC drivers** (dacdrv) switch each unit to REFP or REFN
   from its code bit in P2D.
 - **Cancellation** (rtl/scarp_cancel.sv): y = 4(2k[n-1] - 7) + 7(v2[n] - v2[n-1]), k the ones of
@@ -67,38 +67,60 @@ wire loads) or **schematic**, and names the run that made it. "CI run @@CI@@" is
 ## Pin currents
 
 Converting, at tt (1.8 V, 27 C), mean over the 96 clocks after VALID, positive into the macro
-(dc bench at +0.5 FS, extracted, CI run @@CI@@):
+(dc bench at +0.5 FS, extracted, CI run of commit ff2637b):
 
 | pin | current |
 |---|---|
-| AVDD | @@IAVDD@@ uA |
-| DVDD (clkgen and dacdrv; the logic runs in Icarus and is not counted) | @@IDVDD@@ uA |
-| REFP | @@IREFP@@ uA |
-| REFN | @@IREFN@@ uA |
-| power from every supply and reference pin | @@POWER@@ mW |
+| AVDD | 637.2 uA |
+| DVDD (clkgen and dacdrv; the logic runs in Icarus and is not counted) | 25.2 uA |
+| REFP | 12.5 uA |
+| REFN | -12.5 uA |
+| power from every supply and reference pin | 1.202 mW |
 
-At ss_cold AVDD draws @@IAVDDSS@@ uA and at ff_hot @@IAVDDFF@@ uA (same run, +0.5 FS).
+At ss_cold AVDD draws 458.4 uA and at ff_hot 893.7 uA (same run, +0.5 FS).
 
 In power-down with the clock running, at ff_hot (pd bench, extracted, 4 to 6 us after the start,
-CI run @@CI@@):
+CI run of commit ff2637b):
 
 | pin | equal supplies | DVDD 1.62 V, AVDD 1.98 V | AVDD 1.62 V, DVDD 1.98 V |
 |---|---|---|---|
-| AVDD | @@PDAVDD@@ uA | @@PDAVDDX@@ uA | 0.0075 uA |
-| DVDD (logic excluded) | @@PDDVDD@@ uA | 0.0087 uA | @@PDDVDDX@@ uA |
-| REFP | @@PDREFP@@ nA | 0.97 nA | 0.32 nA |
-| REFN | @@PDREFN@@ nA | 0.86 nA | 0.12 nA |
+| AVDD | 0.0084 uA | 0.0084 uA | 0.0075 uA |
+| DVDD (logic excluded) | 0.0134 uA | 0.0087 uA | 0.0135 uA |
+| REFP | 0.34 nA | 0.97 nA | 0.32 nA |
+| REFN | 0.08 nA | 0.86 nA | 0.12 nA |
 | VINP, VINN | 0.05, 0.03 nA | 0.08, 0.22 nA | 0.06, 0.04 nA |
 
-The last two columns' figures that no row reads (the second column's DVDD and reference pins,
-the third's AVDD and reference pins, and the input pins) are from the pd bench of the CI run of
-commit 60f7314, before the changes since then, which touched no block that draws in power-down.
+The logic's own current is not simulated (it runs in Icarus); its cells are 76 sc_hd cells, 31 of
+them flip-flops (flow bench).
 
 ## Results
 
 | figure | specification | result | corner | from | run |
 |---|---|---|---|---|---|
-@@RESULTS@@
+| peak in-band SNDR over the amplitude sweep, 5 mismatch samples | at least 54 dB | 63.55 to 63.85 / 63.37 to 64.00 / 63.57 to 63.76 dB, all at full scale | tt / ss_cold / ff_hot | model | CI run of commit ff2637b |
+| the same, without mismatch | at least 54 dB (own row) | 63.80 / 63.55 / 64.28 dB | tt / ss_cold / ff_hot | model | same |
+| SNDR of a 1024-clock 0.7 FS sine | (not a row) | 61.95 / 61.87 / 59.88 dB | tt / ss_cold / ff_hot | extracted | `make sine` at commit 999fdea |
+| model minus transistors, weighted DC mean at -0.5 and +0.5 FS | at most 0.5 % FS | 0.070 / 0.012 / 0.179 % FS, worst of the two inputs | tt / ss_cold / ff_hot | model and extracted | CI run of commit ff2637b |
+| weighted DC mean minus input at -0.5 and +0.5 FS | at most 1 % FS | 0.125 / 0.076 / 0.134 % FS | tt / ss_cold / ff_hot | extracted | same |
+| the same at -0.875, 0 and +0.875 FS | at most 1 % FS | 0.137, 0.064, 0.079 % FS | tt | extracted | same |
+| the same at 0 FS, 5 mismatch samples | at most 1 % FS | worst 0.328 % FS | tt | extracted | same |
+| wake-up from overload (-0.97 FS, power-down, +0.97 FS), weighted mean | at most 1 % FS | 0.0855 % FS | tt | extracted | same |
+| first codes after wake-up at the end code | at most 4 (own row) | 0 | tt | extracted | same |
+| second stage following the first stage's error, spread at +0.5 FS | at most 12 (own row) | 2.72 / 2.67 / 2.52 | tt / ss_cold / ff_hot | extracted | same |
+| first-integrator settling, 40 ns | at most 0.1 % FS | 0.034 % FS worst (0.011 at ss_cold) | ff_hot | extracted integ1 | same |
+| supply rejection at 300 kHz, 20 mismatch samples | at least 40 dB | 60.2 / 59.5 / 62.3 dB | tt / ss_cold / ff_hot | extracted integ1 | same |
+| power while converting | at most 4 mW | 1.202 mW | tt | extracted | same |
+| power-down AVDD current, clock running | at most 5 uA | 0.0084 uA | ff_hot | extracted | same |
+| bias within 2 % after release | at most 2 us | 0.245 us | ss_cold | schematic | same |
+| OTA1 phase margin, differential / common mode | at least 60 / 45 deg | 95.8 / 93.7 deg | worst corner | schematic | same |
+| OTA2 phase margin, differential / common mode | at least 60 / 45 deg | 87.1 / 76.0 deg | worst corner | schematic | same |
+| flash trip-point error, 20 mismatch samples | at most 15 mV | **missed**: 17.52 mV (4.35 to 17.52) | tt | schematic | same |
+| comparator decision at 1 mV | at most 5 ns | 3.10 ns | ss_cold | schematic | same |
+| decision gap of the phase generator | at least 5 ns (own row) | 8.79 ns | ss_cold | schematic | same |
+| in-band thermal noise | at most -75 dBFS (own row, budget) | -78.8 / -81.1 / -77.1 dBFS, an estimate | tt / ss_cold / ff_hot | schematic, .noise | same |
+| logic: failed checks / unknown outputs after reset | 0 / 0 | 0 of 73549 / 0 of 1979 | | RTL, Icarus | same |
+| logic: flow violations, setup and hold slack (slow and fast, 5 % derate) | 0, at least 0, at least 0 ns | 0, 9.75 ns, 0.195 ns | sky130_fd_sc_hd ss_n40C_1v60, ff_100C_1v95 | routed sc_hd | same |
+| integ1 area | | 17474 um2 | | layout | `signoff run signoff/integ1.toml`, same CI run |
 
 ## Curves
 
@@ -118,21 +140,21 @@ The drawn integ1 (17474 um2):
 
 ![integ1 layout](integ1_layout.png)
 
-The plots are written by doc/plots.py (`make plots`) from @@PLOTRUNS@@.
+The plots are written by doc/plots.py (`make plots`) from the CI run of commit ff2637b (model sweeps at every corner and sample, the dc runs at tt, model sample 1 at tt for the spectrum) and `make sine` at commit 999fdea.
 
 ## The model beside the transistor sine
 
 The transistor sine of `make sine` (1024 clocks of a 0.7 FS sine at 107.4 kHz after VALID, whole
 circuit with the extracted integ1, no mismatch, commit 999fdea, whose circuits are those of
-@@CI@@) against the model at the same corner, input and amplitude, with the parameters that the dc
-bench's block runs gave at that corner without mismatch (CI run @@CI@@, dc at +0.5 FS), run by
+commit ff2637b) against the model at the same corner, input and amplitude, with the parameters that the dc
+bench's block runs gave at that corner without mismatch (CI run of commit ff2637b, dc at +0.5 FS), run by
 `tclsh scripts/model_sine.tcl build/signoff/scarp/spec/dc/CORNER_dcin_0.5/model.params`:
 
 | corner | transistors, one record | model, the same record | model, 64 records pooled | model, range of single records |
 |---|---|---|---|---|
-| tt | 61.95 dB | @@MS_TT@@ |
-| ss_cold | 61.87 dB | @@MS_SS@@ |
-| ff_hot | 59.88 dB | @@MS_FF@@ |
+| tt | 61.95 dB | 62.43 dB | 59.71 dB | 57.07 to 64.60 dB | |
+| ss_cold | 61.87 dB | 65.11 dB | 60.17 dB | 56.77 to 65.11 dB | |
+| ff_hot | 59.88 dB | 60.90 dB | 61.26 dB | 57.92 to 63.97 dB | |
 
 Single 1024-clock records of the same loop scatter by several dB over start phases (the model's
 64 records at tt span the range in the last column), and the simulator's settings alone move the
@@ -150,21 +172,23 @@ folds into its coefficient.
 In-band thermal noise, referred to the input against a full-scale sine, is an **estimate from
 .noise**, not a simulation of the clocked circuit: ngspice has no periodic noise analysis, and its
 devices are silent in a transient. The noise deck adds 4kT/(Cs1 OSR) for both phases to OTA1's
-noise in its integration-phase network from .noise (CI run @@CI@@):
+noise in its integration-phase network from .noise (CI run of commit ff2637b):
 
 | corner | total | kT/C | OTA1 | other | OTA1's 1/f, not in the total |
 |---|---|---|---|---|---|
-@@NOISE@@
+| tt | -78.8 dBFS | -80.3 | -84.5 | -94.8 | -90.0 |
+| ss_cold | -81.1 dBFS | -82.1 | -88.5 | -101.4 | -90.4 |
+| ff_hot | -77.1 dBFS | -78.7 | -82.6 | -93.2 | -89.5 |
 
-Against a 0.7 FS sine the total sits about 78 dB below the signal, some 15 dB under the
+Against a 0.7 FS sine the total at tt sits about 76 dB below the signal, some 15 dB under the
 quantisation noise that sets the model's SNDR.
 
 ## Open items
 
 - **Flash offset**: the specification's worst trip-point error of 15 mV is missed by one of 20
-  mismatch samples (17.52 mV, CI run @@CI@@), four attempts recorded (Design failures, "Flash trip
+  mismatch samples (17.52 mV, CI run of commit ff2637b), four attempts recorded (Design failures, "Flash trip
   points: kick-back gain error and mismatch spread"). The model carries each sample's offsets; at
-  g = 4 the largest |g E1| it saw is @@SMAX@@, under the stage-2 overload.
+  g = 4 the largest |g E1| it saw is 0.744 (ss_cold sample 5; 0.58 to 0.61 without mismatch), under the stage-2 overload.
 - **Supply domains**: the comparator codes enter the logic's sc_hd inputs and the test pins at
   AVDD level; with AVDD at 1.62 V and DVDD at 1.98 V each such input leaks about 0.055 uA at
   ff, 105 C. No level shifter is placed yet.

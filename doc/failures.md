@@ -339,3 +339,16 @@ enable take each other's flop, so the integrators are released one falling edge 
 comparators are enabled. Its run read end_run 25 (25 codes from VALID at the full-scale end code)
 and 0.0724 % FS on the weighted mean, which the wake_overload row cannot tell from the built
 circuit; the own row wake_first_codes (at most 4) catches it.
+
+## The model fault past the faults check's time-out
+The first CI run with the model (commit 7740832, clean clone in /tmp/ci_H, eight cores) met every
+row but flash_offset and caught four of its five planted faults, but the fault stage2_sign_model,
+then held to sndr_peak, stopped the run: signoff runs each fault's row with one job, and the row's
+15 model runs (5 mismatch samples at 3 corners, about 4.5 minutes each with the block decks run one
+after another) had not finished after the check's 60 minutes. The 14 that finished read 47.6 to
+50.5 dB against 62.4 to 63.2 dB as built, so the model's figure does see the fault. The block decks
+now run side by side (the settle deck, about 2 minutes, sets a model run's time: 2.5 minutes at tt
+without mismatch), the fault is held to the model's row without mismatch at every corner
+(sndr_peak_nominal, 3 runs), and the tracking row that the same patch must fail reads the dc runs
+at +0.5 FS at every corner (3 runs; at -0.5 FS it had read 2.6 to 3.0 as built and 78 to 109 under
+the fault in that CI run). The whole run took 96 minutes.
