@@ -151,6 +151,12 @@ wrdata [file join $dir $name.txt] [join $names { }]
 # in lower case (Design failures, "Whole-circuit runs that never finished").
 proc ::bench::deadlock_polls {} { return 15 }
 
+# ngspice's own messages that void a run, and those of a logic bridge that could not load the logic
+proc ::bench::error_patterns {} {
+    return {{timestep too small} {doAnalyses: } {Error on line} {simulation(s) aborted}
+        {Unable to open input file} {Icarus shim failed}}
+}
+
 proc ::bench::ngspice {deck log {command {ngspice -b}}} {
     set out [open $log w]
     set here [pwd]
@@ -189,8 +195,7 @@ proc ::bench::ngspice {deck log {command {ngspice -b}}} {
     if {[catch {close $chan} message]} {
         error "ngspice failed on $deck (see $log): [string range $message 0 200]"
     }
-    foreach pattern {{timestep too small} {doAnalyses: } {Error on line} {simulation(s) aborted}
-        {Unable to open input file} {Icarus shim failed}} {
+    foreach pattern [error_patterns] {
         if {[string first $pattern $text] >= 0} {
             error "ngspice reported '$pattern' on $deck (see $log)"
         }

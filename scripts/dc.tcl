@@ -97,8 +97,8 @@ puts [format "end_run = %d" $end_run]
 # The model at this corner and input. Its parameters come from the block decks run here with this
 # run's header (corner, seed) and netlist, and its reference is the one this run measured at the
 # pins (R5). The model has no wake-up sequence of its own, so a wake-up run prints no gap; a run
-# with mismatch prints none either, because no row reads it there and the block runs would add
-# about four minutes to each sample.
+# with mismatch prints none either, because no row reads it there and the block runs, side by
+# side, would add about two minutes to each sample.
 if {!$wake && ![params::mismatch [bench::env HEADER]]} {
     lassign [params::collect $root [params::listed [bench::env NETLIST]]] fields figures
     dict set fields vref $vref

@@ -144,7 +144,7 @@ proc ::params::run_all {root names listed} {
         if {$status($name) ne {}} {
             error "ngspice failed on $deck (see $log): [string range $status($name) 0 200]"
         }
-        foreach pattern {{timestep too small} {doAnalyses: } {Error on line} {simulation(s) aborted}} {
+        foreach pattern [bench::error_patterns] {
             if {[string first $pattern $text($name)] >= 0} {
                 error "ngspice reported '$pattern' on $deck (see $log)"
             }
