@@ -5,7 +5,12 @@ Rclk clks CLK 50
 
 * RSTI falls just after a rising CLK edge, as the logic's flop releases it
 Vrst rsti 0 pwl(0 {dvdd} 321n {dvdd} 321.2n 0)
-Xg CLK rsti p1 p1b p1d p1db p2 p2b p2d p2db ckc rst rstb dvdd 0 clkgen
+* the comparators' flags stand decided: the gap here is the delay alone
+Vrdy rdy 0 {vdd}
+Vrdyb rdyb 0 0
+Vrd2 rd2 0 {vdd}
+Vdn2 dn2 0 0
+Xg CLK rsti rdy rdyb rd2 dn2 p1 p1b p1d p1db p2 p2b p2d p2db ckc rst rstb dvdd 0 clkgen
 
 * phase loads: switch gates of both integrators and the comparators (estimate); on P1, P2 and
 * their complements the extracted integ1 alone has 65 to 68 fF of wiring besides its gates

@@ -57,7 +57,7 @@ BCMDC CMDC 0 V = v(VBCM) + 0.5*(v(OUTP) + v(OUTN)) - v(VCM)
 LCMDC CMDC VCMFBC 1G
 
 * next stage: one comparator in precharge
-XSA OUTP OUTN VCM VCM 0 Q QB AVDD 0 strongarm
+XSA OUTP OUTN VCM VCM 0 Q QB DN RD AVDD 0 strongarm
 
 .control
 set num_threads=1

@@ -75,7 +75,7 @@ BCMDC CMDC 0 V = v(VBCM) + 0.5*(v(OUTP) + v(OUTN)) - v(VCM)
 LCMDC CMDC VCMFB 1G
 
 * next stage: the flash, comparators in precharge; second-stage sampling switches open
-XFLASH OUTP OUTN REFP REFN PD 0 F0 F1 F2 F3 F4 F5 F6 FB0 FB1 FB2 FB3 FB4 FB5 FB6 VCMF AVDD 0 flash
+XFLASH OUTP OUTN REFP REFN PD 0 F0 F1 F2 F3 F4 F5 F6 FB0 FB1 FB2 FB3 FB4 FB5 FB6 VCMF FRDY FRDYB AVDD 0 flash
 XS2PN OUTP 0 VCM 0 sky130_fd_pr__nfet_01v8_lvt W=1.0 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS2PP OUTP DVDD VCM AVDD sky130_fd_pr__pfet_01v8_lvt W=1.5 L=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XS2NN OUTN 0 VCM 0 sky130_fd_pr__nfet_01v8_lvt W=1.0 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

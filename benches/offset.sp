@@ -32,7 +32,7 @@ VINN INNS 0 PWL(0 {0.9-d0/2} 105n {0.9-d0/2} 107n {0.9-d1/2} 205n {0.9-d1/2} 207
 RINP INPS INP 1k
 RINN INNS INN 1k
 
-XF INP INN REFP REFN PD CLK T0 T1 T2 T3 T4 T5 T6 TB0 TB1 TB2 TB3 TB4 TB5 TB6 VCM AVDD 0 flash
+XF INP INN REFP REFN PD CLK T0 T1 T2 T3 T4 T5 T6 TB0 TB1 TB2 TB3 TB4 TB5 TB6 VCM RDY RDYB AVDD 0 flash
 
 * next-stage load on every output, estimated: about 8 sc_hd inputs of dacdrv and the logic (20 fF)
 * and their wire (10 fF). Real gates here double the run time.

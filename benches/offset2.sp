@@ -56,7 +56,7 @@ CU2P U2P 0 150f
 CU2N U2N 0 150f
 
 * the comparator, as in the top level
-Xcmp2 U2P U2N VCM VCM CKC V2 V2B AVDD 0 strongarm
+Xcmp2 U2P U2N VCM VCM CKC V2 V2B DN2 RD2 AVDD 0 strongarm
 
 * its load: dacdrv's Cf2 pair (V2 and V2B on two NMOS gates each), the logic's input on V2 and the
 * wire to the V2 test pin (estimated 15 fF), and 5 fF of wire on V2B. The first-stage codes are

@@ -1,5 +1,5 @@
 * clkgen: non-overlapping phases, comparator clock and reset sequencing in sky130_fd_sc_hd
-.subckt clkgen CLK RSTI P1 P1B P1D P1DB P2 P2B P2D P2DB CKC RST RSTB DVDD DVSS
+.subckt clkgen CLK RSTI RDY RDYB RD2 DN2 P1 P1B P1D P1DB P2 P2B P2D P2DB CKC RST RSTB DVDD DVSS
 
 * input buffer, stopped by RSTI
 * RSTI holds the internal clock high, so the phases rest in P1 with P2D low: the DAC switches are
@@ -22,7 +22,10 @@ Xd1d a1c DVSS DVSS DVDD DVDD a1d sky130_fd_sc_hd__inv_1
 XC1d a1d DVSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 Xd1e a1d DVSS DVSS DVDD DVDD a1e sky130_fd_sc_hd__inv_1
 XC1e a1e DVSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-Xd1g a1e DVSS DVSS DVDD DVDD p1i sky130_fd_sc_hd__inv_2
+* P1 rises when the delay has run out and, once the comparators are enabled, every comparator has
+* decided. The decisions run on AVDD and the delay on DVDD: with DVDD 0.36 V above AVDD at ss_cold
+* the delay alone shrank from 8.79 to 5.14 ns and the last decision came 0.46 ns after P1D rose.
+Xd1g cmpen und a1e DVSS DVSS DVDD DVDD p1i sky130_fd_sc_hd__a21oi_2
 * P1D follows the driven P1 line, so that the top-plate switches are off before the bottom-plate
 * switches open, whatever the line's load (bottom-plate sampling); from p1i, P1D fell 0.2 ns
 * before the extracted P1 line did
@@ -53,6 +56,19 @@ Xp2a p2i DVSS DVSS DVDD DVDD P2B sky130_fd_sc_hd__inv_4
 Xp2b P2B DVSS DVSS DVDD DVDD P2 sky130_fd_sc_hd__inv_4
 Xq2a p2d_fb DVSS DVSS DVDD DVDD P2DB sky130_fd_sc_hd__inv_2
 Xq2b P2DB DVSS DVSS DVDD DVDD P2D sky130_fd_sc_hd__inv_2
+
+* decisions from AVDD
+* The flash's flags (RDY, RDYB) and the stage-2 comparator's (RD2, DN2) reach NMOS gates only, under
+* a cross-coupled DVDD latch, so nothing draws static current with either supply 0.36 V higher.
+* The series pair pulls rdyn low once both banks have decided; either undecided flag pulls rdy low.
+* 2:1 over the PMOS keeps the latch writable at 1.62 V on its NMOS gates against 1.98 V on DVDD.
+XRa rdyn RDY rdys DVSS sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XRb rdys RD2 DVSS DVSS sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XUa rdy RDYB DVSS DVSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XUb rdy DN2 DVSS DVSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPa rdyn rdy DVDD DVDD sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPb rdy rdyn DVDD DVDD sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xw0 rdy DVSS DVSS DVDD DVDD und sky130_fd_sc_hd__inv_1
 
 * reset sequencing
 * The comparators are enabled at the first falling CLK edge after RSTI falls and the integrators

@@ -1,6 +1,6 @@
 * Flash quantiser: seven StrongARM comparators on a 14-segment res_high_po ladder
 
-.subckt flash INP INN REFP REFN PD CLK T0 T1 T2 T3 T4 T5 T6 TB0 TB1 TB2 TB3 TB4 TB5 TB6 VCM AVDD AVSS
+.subckt flash INP INN REFP REFN PD CLK T0 T1 T2 T3 T4 T5 T6 TB0 TB1 TB2 TB3 TB4 TB5 TB6 VCM RDY RDYB AVDD AVSS
 
 * ladder cut in power-down
 * PD high turns the switch off, and the ladder and VCM then rest at REFN, 0.4 V from their working
@@ -64,7 +64,7 @@ XCSP0 GSP0 AVSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCSN0 GSN0 AVSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCRP0 GRP0 AVSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCRN0 GRN0 AVSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XQ0 GSP0 GSN0 GRP0 GRN0 CLK T0 TB0 AVDD AVSS strongarm
+XQ0 GSP0 GSN0 GRP0 GRN0 CLK T0 TB0 DN0 RD0 AVDD AVSS strongarm
 * comparator 1: threshold -228.6 mV
 XRSP1 INP GSP1 AVSS sky130_fd_pr__res_high_po_0p35 l=6.69
 XRSN1 INN GSN1 AVSS sky130_fd_pr__res_high_po_0p35 l=6.69
@@ -74,7 +74,7 @@ XCSP1 GSP1 AVSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCSN1 GSN1 AVSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCRP1 GRP1 AVSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCRN1 GRN1 AVSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XQ1 GSP1 GSN1 GRP1 GRN1 CLK T1 TB1 AVDD AVSS strongarm
+XQ1 GSP1 GSN1 GRP1 GRN1 CLK T1 TB1 DN1 RD1 AVDD AVSS strongarm
 * comparator 2: threshold -114.3 mV
 XRSP2 INP GSP2 AVSS sky130_fd_pr__res_high_po_0p35 l=6.69
 XRSN2 INN GSN2 AVSS sky130_fd_pr__res_high_po_0p35 l=6.69
@@ -84,7 +84,7 @@ XCSP2 GSP2 AVSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCSN2 GSN2 AVSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCRP2 GRP2 AVSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCRN2 GRN2 AVSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XQ2 GSP2 GSN2 GRP2 GRN2 CLK T2 TB2 AVDD AVSS strongarm
+XQ2 GSP2 GSN2 GRP2 GRN2 CLK T2 TB2 DN2 RD2 AVDD AVSS strongarm
 * comparator 3: threshold +0.0 mV
 XRSP3 INP GSP3 AVSS sky130_fd_pr__res_high_po_0p35 l=6.69
 XRSN3 INN GSN3 AVSS sky130_fd_pr__res_high_po_0p35 l=6.69
@@ -94,7 +94,7 @@ XCSP3 GSP3 AVSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCSN3 GSN3 AVSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCRP3 GRP3 AVSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCRN3 GRN3 AVSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XQ3 GSP3 GSN3 GRP3 GRN3 CLK T3 TB3 AVDD AVSS strongarm
+XQ3 GSP3 GSN3 GRP3 GRN3 CLK T3 TB3 DN3 RD3 AVDD AVSS strongarm
 * comparator 4: threshold +114.3 mV
 XRSP4 INP GSP4 AVSS sky130_fd_pr__res_high_po_0p35 l=6.69
 XRSN4 INN GSN4 AVSS sky130_fd_pr__res_high_po_0p35 l=6.69
@@ -104,7 +104,7 @@ XCSP4 GSP4 AVSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCSN4 GSN4 AVSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCRP4 GRP4 AVSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCRN4 GRN4 AVSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XQ4 GSP4 GSN4 GRP4 GRN4 CLK T4 TB4 AVDD AVSS strongarm
+XQ4 GSP4 GSN4 GRP4 GRN4 CLK T4 TB4 DN4 RD4 AVDD AVSS strongarm
 * comparator 5: threshold +228.6 mV
 XRSP5 INP GSP5 AVSS sky130_fd_pr__res_high_po_0p35 l=6.69
 XRSN5 INN GSN5 AVSS sky130_fd_pr__res_high_po_0p35 l=6.69
@@ -114,7 +114,7 @@ XCSP5 GSP5 AVSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCSN5 GSN5 AVSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCRP5 GRP5 AVSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCRN5 GRN5 AVSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XQ5 GSP5 GSN5 GRP5 GRN5 CLK T5 TB5 AVDD AVSS strongarm
+XQ5 GSP5 GSN5 GRP5 GRN5 CLK T5 TB5 DN5 RD5 AVDD AVSS strongarm
 * comparator 6: threshold +342.9 mV
 XRSP6 INP GSP6 AVSS sky130_fd_pr__res_high_po_0p35 l=6.69
 XRSN6 INN GSN6 AVSS sky130_fd_pr__res_high_po_0p35 l=6.69
@@ -124,6 +124,29 @@ XCSP6 GSP6 AVSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCSN6 GSN6 AVSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCRP6 GRP6 AVSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCRN6 GRN6 AVSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XQ6 GSP6 GSN6 GRP6 GRN6 CLK T6 TB6 AVDD AVSS strongarm
+XQ6 GSP6 GSN6 GRP6 GRN6 CLK T6 TB6 DN6 RD6 AVDD AVSS strongarm
+
+* every comparator decided: RDY = AND(RD0..RD6), for the phase generator
+XA0 RA RD0 AVDD AVDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XA1 RA RD1 AVDD AVDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XA2 RA RD2 AVDD AVDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XA3 RA RD3 AVDD AVDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XA4 RA RD0 RA1 AVSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XA5 RA1 RD1 RA2 AVSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XA6 RA2 RD2 RA3 AVSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XA7 RA3 RD3 AVSS AVSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB0 RB RD4 AVDD AVDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XB1 RB RD5 AVDD AVDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XB2 RB RD6 AVDD AVDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XB3 RB RD4 RB1 AVSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB4 RB1 RD5 RB2 AVSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB5 RB2 RD6 AVSS AVSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* RA and RB are high in power-down, so the NOR's series PMOS are off there and get L=0.25
+XC0 RC RA AVDD AVDD sky130_fd_pr__pfet_01v8 W=1.5 L=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XC1 RDY RB RC AVDD sky130_fd_pr__pfet_01v8 W=1.5 L=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XC2 RDY RA AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XC3 RDY RB AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XC4 RDYB RDY AVDD AVDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XC5 RDYB RDY AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 .ends flash

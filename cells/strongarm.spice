@@ -1,6 +1,6 @@
 * StrongARM latch comparator with a reference pair and an SR latch
 
-.subckt strongarm INP INN RP RN CLK Q QB AVDD AVSS
+.subckt strongarm INP INN RP RN CLK Q QB DN RD AVDD AVSS
 
 * local clock buffer
 * One sharp edge drives the tail and the dummies together, so their charges meet in time.
@@ -85,5 +85,15 @@ XM25 Q QBI AVDD AVDD sky130_fd_pr__pfet_01v8 W=3 L=0.25 ad=0.87 as=0.87 pd=6.58 
 XM26 Q  QBI AVSS AVSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM27 QB QI AVDD AVDD sky130_fd_pr__pfet_01v8 W=3 L=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XM28 QB QI  AVSS AVSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* decision flags for the phase generator
+* DN is high in precharge and falls once SP or SN has risen; RD is its complement. P1 waits for RD
+* of every comparator, so a slow decision delays the sampling of u1 instead of running into it.
+XM29 DNA SP AVDD AVDD sky130_fd_pr__pfet_01v8 W=1 L=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM30 DN SN DNA AVDD sky130_fd_pr__pfet_01v8 W=1 L=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM31 DN SP AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM32 DN SN AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM33 RD DN AVDD AVDD sky130_fd_pr__pfet_01v8 W=1 L=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM34 RD DN AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 .ends strongarm

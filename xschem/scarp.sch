@@ -68,29 +68,31 @@ C {lab_pin.sym} 700 210 0 1 {name=l58 lab=VBCM}
 C {lab_pin.sym} 700 230 0 1 {name=l59 lab=AVDD}
 C {lab_pin.sym} 700 250 0 1 {name=l60 lab=AVSS}
 C {flash.sym} 1200 0 0 0 {name=xflash}
-C {lab_pin.sym} 1100 -110 0 0 {name=l61 lab=U1P}
-C {lab_pin.sym} 1100 -90 0 0 {name=l62 lab=U1N}
-C {lab_pin.sym} 1100 -70 0 0 {name=l63 lab=REFP}
-C {lab_pin.sym} 1100 -50 0 0 {name=l64 lab=REFN}
-C {lab_pin.sym} 1100 -30 0 0 {name=l65 lab=PD}
-C {lab_pin.sym} 1100 -10 0 0 {name=l66 lab=CKC}
-C {lab_pin.sym} 1100 10 0 0 {name=l67 lab=T0}
-C {lab_pin.sym} 1100 30 0 0 {name=l68 lab=T1}
-C {lab_pin.sym} 1100 50 0 0 {name=l69 lab=T2}
-C {lab_pin.sym} 1100 70 0 0 {name=l70 lab=T3}
-C {lab_pin.sym} 1100 90 0 0 {name=l71 lab=T4}
-C {lab_pin.sym} 1100 110 0 0 {name=l72 lab=T5}
-C {lab_pin.sym} 1300 -100 0 1 {name=l73 lab=T6}
-C {lab_pin.sym} 1300 -80 0 1 {name=l74 lab=TB0}
-C {lab_pin.sym} 1300 -60 0 1 {name=l75 lab=TB1}
-C {lab_pin.sym} 1300 -40 0 1 {name=l76 lab=TB2}
-C {lab_pin.sym} 1300 -20 0 1 {name=l77 lab=TB3}
-C {lab_pin.sym} 1300 0 0 1 {name=l78 lab=TB4}
-C {lab_pin.sym} 1300 20 0 1 {name=l79 lab=TB5}
-C {lab_pin.sym} 1300 40 0 1 {name=l80 lab=TB6}
-C {lab_pin.sym} 1300 60 0 1 {name=l81 lab=VCM}
-C {lab_pin.sym} 1300 80 0 1 {name=l82 lab=AVDD}
-C {lab_pin.sym} 1300 100 0 1 {name=l83 lab=AVSS}
+C {lab_pin.sym} 1100 -120 0 0 {name=l_xflash_inp lab=U1P}
+C {lab_pin.sym} 1100 -100 0 0 {name=l_xflash_inn lab=U1N}
+C {lab_pin.sym} 1100 -80 0 0 {name=l_xflash_refp lab=REFP}
+C {lab_pin.sym} 1100 -60 0 0 {name=l_xflash_refn lab=REFN}
+C {lab_pin.sym} 1100 -40 0 0 {name=l_xflash_pd lab=PD}
+C {lab_pin.sym} 1100 -20 0 0 {name=l_xflash_clk lab=CKC}
+C {lab_pin.sym} 1100 0 0 0 {name=l_xflash_t0 lab=T0}
+C {lab_pin.sym} 1100 20 0 0 {name=l_xflash_t1 lab=T1}
+C {lab_pin.sym} 1100 40 0 0 {name=l_xflash_t2 lab=T2}
+C {lab_pin.sym} 1100 60 0 0 {name=l_xflash_t3 lab=T3}
+C {lab_pin.sym} 1100 80 0 0 {name=l_xflash_t4 lab=T4}
+C {lab_pin.sym} 1100 100 0 0 {name=l_xflash_t5 lab=T5}
+C {lab_pin.sym} 1100 120 0 0 {name=l_xflash_t6 lab=T6}
+C {lab_pin.sym} 1300 -110 0 1 {name=l_xflash_tb0 lab=TB0}
+C {lab_pin.sym} 1300 -90 0 1 {name=l_xflash_tb1 lab=TB1}
+C {lab_pin.sym} 1300 -70 0 1 {name=l_xflash_tb2 lab=TB2}
+C {lab_pin.sym} 1300 -50 0 1 {name=l_xflash_tb3 lab=TB3}
+C {lab_pin.sym} 1300 -30 0 1 {name=l_xflash_tb4 lab=TB4}
+C {lab_pin.sym} 1300 -10 0 1 {name=l_xflash_tb5 lab=TB5}
+C {lab_pin.sym} 1300 10 0 1 {name=l_xflash_tb6 lab=TB6}
+C {lab_pin.sym} 1300 30 0 1 {name=l_xflash_vcm lab=VCM}
+C {lab_pin.sym} 1300 50 0 1 {name=l_xflash_rdy lab=FRDY}
+C {lab_pin.sym} 1300 70 0 1 {name=l_xflash_rdyb lab=FRDYB}
+C {lab_pin.sym} 1300 90 0 1 {name=l_xflash_avdd lab=AVDD}
+C {lab_pin.sym} 1300 110 0 1 {name=l_xflash_avss lab=AVSS}
 C {integ2.sym} 1800 0 0 0 {name=xint2}
 C {lab_pin.sym} 1700 -270 0 0 {name=l84 lab=U1P}
 C {lab_pin.sym} 1700 -250 0 0 {name=l85 lab=U1N}
@@ -149,31 +151,37 @@ C {lab_pin.sym} 1900 230 0 1 {name=l137 lab=VBCM}
 C {lab_pin.sym} 1900 250 0 1 {name=l138 lab=AVDD}
 C {lab_pin.sym} 1900 270 0 1 {name=l139 lab=AVSS}
 C {strongarm.sym} 2400 0 0 0 {name=xcmp2}
-C {lab_pin.sym} 2300 -40 0 0 {name=l140 lab=U2P}
-C {lab_pin.sym} 2300 -20 0 0 {name=l141 lab=U2N}
-C {lab_pin.sym} 2300 0 0 0 {name=l142 lab=VCM}
-C {lab_pin.sym} 2300 20 0 0 {name=l143 lab=VCM}
-C {lab_pin.sym} 2300 40 0 0 {name=l144 lab=CKC}
-C {lab_pin.sym} 2500 -30 0 1 {name=l145 lab=V2}
-C {lab_pin.sym} 2500 -10 0 1 {name=l146 lab=V2B}
-C {lab_pin.sym} 2500 10 0 1 {name=l147 lab=AVDD}
-C {lab_pin.sym} 2500 30 0 1 {name=l148 lab=AVSS}
+C {lab_pin.sym} 2300 -50 0 0 {name=l_xcmp2_inp lab=U2P}
+C {lab_pin.sym} 2300 -30 0 0 {name=l_xcmp2_inn lab=U2N}
+C {lab_pin.sym} 2300 -10 0 0 {name=l_xcmp2_rp lab=VCM}
+C {lab_pin.sym} 2300 10 0 0 {name=l_xcmp2_rn lab=VCM}
+C {lab_pin.sym} 2300 30 0 0 {name=l_xcmp2_clk lab=CKC}
+C {lab_pin.sym} 2300 50 0 0 {name=l_xcmp2_q lab=V2}
+C {lab_pin.sym} 2500 -40 0 1 {name=l_xcmp2_qb lab=V2B}
+C {lab_pin.sym} 2500 -20 0 1 {name=l_xcmp2_dn lab=DN2}
+C {lab_pin.sym} 2500 0 0 1 {name=l_xcmp2_rd lab=RD2}
+C {lab_pin.sym} 2500 20 0 1 {name=l_xcmp2_avdd lab=AVDD}
+C {lab_pin.sym} 2500 40 0 1 {name=l_xcmp2_avss lab=AVSS}
 C {clkgen.sym} 600 900 0 0 {name=xclk}
-C {lab_pin.sym} 500 830 0 0 {name=l149 lab=CLK}
-C {lab_pin.sym} 500 850 0 0 {name=l150 lab=RSTI}
-C {lab_pin.sym} 500 870 0 0 {name=l151 lab=P1}
-C {lab_pin.sym} 500 890 0 0 {name=l152 lab=P1B}
-C {lab_pin.sym} 500 910 0 0 {name=l153 lab=P1D}
-C {lab_pin.sym} 500 930 0 0 {name=l154 lab=P1DB}
-C {lab_pin.sym} 500 950 0 0 {name=l155 lab=P2}
-C {lab_pin.sym} 500 970 0 0 {name=l156 lab=P2B}
-C {lab_pin.sym} 700 840 0 1 {name=l157 lab=P2D}
-C {lab_pin.sym} 700 860 0 1 {name=l158 lab=P2DB}
-C {lab_pin.sym} 700 880 0 1 {name=l159 lab=CKC}
-C {lab_pin.sym} 700 900 0 1 {name=l160 lab=RST}
-C {lab_pin.sym} 700 920 0 1 {name=l161 lab=RSTB}
-C {lab_pin.sym} 700 940 0 1 {name=l162 lab=DVDD}
-C {lab_pin.sym} 700 960 0 1 {name=l163 lab=DVSS}
+C {lab_pin.sym} 500 810 0 0 {name=l_xclk_clk lab=CLK}
+C {lab_pin.sym} 500 830 0 0 {name=l_xclk_rsti lab=RSTI}
+C {lab_pin.sym} 500 850 0 0 {name=l_xclk_rdy lab=FRDY}
+C {lab_pin.sym} 500 870 0 0 {name=l_xclk_rdyb lab=FRDYB}
+C {lab_pin.sym} 500 890 0 0 {name=l_xclk_rd2 lab=RD2}
+C {lab_pin.sym} 500 910 0 0 {name=l_xclk_dn2 lab=DN2}
+C {lab_pin.sym} 500 930 0 0 {name=l_xclk_p1 lab=P1}
+C {lab_pin.sym} 500 950 0 0 {name=l_xclk_p1b lab=P1B}
+C {lab_pin.sym} 500 970 0 0 {name=l_xclk_p1d lab=P1D}
+C {lab_pin.sym} 500 990 0 0 {name=l_xclk_p1db lab=P1DB}
+C {lab_pin.sym} 700 820 0 1 {name=l_xclk_p2 lab=P2}
+C {lab_pin.sym} 700 840 0 1 {name=l_xclk_p2b lab=P2B}
+C {lab_pin.sym} 700 860 0 1 {name=l_xclk_p2d lab=P2D}
+C {lab_pin.sym} 700 880 0 1 {name=l_xclk_p2db lab=P2DB}
+C {lab_pin.sym} 700 900 0 1 {name=l_xclk_ckc lab=CKC}
+C {lab_pin.sym} 700 920 0 1 {name=l_xclk_rst lab=RST}
+C {lab_pin.sym} 700 940 0 1 {name=l_xclk_rstb lab=RSTB}
+C {lab_pin.sym} 700 960 0 1 {name=l_xclk_dvdd lab=DVDD}
+C {lab_pin.sym} 700 980 0 1 {name=l_xclk_dvss lab=DVSS}
 C {dacdrv.sym} 1200 900 0 0 {name=xdac}
 C {lab_pin.sym} 1100 650 0 0 {name=l164 lab=T0}
 C {lab_pin.sym} 1100 670 0 0 {name=l165 lab=T1}
