@@ -1,6 +1,8 @@
 # scarp-cascade build and checks
 
 PDK_ROOT ?= /opt/pdk
+# the kit's magicrc and the tools read it from the environment
+export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 HOME ?= $(CURDIR)/build/home
 
