@@ -25,7 +25,20 @@ XC1e a1e DVSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * P1 rises when the delay has run out and, once the comparators are enabled, every comparator has
 * decided. The decisions run on AVDD and the delay on DVDD: with DVDD 0.36 V above AVDD at ss_cold
 * the delay alone shrank from 8.79 to 5.14 ns and the last decision came 0.46 ns after P1D rose.
-Xd1g cmpen und a1e DVSS DVSS DVDD DVDD p1i sky130_fd_sc_hd__a21oi_2
+Xd1g cmpen und early a1e DVSS DVSS DVDD DVDD p1i sky130_fd_sc_hd__a31oi_2
+
+* time-out of the wait
+* A comparator balanced exactly (both integrators at zero after reset, no noise in a simulation)
+* never decides; without the time-out P1 never came, u1 never moved and the loop stayed stuck
+* (whole circuit, ss_cold with DVDD at 1.98 V). early falls four loaded stages after a1e.
+Xt1a a1e DVSS DVSS DVDD DVDD t1a sky130_fd_sc_hd__inv_1
+XCt1a t1a DVSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+Xt1b t1a DVSS DVSS DVDD DVDD t1b sky130_fd_sc_hd__inv_1
+XCt1b t1b DVSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+Xt1c t1b DVSS DVSS DVDD DVDD t1c sky130_fd_sc_hd__inv_1
+XCt1c t1c DVSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+Xt1d t1c DVSS DVSS DVDD DVDD early sky130_fd_sc_hd__inv_1
+XCt1d early DVSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * P1D follows the driven P1 line, so that the top-plate switches are off before the bottom-plate
 * switches open, whatever the line's load (bottom-plate sampling); from p1i, P1D fell 0.2 ns
 * before the extracted P1 line did

@@ -1,5 +1,5 @@
 * dacdrv: reference switch controls of both DAC arrays, gated by P2D
-.subckt dacdrv T0 T1 T2 T3 T4 T5 T6 TB0 TB1 TB2 TB3 TB4 TB5 TB6 V2 V2B P2D PH0 PH1 PH2 PH3 PH4 PH5 PH6 PL0 PL1 PL2 PL3 PL4 PL5 PL6 NH0 NH1 NH2 NH3 NH4 NH5 NH6 NL0 NL1 NL2 NL3 NL4 NL5 NL6 FPH FPL FNH FNL DVDD DVSS
+.subckt dacdrv T0 T1 T2 T3 T4 T5 T6 TB0 TB1 TB2 TB3 TB4 TB5 TB6 V2 V2B P2D PH0 PH1 PH2 PH3 PH4 PH5 PH6 PL0 PL1 PL2 PL3 PL4 PL5 PL6 NH0 NH1 NH2 NH3 NH4 NH5 NH6 NL0 NL1 NL2 NL3 NL4 NL5 NL6 FPH FPL FNH FNL TD0 TD1 TD2 TD3 TD4 TD5 TD6 V2D DVDD DVSS
 
 * PH and NH drive PMOS switches to REFP (active low); PL and NL drive NMOS switches to REFN.
 * A code of one puts the positive plate on REFP and the negative plate on REFN.
@@ -124,5 +124,15 @@ XCnf FPL p2db DVSS DVSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.243
 XBnf FPL V2 DVSS DVSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XUnf FNH FPL DVDD DVDD sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XVnf FPL FNH DVDD DVDD sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* codes into the DVDD domain, for the logic and the test pins
+XL0 T0 TB0 TD0 DVDD DVSS lvlshift
+XL1 T1 TB1 TD1 DVDD DVSS lvlshift
+XL2 T2 TB2 TD2 DVDD DVSS lvlshift
+XL3 T3 TB3 TD3 DVDD DVSS lvlshift
+XL4 T4 TB4 TD4 DVDD DVSS lvlshift
+XL5 T5 TB5 TD5 DVDD DVSS lvlshift
+XL6 T6 TB6 TD6 DVDD DVSS lvlshift
+XL7 V2 V2B V2D DVDD DVSS lvlshift
 
 .ends dacdrv

@@ -97,7 +97,8 @@ proc ::bench::whole {name dcin wake count {amplitude 0} {frequency 1e5}} {
     puts $fh "Xdut AVDD AVSS DVDD DVSS VINP VINN REFP REFN CLK PD Y0 Y1 Y2 Y3 Y4 Y5 Y6 VALID\
         T0 T1 T2 T3 T4 T5 T6 V2 scarp"
     set vectors {clk valid y0 y1 y2 y3 y4 y5 y6 t0 t1 t2 t3 t4 t5 t6 v2 xdut.ckc xdut.p1 xdut.p1d xdut.p2 xdut.p2d xdut.rst
-        xdut.u1p xdut.u1n refp refn avdd dvdd i(vavdd) i(vdvdd) i(vrefp) i(vrefn)}
+        xdut.u1p xdut.u1n xdut.t0a xdut.t1a xdut.t2a xdut.t3a xdut.t4a xdut.t5a xdut.t6a xdut.v2a
+        refp refn avdd dvdd i(vavdd) i(vdvdd) i(vrefp) i(vrefn)}
     set names [lmap v $vectors {expr {[string match i(*) $v] ? $v : "v($v)"}}]
     puts $fh "[settings]
 .control
@@ -241,16 +242,17 @@ proc ::bench::crossings {time wave level} {
     return $result
 }
 
-# Smallest time between the last latch output crossing after a CK_CMP rise and the next P1D rise,
-# over the clocks in t0..t1 in which some output changed.
-proc ::bench::decision_margin {record dvdd t0 t1} {
+# Smallest time between the last comparator output crossing after a CK_CMP rise and the next P1D
+# rise, over the clocks in t0..t1 in which some output changed. The comparator outputs are read on
+# AVDD, ahead of the level shifters.
+proc ::bench::decision_margin {record avdd dvdd t0 t1} {
     set time [dict get $record time]
     set half [expr {$dvdd / 2.0}]
     set decisions [measure::rising_edges $time [dict get $record xdut.ckc] $half]
     set p1d [measure::rising_edges $time [dict get $record xdut.p1d] $half]
     set changes {}
-    foreach name {t0 t1 t2 t3 t4 t5 t6 v2} {
-        lappend changes {*}[crossings $time [dict get $record $name] $half]
+    foreach name {t0a t1a t2a t3a t4a t5a t6a v2a} {
+        lappend changes {*}[crossings $time [dict get $record xdut.$name] [expr {$avdd / 2.0}]]
     }
     set changes [lsort -real $changes]
     set worst {}

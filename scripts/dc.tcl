@@ -38,8 +38,8 @@ foreach {pin source} {avdd vavdd dvdd vdvdd refp vrefp refn vrefn} {
 # integrators released on a falling CLK edge, and never reset again
 set released [measure::release $time [dict get $record xdut.rst] [dict get $record clk] [expr {$dvdd / 2.0}] $restart]
 
-# decision gap: last latch output crossing after each CK_CMP rise, against the next P1D rise
-set margin [bench::decision_margin $record $dvdd $t0 $t1]
+# decision gap: last comparator output crossing after each CK_CMP rise, against the next P1D rise
+set margin [bench::decision_margin $record [bench::env VDD] $dvdd $t0 $t1]
 
 # bottom-plate order at the integrators' pins: P1D (input switches) and P2D (DAC switches, through
 # dacdrv) start to open only after P1 and P2 have turned the top-plate switches off
@@ -97,9 +97,9 @@ puts [format "end_run = %d" $end_run]
 # The model at this corner and input. Its parameters come from the block decks run here with this
 # run's header (corner, seed) and netlist, and its reference is the one this run measured at the
 # pins (R5). The model has no wake-up sequence of its own, so a wake-up run prints no gap; a run
-# with mismatch prints none either, because no row reads it there and the block runs, side by
-# side, would add about two minutes to each sample.
-if {!$wake && ![params::mismatch [bench::env HEADER]]} {
+# with mismatch or with the supplies apart prints none either, because no row reads it there and
+# the block runs, side by side, would add about two minutes to each run.
+if {!$wake && ![params::mismatch [bench::env HEADER]] && [bench::env VDD] == $dvdd} {
     lassign [params::collect $root [params::listed [bench::env NETLIST]]] fields figures
     dict set fields vref $vref
     set params [file join $dir model.params]

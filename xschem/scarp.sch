@@ -5,6 +5,12 @@ V {}
 S {}
 E {}
 T {scarp-cascade top level} -600 -700 0 0 0.6 0.6 {}
+T {Grounds: AVSS and DVSS are separate pins and separate metal, joined only through the p-substrate
+that holds every NMOS body and every sc_hd tap (no deep n-well). AVDD blocks (bias, integ1, integ2,
+flash, the stage-2 comparator) source their NMOS on AVSS; DVDD blocks (clkgen, dacdrv with the
+level shifters, the logic) on DVSS. Signals cross from AVDD to DVDD only into NMOS gates under
+DVDD latches (dacdrv, clkgen); DVDD signals reach AVDD blocks as switch gates and at high-Vt
+inputs (PD into the bias, CK_CMP into each comparator's clock buffer).} -600 -640 0 0 0.25 0.25 {}
 C {bias.sym} 0 900 0 0 {name=xbias}
 C {lab_pin.sym} -100 870 0 0 {name=l1 lab=PD}
 C {lab_pin.sym} -100 890 0 0 {name=l2 lab=VBN}
@@ -74,20 +80,20 @@ C {lab_pin.sym} 1100 -80 0 0 {name=l_xflash_refp lab=REFP}
 C {lab_pin.sym} 1100 -60 0 0 {name=l_xflash_refn lab=REFN}
 C {lab_pin.sym} 1100 -40 0 0 {name=l_xflash_pd lab=PD}
 C {lab_pin.sym} 1100 -20 0 0 {name=l_xflash_clk lab=CKC}
-C {lab_pin.sym} 1100 0 0 0 {name=l_xflash_t0 lab=T0}
-C {lab_pin.sym} 1100 20 0 0 {name=l_xflash_t1 lab=T1}
-C {lab_pin.sym} 1100 40 0 0 {name=l_xflash_t2 lab=T2}
-C {lab_pin.sym} 1100 60 0 0 {name=l_xflash_t3 lab=T3}
-C {lab_pin.sym} 1100 80 0 0 {name=l_xflash_t4 lab=T4}
-C {lab_pin.sym} 1100 100 0 0 {name=l_xflash_t5 lab=T5}
-C {lab_pin.sym} 1100 120 0 0 {name=l_xflash_t6 lab=T6}
-C {lab_pin.sym} 1300 -110 0 1 {name=l_xflash_tb0 lab=TB0}
-C {lab_pin.sym} 1300 -90 0 1 {name=l_xflash_tb1 lab=TB1}
-C {lab_pin.sym} 1300 -70 0 1 {name=l_xflash_tb2 lab=TB2}
-C {lab_pin.sym} 1300 -50 0 1 {name=l_xflash_tb3 lab=TB3}
-C {lab_pin.sym} 1300 -30 0 1 {name=l_xflash_tb4 lab=TB4}
-C {lab_pin.sym} 1300 -10 0 1 {name=l_xflash_tb5 lab=TB5}
-C {lab_pin.sym} 1300 10 0 1 {name=l_xflash_tb6 lab=TB6}
+C {lab_pin.sym} 1100 0 0 0 {name=l_xflash_t0 lab=T0A}
+C {lab_pin.sym} 1100 20 0 0 {name=l_xflash_t1 lab=T1A}
+C {lab_pin.sym} 1100 40 0 0 {name=l_xflash_t2 lab=T2A}
+C {lab_pin.sym} 1100 60 0 0 {name=l_xflash_t3 lab=T3A}
+C {lab_pin.sym} 1100 80 0 0 {name=l_xflash_t4 lab=T4A}
+C {lab_pin.sym} 1100 100 0 0 {name=l_xflash_t5 lab=T5A}
+C {lab_pin.sym} 1100 120 0 0 {name=l_xflash_t6 lab=T6A}
+C {lab_pin.sym} 1300 -110 0 1 {name=l_xflash_tb0 lab=TB0A}
+C {lab_pin.sym} 1300 -90 0 1 {name=l_xflash_tb1 lab=TB1A}
+C {lab_pin.sym} 1300 -70 0 1 {name=l_xflash_tb2 lab=TB2A}
+C {lab_pin.sym} 1300 -50 0 1 {name=l_xflash_tb3 lab=TB3A}
+C {lab_pin.sym} 1300 -30 0 1 {name=l_xflash_tb4 lab=TB4A}
+C {lab_pin.sym} 1300 -10 0 1 {name=l_xflash_tb5 lab=TB5A}
+C {lab_pin.sym} 1300 10 0 1 {name=l_xflash_tb6 lab=TB6A}
 C {lab_pin.sym} 1300 30 0 1 {name=l_xflash_vcm lab=VCM}
 C {lab_pin.sym} 1300 50 0 1 {name=l_xflash_rdy lab=FRDY}
 C {lab_pin.sym} 1300 70 0 1 {name=l_xflash_rdyb lab=FRDYB}
@@ -156,8 +162,8 @@ C {lab_pin.sym} 2300 -30 0 0 {name=l_xcmp2_inn lab=U2N}
 C {lab_pin.sym} 2300 -10 0 0 {name=l_xcmp2_rp lab=VCM}
 C {lab_pin.sym} 2300 10 0 0 {name=l_xcmp2_rn lab=VCM}
 C {lab_pin.sym} 2300 30 0 0 {name=l_xcmp2_clk lab=CKC}
-C {lab_pin.sym} 2300 50 0 0 {name=l_xcmp2_q lab=V2}
-C {lab_pin.sym} 2500 -40 0 1 {name=l_xcmp2_qb lab=V2B}
+C {lab_pin.sym} 2300 50 0 0 {name=l_xcmp2_q lab=V2A}
+C {lab_pin.sym} 2500 -40 0 1 {name=l_xcmp2_qb lab=V2BA}
 C {lab_pin.sym} 2500 -20 0 1 {name=l_xcmp2_dn lab=DN2}
 C {lab_pin.sym} 2500 0 0 1 {name=l_xcmp2_rd lab=RD2}
 C {lab_pin.sym} 2500 20 0 1 {name=l_xcmp2_avdd lab=AVDD}
@@ -183,57 +189,65 @@ C {lab_pin.sym} 700 940 0 1 {name=l_xclk_rstb lab=RSTB}
 C {lab_pin.sym} 700 960 0 1 {name=l_xclk_dvdd lab=DVDD}
 C {lab_pin.sym} 700 980 0 1 {name=l_xclk_dvss lab=DVSS}
 C {dacdrv.sym} 1200 900 0 0 {name=xdac}
-C {lab_pin.sym} 1100 650 0 0 {name=l164 lab=T0}
-C {lab_pin.sym} 1100 670 0 0 {name=l165 lab=T1}
-C {lab_pin.sym} 1100 690 0 0 {name=l166 lab=T2}
-C {lab_pin.sym} 1100 710 0 0 {name=l167 lab=T3}
-C {lab_pin.sym} 1100 730 0 0 {name=l168 lab=T4}
-C {lab_pin.sym} 1100 750 0 0 {name=l169 lab=T5}
-C {lab_pin.sym} 1100 770 0 0 {name=l170 lab=T6}
-C {lab_pin.sym} 1100 790 0 0 {name=l171 lab=TB0}
-C {lab_pin.sym} 1100 810 0 0 {name=l172 lab=TB1}
-C {lab_pin.sym} 1100 830 0 0 {name=l173 lab=TB2}
-C {lab_pin.sym} 1100 850 0 0 {name=l174 lab=TB3}
-C {lab_pin.sym} 1100 870 0 0 {name=l175 lab=TB4}
-C {lab_pin.sym} 1100 890 0 0 {name=l176 lab=TB5}
-C {lab_pin.sym} 1100 910 0 0 {name=l177 lab=TB6}
-C {lab_pin.sym} 1100 930 0 0 {name=l178 lab=V2}
-C {lab_pin.sym} 1100 950 0 0 {name=l179 lab=V2B}
-C {lab_pin.sym} 1100 970 0 0 {name=l180 lab=P2D}
-C {lab_pin.sym} 1100 990 0 0 {name=l181 lab=PH0}
-C {lab_pin.sym} 1100 1010 0 0 {name=l182 lab=PH1}
-C {lab_pin.sym} 1100 1030 0 0 {name=l183 lab=PH2}
-C {lab_pin.sym} 1100 1050 0 0 {name=l184 lab=PH3}
-C {lab_pin.sym} 1100 1070 0 0 {name=l185 lab=PH4}
-C {lab_pin.sym} 1100 1090 0 0 {name=l186 lab=PH5}
-C {lab_pin.sym} 1100 1110 0 0 {name=l187 lab=PH6}
-C {lab_pin.sym} 1100 1130 0 0 {name=l188 lab=PL0}
-C {lab_pin.sym} 1100 1150 0 0 {name=l189 lab=PL1}
-C {lab_pin.sym} 1300 660 0 1 {name=l190 lab=PL2}
-C {lab_pin.sym} 1300 680 0 1 {name=l191 lab=PL3}
-C {lab_pin.sym} 1300 700 0 1 {name=l192 lab=PL4}
-C {lab_pin.sym} 1300 720 0 1 {name=l193 lab=PL5}
-C {lab_pin.sym} 1300 740 0 1 {name=l194 lab=PL6}
-C {lab_pin.sym} 1300 760 0 1 {name=l195 lab=NH0}
-C {lab_pin.sym} 1300 780 0 1 {name=l196 lab=NH1}
-C {lab_pin.sym} 1300 800 0 1 {name=l197 lab=NH2}
-C {lab_pin.sym} 1300 820 0 1 {name=l198 lab=NH3}
-C {lab_pin.sym} 1300 840 0 1 {name=l199 lab=NH4}
-C {lab_pin.sym} 1300 860 0 1 {name=l200 lab=NH5}
-C {lab_pin.sym} 1300 880 0 1 {name=l201 lab=NH6}
-C {lab_pin.sym} 1300 900 0 1 {name=l202 lab=NL0}
-C {lab_pin.sym} 1300 920 0 1 {name=l203 lab=NL1}
-C {lab_pin.sym} 1300 940 0 1 {name=l204 lab=NL2}
-C {lab_pin.sym} 1300 960 0 1 {name=l205 lab=NL3}
-C {lab_pin.sym} 1300 980 0 1 {name=l206 lab=NL4}
-C {lab_pin.sym} 1300 1000 0 1 {name=l207 lab=NL5}
-C {lab_pin.sym} 1300 1020 0 1 {name=l208 lab=NL6}
-C {lab_pin.sym} 1300 1040 0 1 {name=l209 lab=FPH}
-C {lab_pin.sym} 1300 1060 0 1 {name=l210 lab=FPL}
-C {lab_pin.sym} 1300 1080 0 1 {name=l211 lab=FNH}
-C {lab_pin.sym} 1300 1100 0 1 {name=l212 lab=FNL}
-C {lab_pin.sym} 1300 1120 0 1 {name=l213 lab=DVDD}
-C {lab_pin.sym} 1300 1140 0 1 {name=l214 lab=DVSS}
+C {lab_pin.sym} 1100 610 0 0 {name=l_xdac_t0 lab=T0A}
+C {lab_pin.sym} 1100 630 0 0 {name=l_xdac_t1 lab=T1A}
+C {lab_pin.sym} 1100 650 0 0 {name=l_xdac_t2 lab=T2A}
+C {lab_pin.sym} 1100 670 0 0 {name=l_xdac_t3 lab=T3A}
+C {lab_pin.sym} 1100 690 0 0 {name=l_xdac_t4 lab=T4A}
+C {lab_pin.sym} 1100 710 0 0 {name=l_xdac_t5 lab=T5A}
+C {lab_pin.sym} 1100 730 0 0 {name=l_xdac_t6 lab=T6A}
+C {lab_pin.sym} 1100 750 0 0 {name=l_xdac_tb0 lab=TB0A}
+C {lab_pin.sym} 1100 770 0 0 {name=l_xdac_tb1 lab=TB1A}
+C {lab_pin.sym} 1100 790 0 0 {name=l_xdac_tb2 lab=TB2A}
+C {lab_pin.sym} 1100 810 0 0 {name=l_xdac_tb3 lab=TB3A}
+C {lab_pin.sym} 1100 830 0 0 {name=l_xdac_tb4 lab=TB4A}
+C {lab_pin.sym} 1100 850 0 0 {name=l_xdac_tb5 lab=TB5A}
+C {lab_pin.sym} 1100 870 0 0 {name=l_xdac_tb6 lab=TB6A}
+C {lab_pin.sym} 1100 890 0 0 {name=l_xdac_v2 lab=V2A}
+C {lab_pin.sym} 1100 910 0 0 {name=l_xdac_v2b lab=V2BA}
+C {lab_pin.sym} 1100 930 0 0 {name=l_xdac_p2d lab=P2D}
+C {lab_pin.sym} 1100 950 0 0 {name=l_xdac_ph0 lab=PH0}
+C {lab_pin.sym} 1100 970 0 0 {name=l_xdac_ph1 lab=PH1}
+C {lab_pin.sym} 1100 990 0 0 {name=l_xdac_ph2 lab=PH2}
+C {lab_pin.sym} 1100 1010 0 0 {name=l_xdac_ph3 lab=PH3}
+C {lab_pin.sym} 1100 1030 0 0 {name=l_xdac_ph4 lab=PH4}
+C {lab_pin.sym} 1100 1050 0 0 {name=l_xdac_ph5 lab=PH5}
+C {lab_pin.sym} 1100 1070 0 0 {name=l_xdac_ph6 lab=PH6}
+C {lab_pin.sym} 1100 1090 0 0 {name=l_xdac_pl0 lab=PL0}
+C {lab_pin.sym} 1100 1110 0 0 {name=l_xdac_pl1 lab=PL1}
+C {lab_pin.sym} 1100 1130 0 0 {name=l_xdac_pl2 lab=PL2}
+C {lab_pin.sym} 1100 1150 0 0 {name=l_xdac_pl3 lab=PL3}
+C {lab_pin.sym} 1100 1170 0 0 {name=l_xdac_pl4 lab=PL4}
+C {lab_pin.sym} 1100 1190 0 0 {name=l_xdac_pl5 lab=PL5}
+C {lab_pin.sym} 1300 620 0 1 {name=l_xdac_pl6 lab=PL6}
+C {lab_pin.sym} 1300 640 0 1 {name=l_xdac_nh0 lab=NH0}
+C {lab_pin.sym} 1300 660 0 1 {name=l_xdac_nh1 lab=NH1}
+C {lab_pin.sym} 1300 680 0 1 {name=l_xdac_nh2 lab=NH2}
+C {lab_pin.sym} 1300 700 0 1 {name=l_xdac_nh3 lab=NH3}
+C {lab_pin.sym} 1300 720 0 1 {name=l_xdac_nh4 lab=NH4}
+C {lab_pin.sym} 1300 740 0 1 {name=l_xdac_nh5 lab=NH5}
+C {lab_pin.sym} 1300 760 0 1 {name=l_xdac_nh6 lab=NH6}
+C {lab_pin.sym} 1300 780 0 1 {name=l_xdac_nl0 lab=NL0}
+C {lab_pin.sym} 1300 800 0 1 {name=l_xdac_nl1 lab=NL1}
+C {lab_pin.sym} 1300 820 0 1 {name=l_xdac_nl2 lab=NL2}
+C {lab_pin.sym} 1300 840 0 1 {name=l_xdac_nl3 lab=NL3}
+C {lab_pin.sym} 1300 860 0 1 {name=l_xdac_nl4 lab=NL4}
+C {lab_pin.sym} 1300 880 0 1 {name=l_xdac_nl5 lab=NL5}
+C {lab_pin.sym} 1300 900 0 1 {name=l_xdac_nl6 lab=NL6}
+C {lab_pin.sym} 1300 920 0 1 {name=l_xdac_fph lab=FPH}
+C {lab_pin.sym} 1300 940 0 1 {name=l_xdac_fpl lab=FPL}
+C {lab_pin.sym} 1300 960 0 1 {name=l_xdac_fnh lab=FNH}
+C {lab_pin.sym} 1300 980 0 1 {name=l_xdac_fnl lab=FNL}
+C {lab_pin.sym} 1300 1000 0 1 {name=l_xdac_td0 lab=T0}
+C {lab_pin.sym} 1300 1020 0 1 {name=l_xdac_td1 lab=T1}
+C {lab_pin.sym} 1300 1040 0 1 {name=l_xdac_td2 lab=T2}
+C {lab_pin.sym} 1300 1060 0 1 {name=l_xdac_td3 lab=T3}
+C {lab_pin.sym} 1300 1080 0 1 {name=l_xdac_td4 lab=T4}
+C {lab_pin.sym} 1300 1100 0 1 {name=l_xdac_td5 lab=T5}
+C {lab_pin.sym} 1300 1120 0 1 {name=l_xdac_td6 lab=T6}
+C {lab_pin.sym} 1300 1140 0 1 {name=l_xdac_v2d lab=V2}
+C {lab_pin.sym} 1300 1160 0 1 {name=l_xdac_dvdd lab=DVDD}
+C {lab_pin.sym} 1300 1180 0 1 {name=l_xdac_dvss lab=DVSS}
 C {scarp_cancel.sym} 3000 0 0 0 {name=xlogic}
 C {lab_pin.sym} 2900 -100 0 0 {name=l215 lab=CLK}
 C {lab_pin.sym} 2900 -80 0 0 {name=l216 lab=PD}
