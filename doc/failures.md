@@ -352,3 +352,17 @@ without mismatch), the fault is held to the model's row without mismatch at ever
 (sndr_peak_nominal, 3 runs), and the tracking row that the same patch must fail reads the dc runs
 at +0.5 FS at every corner (3 runs; at -0.5 FS it had read 2.6 to 3.0 as built and 78 to 109 under
 the fault in that CI run). The whole run took 96 minutes.
+
+## Level shifter: static current read from the simulator's tolerance
+The first lvlshift bench read the shifter's static current at ss_cold, DVDD 1.98 V and AVDD
+1.62 V, as 0.197 nA, eight times the 0.025 nA that it reads with reltol at 1e-5 or 1e-6: at
+ngspice's default reltol of 1e-3 the nodes drift within the tolerance over the averaging window,
+and the drift reads as current through their capacitance. The deck sets reltol=1e-6 (the figures
+at 1e-5 and 1e-6 agree within 2 % at ss_cold and ff_hot; `signoff sim signoff/scarp.toml
+lvlshift --corner ss_cold --at vdd=1.62 --at dvdd=1.98` with each setting).
+
+## Level shifter: high-Vt PMOS leakage at L = 0.15 um
+With its latch and output PMOS at L = 0.15 um the shifter drew 0.43 nA from DVDD with its code
+low at ff_hot (DVDD 1.98 V): the high-Vt PMOS leaked about 0.28 nA per um there, six times the
+NMOS. At L = 0.25 um the same run reads 0.12 nA, and the shifter with its test pin's buf_2
+0.68 nA against 1.02 nA (lvlshift bench, ff_hot, DVDD 1.98 V, AVDD 1.62 V).
