@@ -216,3 +216,84 @@ Cases that the first extraction of the drawn integ1 showed in the whole circuit.
      - The ring's row lines reach the last column's contact side.
      - whole-circuit operating point (it fell back to a transient one); all 30 dummies extract
        on AVSS
+
+Review of the plan beyond the specification, and of the third landing
+=====================================================================
+
+The plan for the drawn macro (packages 4 to 7) was read against the specification, the earlier
+findings and the project's cells and results (E1 to E5), and the landing that completed the
+specification was reviewed with runs the benches do not make (D9 to D12). Parts that later work
+builds name that work; everything else names the run or test that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - shown by
+   * - E1
+     - CI at 45 minutes on 8 cores is 360 core-minutes, over what 2 cores finish in 120 minutes;
+       every dc row with the supplies 0.36 V apart would triple the whole-circuit runs.
+     - high
+     - CI budgeted in core-minutes; faults aimed at short benches; the domain split judged on the
+       level shifter's short bench at every corner and on one dc run each way.
+     - the lvlshift bench at every corner with each supply pair (rows lvlshift_delay,
+       lvlshift_static); rows dc_split_ss and dc_split_ff; CI's core-minutes are the next
+       package's (OTA2 and CI), recorded in the README from the run it quotes
+   * - E2
+     - Gating OTA2's current cut on single sines rejects a good circuit and passes a lucky one.
+     - medium
+     - The cut is judged by the model's pooled peak SNDR against ideal stage-2 parameters.
+     - not built yet: the package that sets OTA2's current
+   * - E3
+     - The stock flow would place clkgen and dacdrv as bare gates, losing the MIM-timed gap.
+     - high
+     - clkgen and dacdrv drawn by their own scripts, with their own analog configurations.
+     - not built yet: package 6
+   * - E4
+     - AVSS and DVSS kept apart inside the macro fails LVS: the p-substrate joins them.
+     - high
+     - The ground plan is stated: separate pins and metal, joined only through the substrate, no
+       deep n-well; the level shifters sit in dacdrv with their NMOS sources on DVSS, so the
+       flash holds AVDD devices only.
+     - the top schematic's ground note and the cells' comments; LVS of the drawn flash and dacdrv
+       comes with their layouts
+   * - E5
+     - The flash row can pass by a reshuffle of the fixed-seed draws with no fix.
+     - medium
+     - The flash is judged by its spread over the 140 draws and its error without mismatch
+       beside the worst of 20; the offset bench runs once on the unchanged comparator before any
+       fix is counted.
+     - offset bench (rows flash_offset and flash_spread); Design failures, "Flash trip points:
+       kick-back gain error and mismatch spread"
+   * - D9
+     - With DVDD 0.36 V above AVDD at ss_cold the decision window shrank from 8.79 to 5.14 ns and
+       the whole circuit's decision margin read -0.458 ns in the wake-up run.
+     - high
+     - Each comparator flags its decision and P1 waits for every flag after its delay, with a
+       longer delay as a time-out for a comparator that hangs balanced (Design failures,
+       "Decisions past the window with DVDD above AVDD" and "A wait for the decisions that never
+       ended").
+     - window bench at every corner with each supply pair (row window_margin, at least 1 ns);
+       dc rows decision_margin_split_ss, decision_margin_split_ff and decision_margin_wake_split
+       (at least 1 ns)
+   * - D10
+     - The ff_hot transistor sines read below the ideal loop while the model pools ff_hot above tt.
+     - medium
+     - More ff_hot records beside the model's at the same phases.
+     - not built yet: the package that sets OTA2's current
+   * - D11
+     - CI cost 436 minutes of CPU, more than 2 cores finish in 120 minutes.
+     - high
+     - Faults aimed at short benches; the model's block decks only where a row reads them;
+       core-minutes recorded.
+     - the dc bench runs the model's block decks only with equal supplies and no mismatch; the
+       rest is the next package's
+   * - D12
+     - `make dc` without PDK_ROOT in the environment stopped in Magic on a missing technology file.
+     - low
+     - The Makefile exports its default PDK_ROOT.
+     - a clean clone with PDK_ROOT unset: `make layout` exited 2 before the fix and 0 after it

@@ -25,9 +25,15 @@ wire loads) or **schematic**, and names the run that made it. "CI run of commit 
   integrator's state, so stage 2 digitises g(w1 - v1) = -g E1 with g = Cd2/Cf2 = 4 and
   G2 = Cf2/Ci2 = 0.35. A StrongARM gives the bit v2.
 - **Phases** (clkgen, sky130_fd_sc_hd): non-overlapping P1, P1D, P2, P2D; the comparators decide
-  in the gap after P2 falls and before P1D rises (8.79 ns at ss_cold, CI run of commit ff2637b), so Cs2a never
-  loads u1 while the flash decides. **DAC drivers** (dacdrv) switch each unit to REFP or REFN
+  in the gap after P2 falls and before P1D rises, so Cs2a never loads u1 while the flash decides.
+  The gap is a delay on DVDD (8.97 ns at ss_cold, clkgen bench on commit bd40ff2) and a wait: every
+  comparator flags its decision, and P1 rises only when the delay has run out and every comparator
+  has decided, whatever the split between AVDD and DVDD. A longer delay ends the wait for a
+  comparator that hangs balanced. **DAC drivers** (dacdrv) switch each unit to REFP or REFN
   from its code bit in P2D.
+- **Level shifters** (in dacdrv): the eight codes leave the AVDD comparators into NMOS gates under
+  a cross-coupled DVDD latch, with no static current with either supply higher; the logic and,
+  through sc_hd buf_2 drivers, the test pins T[6:0] and V2 take the shifted codes.
 - **Cancellation** (rtl/scarp_cancel.sv): y = 4(2k[n-1] - 7) + 7(v2[n] - v2[n-1]), k the ones of
   the stage-1 code: Y = z^-2 X + (1 - z^-1)^2 E2/g. The output Y[6:0] is y as a 7-bit
   two's-complement code in -42..42, in units of FS/28. y is always even, so Y[0] is always 0 (the
@@ -43,21 +49,22 @@ wire loads) or **schematic**, and names the run that made it. "CI run of commit 
 
 | pin | domain | direction | function |
 |---|---|---|---|
-| AVDD, AVSS | analog | supply | integrators, comparators, ladder, bias |
-| DVDD, DVSS | digital | supply | clkgen, dacdrv, cancellation logic |
-| VINP, VINN | analog | input | differential input, common mode 0.9 V |
-| REFP, REFN | analog | input | reference, 1.3 V and 0.5 V; full scale is V(REFP) - V(REFN) |
+| AVDD, AVSS | AVDD | supply | integrators, comparators, ladder, bias |
+| DVDD, DVSS | DVDD | supply | clkgen, dacdrv with the level shifters, cancellation logic |
+| VINP, VINN | AVDD | input | differential input, common mode 0.9 V |
+| REFP, REFN | AVDD | input | reference, 1.3 V and 0.5 V; full scale is V(REFP) - V(REFN) |
 | CLK | DVDD | input | 10 MHz sampling clock, 50 % duty |
 | PD | DVDD | input | power-down, high active, asynchronous |
 | Y[6:0] | DVDD | output | combined code, two's complement, FS/28 a step; Y[0] is always 0 |
 | VALID | DVDD | output | high from the 32nd rising CLK edge after PD falls |
-| T[6:0], V2 | AVDD | output | stage codes, for test |
+| T[6:0], V2 | DVDD | output | stage codes, for test, level-shifted from the comparators and driven by sc_hd buf_2 |
 
 ## Operating conditions
 
 | quantity | range |
 |---|---|
 | AVDD, DVDD | 1.62 to 1.98 V each; either may be up to 0.36 V above the other |
+| AVSS, DVSS | 0 V; separate pins and separate metal, joined inside the macro only through the p-substrate (no deep n-well), so the die must join them at its own ground |
 | temperature | -40 to 105 C |
 | REFP, REFN | 1.3 V and 0.5 V, source impedance up to 50 ohm each |
 | VINP, VINN | common mode 0.9 V, source impedance up to 1 kohm each; differential input up to full scale |

@@ -366,3 +366,33 @@ With its latch and output PMOS at L = 0.15 um the shifter drew 0.43 nA from DVDD
 low at ff_hot (DVDD 1.98 V): the high-Vt PMOS leaked about 0.28 nA per um there, six times the
 NMOS. At L = 0.25 um the same run reads 0.12 nA, and the shifter with its test pin's buf_2
 0.68 nA against 1.02 nA (lvlshift bench, ff_hot, DVDD 1.98 V, AVDD 1.62 V).
+
+## Decisions past the window with DVDD above AVDD
+The window in which both comparator banks decide, from the fall of P2 to the rise of P1D, was timed
+by clkgen alone, with MIM-loaded sc_hd inverters on DVDD, while the comparators decide on AVDD. With
+DVDD at 1.98 V and AVDD at 1.62 V at ss_cold the window shrank from 8.79 to 5.14 ns, and the whole
+circuit's decision margin read 0.385 ns at -0.5 FS and -0.458 ns in the wake-up run, against 4.84 ns
+with equal supplies (review of the third landing, D9). No fixed delay covers every decision anyway:
+a decision's time grows with the logarithm of one over its overdrive. Each comparator now flags its
+decision (DN, a NOR of SP and SN, and its complement RD); the flash combines its seven into RDY and
+RDYB; clkgen takes these and the stage-2 comparator's flags into a cross-coupled DVDD latch with
+NMOS inputs, and P1 rises only when its delay has run out and every comparator has decided. The
+wake-up run at ss_cold with DVDD at 1.98 V then read a margin of 4.735 ns and 0.036 % FS
+(`signoff sim signoff/scarp.toml dc --corner ss_cold --samples 0 --at dcin=0.97 --at wake=1 --at
+dvdd=1.98`, on commit 1c9b980 with a first-cut level shifter in place of the one merged after it).
+
+## A wait for the decisions that never ended
+The first version of that wait had no time-out. In the wake-up run at ss_cold with DVDD at 1.98 V,
+P1 fell when RSTI was released and never rose again, u1 stayed at zero and no code changed for 170
+clocks (the dc bench failed with "no latch output changed"). With both integrators at zero, the
+middle comparator and the stage-2 comparator see exactly balanced inputs, and in a simulation
+without noise they never decide; without P1 nothing moved u1 away from the balance. A real circuit
+has noise, but a comparator can still hang for a long time, so the wait now ends four more loaded
+inverters after the delay (the node early into the a31oi that drives P1), and P1 comes in time for
+the loop to move on.
+
+## The logic's input gates missing from the netlist
+The first whole-circuit run with the logic's input gates as transistors stopped in ngspice with
+"unknown subckt" for sky130_fd_sc_hd__buf_1: signoff's netlist carries only the sc_hd cells of the
+listed blocks. Each code now enters the logic through two inv_1, a cell that clkgen holds; the
+netlist's comment says why.
