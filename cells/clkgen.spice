@@ -73,15 +73,16 @@ Xq2b P2DB DVSS DVSS DVDD DVDD P2D sky130_fd_sc_hd__inv_2
 * decisions from AVDD
 * The flash's flags (RDY, RDYB) and the stage-2 comparator's (RD2, DN2) reach NMOS gates only, under
 * a cross-coupled DVDD latch, so nothing draws static current with either supply 0.36 V higher.
-* The series pair pulls rdyn low once both banks have decided; either undecided flag pulls rdy low.
+* The series pair pulls dcdn low once both banks have decided; either undecided flag pulls dcd low.
+* The latch's nodes are not named after the ports: ngspice reads rdy as RDY, the flash's flag.
 * 2:1 over the PMOS keeps the latch writable at 1.62 V on its NMOS gates against 1.98 V on DVDD.
-XRa rdyn RDY rdys DVSS sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XRb rdys RD2 DVSS DVSS sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XUa rdy RDYB DVSS DVSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XUb rdy DN2 DVSS DVSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XPa rdyn rdy DVDD DVDD sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPb rdy rdyn DVDD DVDD sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xw0 rdy DVSS DVSS DVDD DVDD und sky130_fd_sc_hd__inv_1
+XRa dcdn RDY dcds DVSS sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XRb dcds RD2 DVSS DVSS sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XUa dcd RDYB DVSS DVSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XUb dcd DN2 DVSS DVSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPa dcdn dcd DVDD DVDD sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPb dcd dcdn DVDD DVDD sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xw0 dcd DVSS DVSS DVDD DVDD und sky130_fd_sc_hd__inv_1
 
 * reset sequencing
 * The comparators are enabled at the first falling CLK edge after RSTI falls and the integrators
