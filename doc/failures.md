@@ -379,7 +379,9 @@ RDYB; clkgen takes these and the stage-2 comparator's flags into a cross-coupled
 NMOS inputs, and P1 rises only when its delay has run out and every comparator has decided. The
 wake-up run at ss_cold with DVDD at 1.98 V then read a margin of 4.735 ns and 0.036 % FS
 (`signoff sim signoff/scarp.toml dc --corner ss_cold --samples 0 --at dcin=0.97 --at wake=1 --at
-dvdd=1.98`, on commit 1c9b980 with a first-cut level shifter in place of the one merged after it).
+dvdd=1.98`, on commit 1c9b980 with a first-cut level shifter in place of the one merged after it,
+and with the node-name clashes of the next notes still in; run again on the corrected circuit in
+the rows decision_margin_wake_split and window_margin).
 
 ## A wait for the decisions that never ended
 The first version of that wait had no time-out. In the wake-up run at ss_cold with DVDD at 1.98 V,
@@ -389,7 +391,15 @@ middle comparator and the stage-2 comparator see exactly balanced inputs, and in
 without noise they never decide; without P1 nothing moved u1 away from the balance. A real circuit
 has noise, but a comparator can still hang for a long time, so the wait now ends four more loaded
 inverters after the delay (the node early into the a31oi that drives P1), and P1 comes in time for
-the loop to move on.
+the loop to move on. That run still had the two node-name clashes of the next note, which may have
+held the flags as well; the balanced case alone was not run again without the time-out.
+
+## Node names that ngspice read as the flag ports
+ngspice reads names in lower case. The comparator's new flag port DN was also the name of its
+input pair's drain on side B, so the flag's NOR drove the latch's source node; clkgen's flag latch
+had a node rdy, which is the port RDY, the flash's flag. Both were renamed (the drains DA and DB,
+the latch's nodes dcd and dcdn). A node name that equals a port name in any case is now the first
+thing to look for when a flag or a port is added.
 
 ## The logic's input gates missing from the netlist
 The first whole-circuit run with the logic's input gates as transistors stopped in ngspice with
