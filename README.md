@@ -66,6 +66,37 @@ the stage-2 sign reversed), and the first codes after wake-up leave the end code
 released before the comparators). The in-band thermal noise, an estimate from .noise, is
 -78.8 / -81.1 / -77.1 dBFS at tt / ss_cold / ff_hot (at most -75, the plan's budget).
 
+The decision window has its own short bench (benches/window.sp): clkgen, the flash and the
+stage-2 comparator wired as in the top level, each comparator's flag into clkgen, the comparators
+enabled by a release of RSTI, and each clock one flash comparator and the stage-2 comparator
+deciding 1 mV beyond their trip points, which the bench first finds by bisection in the same
+sequence (to 0.125 mV; rising after a low decision, falling after a high one). The row
+window_margin holds the smallest time from the last comparator output change after CK_CMP to the
+rise of P1D, over 16 clocks, to at least 1 ns at every corner with AVDD and DVDD each at 1.62 and
+1.98 V (D9). The figures below come from `signoff sim signoff/scarp.toml window --corner C -j 2`
+on the sources of commit 67e7266 (tt as three runs of one or two supply pairs each, by `--at`),
+on the schematic:
+
+| corner | AVDD | DVDD | margin | gap, P2 fall to P1D rise | slowest decision | P2 width | non-overlap |
+|---|---|---|---|---|---|---|---|
+| tt | 1.62 V | 1.62 V | 4.22 ns | 5.88 ns | 1.96 ns | 45.60 ns | 0.67 ns |
+| tt | 1.98 V | 1.62 V | 4.89 ns | 5.88 ns | 1.29 ns | 45.60 ns | 0.67 ns |
+| tt | 1.62 V | 1.98 V | 2.26 ns | 3.94 ns | 1.89 ns | 46.95 ns | 0.49 ns |
+| tt | 1.98 V | 1.98 V | 2.95 ns | 3.94 ns | 1.19 ns | 46.95 ns | 0.49 ns |
+| ss_cold | 1.62 V | 1.62 V | 6.43 ns | 8.97 ns | 2.98 ns | 43.45 ns | 0.88 ns |
+| ss_cold | 1.98 V | 1.62 V | 7.89 ns | 8.97 ns | 1.48 ns | 43.43 ns | 0.88 ns |
+| ss_cold | 1.62 V | 1.98 V | 2.60 ns | 5.24 ns | 2.90 ns | 45.95 ns | 0.61 ns |
+| ss_cold | 1.98 V | 1.98 V | 4.13 ns | 5.25 ns | 1.35 ns | 45.95 ns | 0.61 ns |
+| ff_hot | 1.62 V | 1.62 V | 2.97 ns | 4.29 ns | 1.58 ns | 46.79 ns | 0.49 ns |
+| ff_hot | 1.98 V | 1.62 V | 3.37 ns | 4.29 ns | 1.17 ns | 46.79 ns | 0.49 ns |
+| ff_hot | 1.62 V | 1.98 V | 1.90 ns | 3.22 ns | 1.51 ns | 47.52 ns | 0.39 ns |
+| ff_hot | 1.98 V | 1.98 V | 2.31 ns | 3.22 ns | 1.09 ns | 47.52 ns | 0.39 ns |
+In every run P1D rose on clkgen's delay, not on the flags: the gap varies by at most 0.009 ns over
+the clocks of a run. The tightest case is ff_hot with DVDD above AVDD, where the delay is
+shortest (3.22 ns) and the comparators on 1.62 V at 105 C take 1.51 ns. The clkgen bench, whose flags
+stand decided, reads the same 5.24 ns gap at ss_cold with DVDD 1.98 V (`signoff sim
+signoff/scarp.toml clkgen --corner ss_cold --at dvdd=1.98`, same sources): the delay alone.
+
 Every planted fault is caught in the same run: the start-up injector on the wrong node
 (bias_startup), the stage-2 DAC's controls exchanged between the sides of integ2 (stage2_sign:
 the model's SNDR without mismatch and stage2_tracking), the integrators' reset and the comparator

@@ -380,7 +380,7 @@ NMOS inputs, and P1 rises only when its delay has run out and every comparator h
 wake-up run at ss_cold with DVDD at 1.98 V then read a margin of 4.735 ns and 0.036 % FS
 (`signoff sim signoff/scarp.toml dc --corner ss_cold --samples 0 --at dcin=0.97 --at wake=1 --at
 dvdd=1.98`, on commit 1c9b980 with a first-cut level shifter in place of the one merged after it,
-and with the node-name clashes of the next notes still in; run again on the corrected circuit in
+and with the name clashes of "Decision flags on nets of the same name" still in; run again on the corrected circuit in
 the rows decision_margin_wake_split and window_margin).
 
 ## A wait for the decisions that never ended
@@ -391,18 +391,22 @@ middle comparator and the stage-2 comparator see exactly balanced inputs, and in
 without noise they never decide; without P1 nothing moved u1 away from the balance. A real circuit
 has noise, but a comparator can still hang for a long time, so the wait now ends four more loaded
 inverters after the delay (the node early into the a31oi that drives P1), and P1 comes in time for
-the loop to move on. That run still had the two node-name clashes of the next note, which may have
-held the flags as well; the balanced case alone was not run again without the time-out.
-
-## Node names that ngspice read as the flag ports
-ngspice reads names in lower case. The comparator's new flag port DN was also the name of its
-input pair's drain on side B, so the flag's NOR drove the latch's source node; clkgen's flag latch
-had a node rdy, which is the port RDY, the flash's flag. Both were renamed (the drains DA and DB,
-the latch's nodes dcd and dcdn). A node name that equals a port name in any case is now the first
-thing to look for when a flag or a port is added.
+the loop to move on. That run still had the name clashes of "Decision flags on nets of the same name",
+which held the flash's flag low as well; the balanced case alone was not run again without the time-out.
 
 ## The logic's input gates missing from the netlist
 The first whole-circuit run with the logic's input gates as transistors stopped in ngspice with
 "unknown subckt" for sky130_fd_sc_hd__buf_1: signoff's netlist carries only the sc_hd cells of the
 listed blocks. Each code now enters the logic through two inv_1, a cell that clkgen holds; the
 netlist's comment says why.
+
+## Decision flags on nets of the same name
+The first cut of the decision flags reused names that ngspice, which reads a netlist in lower
+case, takes for one net. In strongarm the flag port DN was also the drain node of input pair B,
+so the flag's NOR gate drove the latch's input; in clkgen the flag latch's node rdy was the port
+RDY, so the NMOS that pulls it low on RDYB held the flash's flag low for good. In the first run of
+the window bench (tt, AVDD and DVDD 1.62 V) the flash's RDY stayed at 0.05 V, P1 and P1D never
+rose again once the comparators were enabled, and comparator 0 read high with u1 at -0.4 V, below its threshold. The input
+pairs' drains are now DA and DB and the latch's nodes dcd, dcdn and dcds; the cells' comments say
+why. A node
+name that equals a port name in any case is the first thing to look for when a port is added.
