@@ -129,6 +129,7 @@ CLV2B V2B 0 5f
 .csparam dvddc={dvdd}
 
 .control
+set num_threads=1
 save v(CLK) v(CKC) v(P1D) v(P2) v(T0) v(T1) v(T2) v(T3) v(T4) v(T5) v(T6)
 + v(TB0) v(TB1) v(TB2) v(TB3) v(TB4) v(TB5) v(TB6) v(V2) v(V2B)
 
