@@ -70,10 +70,11 @@ The decision window has its own short bench (benches/window.sp): clkgen, the fla
 stage-2 comparator wired as in the top level, each comparator's flag into clkgen, the comparators
 enabled by a release of RSTI, and each clock one flash comparator and the stage-2 comparator
 deciding 1 mV beyond their trip points, which the bench first finds by bisection in the same
-sequence (to 0.125 mV; rising after a low decision, falling after a high one). The row
-window_margin holds the smallest time from the last comparator output change after CK_CMP to the
-rise of P1D, over 16 clocks, to at least 1 ns at every corner with AVDD and DVDD each at 1.62 and
-1.98 V (D9). The figures below come from `signoff sim signoff/scarp.toml window --corner C -j 2`
+sequence (to 0.125 mV; rising after a low decision, falling after a high one). The rows
+window_margin (DVDD 0.36 V above AVDD) and window_margin_avdd_high (AVDD 0.36 V above DVDD) hold
+the smallest time from the last comparator output change after CK_CMP to the rise of P1D, over 16
+clocks, to at least 1 ns at every corner (D9); with the supplies equal the bench is run outside CI,
+since each run costs about 10 core-minutes. The figures below come from `signoff sim signoff/scarp.toml window --corner C -j 2`
 on the sources of commit 67e7266 (tt as three runs of one or two supply pairs each, by `--at`),
 on the schematic:
 
