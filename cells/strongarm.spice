@@ -18,10 +18,10 @@ XMT S CK AVSS AVSS sky130_fd_pr__nfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 
 
 * input pairs, side A (INP, RN) and side B (INN, RP)
 * W*L = 6.4 um^2: 1.45 mV Vt sigma each, 2.9 mV input-referred for the four, 3.4 mV with the latch
-XM1 DP INP S AVSS sky130_fd_pr__nfet_01v8 W=8 L=0.8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM2 DP RN  S AVSS sky130_fd_pr__nfet_01v8 W=8 L=0.8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM3 DN INN S AVSS sky130_fd_pr__nfet_01v8 W=8 L=0.8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM4 DN RP  S AVSS sky130_fd_pr__nfet_01v8 W=8 L=0.8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM1 DA INP S AVSS sky130_fd_pr__nfet_01v8 W=8 L=0.8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM2 DA RN  S AVSS sky130_fd_pr__nfet_01v8 W=8 L=0.8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM3 DB INN S AVSS sky130_fd_pr__nfet_01v8 W=8 L=0.8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM4 DB RP  S AVSS sky130_fd_pr__nfet_01v8 W=8 L=0.8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * kick dummies, source and drain on CK
 * An input gains a saturated channel as the tail fires; its dummy loses a triode channel at the same
@@ -38,21 +38,21 @@ XD3 CK INN CK AVSS sky130_fd_pr__nfet_01v8 W=8 L=0.30 ad=2.32 as=2.32 pd=16.58 p
 XD4 CK RP  CK AVSS sky130_fd_pr__nfet_01v8 W=8 L=0.30 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * cross-coupled latch
-* DP and DN fall to ground first, and XP, XN then hang near one Vt until the latch takes over. lvt
+* DA and DB fall to ground first, and XP, XN then hang near one Vt until the latch takes over. lvt
 * NMOS regenerate from there faster: they cut the ss_cold decision from 4.0 to 2.6 ns.
 * The input stage gain divides their Vt spread by about 4 at the input; at 6/0.5 rather than 3/0.5
 * the trip points' spread over 20 mismatch samples fell from 3.6 to 3.3 mV (offset bench, tt).
-XM5 XP XN DP AVSS sky130_fd_pr__nfet_01v8_lvt W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XM6 XN XP DN AVSS sky130_fd_pr__nfet_01v8_lvt W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XM5 XP XN DA AVSS sky130_fd_pr__nfet_01v8_lvt W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XM6 XN XP DB AVSS sky130_fd_pr__nfet_01v8_lvt W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XM7 XP XN AVDD AVDD sky130_fd_pr__pfet_01v8 W=2 L=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM8 XN XP AVDD AVDD sky130_fd_pr__pfet_01v8 W=2 L=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * precharge while CK is low
-* DP and DN are reset too, so no charge is left over from the last decision
+* DA and DB are reset too, so no charge is left over from the last decision
 XM9 XP CK AVDD AVDD sky130_fd_pr__pfet_01v8 W=1.5 L=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XM10 XN CK AVDD AVDD sky130_fd_pr__pfet_01v8 W=1.5 L=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XM11 DP CK AVDD AVDD sky130_fd_pr__pfet_01v8 W=1.5 L=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XM12 DN CK AVDD AVDD sky130_fd_pr__pfet_01v8 W=1.5 L=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XM11 DA CK AVDD AVDD sky130_fd_pr__pfet_01v8 W=1.5 L=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XM12 DB CK AVDD AVDD sky130_fd_pr__pfet_01v8 W=1.5 L=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * wire estimates on the regenerating nodes
 CXP XP AVSS 2f
