@@ -131,10 +131,12 @@ meas tran tq2 when v(t6)=$&v1 fall=1 td=840n
 meas tran tb2 when v(tb6)=$&v9 rise=1 td=840n
 let tdec = max(max(tq1, tb1) - tc1, max(tq2, tb2) - tc2) * 1e9
 
+* each trip-point error again under one name, seven a run, for the spread over all draws
 if bad = 0
   foreach k 0 1 2 3 4 5 6
     let n = off[$k]
     echo "off{$k}_mv = $&n"
+    echo "draw_mv = $&n"
   end
   echo "worst_mv = $&worst"
 end

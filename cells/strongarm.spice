@@ -17,11 +17,15 @@ XB4 CK  CKI AVSS AVSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58
 XMT S CK AVSS AVSS sky130_fd_pr__nfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * input pairs, side A (INP, RN) and side B (INN, RP)
-* W*L = 6.4 um^2: 1.45 mV Vt sigma each, 2.9 mV input-referred for the four, 3.4 mV with the latch
-XM1 DA INP S AVSS sky130_fd_pr__nfet_01v8 W=8 L=0.8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM2 DA RN  S AVSS sky130_fd_pr__nfet_01v8 W=8 L=0.8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM3 DB INN S AVSS sky130_fd_pr__nfet_01v8 W=8 L=0.8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM4 DB RP  S AVSS sky130_fd_pr__nfet_01v8 W=8 L=0.8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* They held 74 % of the trip points' variance at 8/0.8. At the outer thresholds the higher gate of
+* each side carries most of the current, so its Vt counts about 1.6 times at the input (offset bench
+* sensitivities, tt, commit 0ba7a77). W*L = 14.4 um^2: 0.92 mV Vt sigma each, about 1.8 mV for the
+* four; spread over 140 draws 3.02 mV against 3.85 mV at 8/0.8 (offset bench, tt, 20 samples,
+* uncommitted tree).
+XM1 DA INP S AVSS sky130_fd_pr__nfet_01v8 W=12 L=1.2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XM2 DA RN  S AVSS sky130_fd_pr__nfet_01v8 W=12 L=1.2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XM3 DB INN S AVSS sky130_fd_pr__nfet_01v8 W=12 L=1.2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XM4 DB RP  S AVSS sky130_fd_pr__nfet_01v8 W=12 L=1.2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * kick dummies, source and drain on CK
 * An input gains a saturated channel as the tail fires; its dummy loses a triode channel at the same
@@ -32,18 +36,24 @@ XM4 DB RP  S AVSS sky130_fd_pr__nfet_01v8 W=8 L=0.8 ad=2.32 as=2.32 pd=16.58 ps=
 * tt and 16.2 mV at ss, 1.62 V, -40 C with low res and cap; at 0.45, 0.30 and 0.25 um the latter read
 * 12.6, 5.0 and 2.1 mV; at 0.30 um, with the latch below, every corner and crossing stays within
 * 4.8 mV (offset bench, make crossings).
-XD1 CK INP CK AVSS sky130_fd_pr__nfet_01v8 W=8 L=0.30 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XD2 CK RN  CK AVSS sky130_fd_pr__nfet_01v8 W=8 L=0.30 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XD3 CK INN CK AVSS sky130_fd_pr__nfet_01v8 W=8 L=0.30 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XD4 CK RP  CK AVSS sky130_fd_pr__nfet_01v8 W=8 L=0.30 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* With the 12/1.2 inputs the balance moved the other way: 0.30, 0.45, 0.65 and 0.75 um gave +20.6,
+* +12.2, +4.6 and +8.4 mV at worst at ss_cold (outer thresholds, opposite signs at the ends for 0.75).
+* 0.65 um stays within 4.6 mV at tt, ss_cold and ff_hot (offset bench, uncommitted tree); crossings
+* not run at this size.
+XD1 CK INP CK AVSS sky130_fd_pr__nfet_01v8 W=12 L=0.65 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XD2 CK RN  CK AVSS sky130_fd_pr__nfet_01v8 W=12 L=0.65 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XD3 CK INN CK AVSS sky130_fd_pr__nfet_01v8 W=12 L=0.65 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XD4 CK RP  CK AVSS sky130_fd_pr__nfet_01v8 W=12 L=0.65 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * cross-coupled latch
 * DA and DB fall to ground first, and XP, XN then hang near one Vt until the latch takes over. lvt
 * NMOS regenerate from there faster: they cut the ss_cold decision from 4.0 to 2.6 ns.
-* The input stage gain divides their Vt spread by about 4 at the input; at 6/0.5 rather than 3/0.5
+* The input stage gain divides their Vt spread by 2.3 to 3.5 at the input; at 6/0.5 rather than 3/0.5
 * the trip points' spread over 20 mismatch samples fell from 3.6 to 3.3 mV (offset bench, tt).
-XM5 XP XN DA AVSS sky130_fd_pr__nfet_01v8_lvt W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XM6 XN XP DB AVSS sky130_fd_pr__nfet_01v8_lvt W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* At 6/0.5 they held 22 % of the variance (offset bench sensitivities, tt, commit 0ba7a77); 12/0.5
+* halves that. The ss_cold decision then takes 4.07 ns against 3.17 ns (offset bench, uncommitted tree).
+XM5 XP XN DA AVSS sky130_fd_pr__nfet_01v8_lvt W=12 L=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XM6 XN XP DB AVSS sky130_fd_pr__nfet_01v8_lvt W=12 L=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XM7 XP XN AVDD AVDD sky130_fd_pr__pfet_01v8 W=2 L=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM8 XN XP AVDD AVDD sky130_fd_pr__pfet_01v8 W=2 L=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
