@@ -131,13 +131,15 @@ meas tran tq2 when v(t6)=$&v1 fall=1 td=840n
 meas tran tb2 when v(tb6)=$&v9 rise=1 td=840n
 let tdec = max(max(tq1, tb1) - tc1, max(tq2, tb2) - tc2) * 1e9
 
-* each trip-point error again under one name, seven a run, for the spread over all draws
+* mean square of the seven errors: a statistic takes one value a run, and the mean of this over
+* the samples is the mean square over all their draws
 if bad = 0
   foreach k 0 1 2 3 4 5 6
     let n = off[$k]
     echo "off{$k}_mv = $&n"
-    echo "draw_mv = $&n"
   end
+  let ms = mean(off * off)
+  echo "ms_mv2 = $&ms"
   echo "worst_mv = $&worst"
 end
 echo "decision_ns = $&tdec"

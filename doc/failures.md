@@ -260,7 +260,80 @@ the offset bench (tt with 20 samples, and without mismatch at the corners and cr
    worst sample 15.7 mV, but 11.3 mV without mismatch at ss, low res and cap, -40 C, and the
    extracted settling at ss_cold 0.067 % FS; with the gate resistors at 10 kohm as well it read
    0.11 % FS. Not kept.
-flash_offset stays on the pending list with the figure of the kept design.
+
+With the decision flags (commit 0ba7a77: bd40ff2 with the input pairs' drains renamed, section
+"Decision flag on the input pair's drain") and the comparator otherwise as in attempt 3,
+`signoff sim signoff/scarp.toml offset --corner tt --samples 20 -j 3` read a worst of 12.39 mV
+(sample 12, comparator 4); the samples' worsts were 3.91, 4.58, 6.36, 8.59, 9.26, 3.24, 6.81, 7.03,
+7.70, 4.35, 9.04, 12.39, 6.36, 11.27, 8.15, 8.15, 5.69, 5.92, 5.69 and 5.02 mV. Over the 140
+draws the mean is +0.53 mV and the standard deviation about it 3.85 mV (3.37 mV about each
+comparator's own mean). The flag gates reshuffled the draws: the 17.52 mV draw is gone with no
+change to the input stage. Without mismatch (`--samples 0`) the worst was 3.24 / 2.79 / 2.79 mV at
+tt / ss_cold / ff_hot, the decision at 1 mV took 3.17 ns at ss_cold, and the flash drew 36.7 uA
+from AVDD at tt.
+
+Where the spread comes from (commit 0ba7a77, tt). The combined models put each FET's mismatch in
+one term of delvto, sw_mm_vth0 * mismatch_factor * MC_MM_SWITCH * AGAUSS(0,1,1) / sqrt(W L) (for
+nfet_01v8 inside swx_vth, times its geometry factors); a resistor's in rsh of its head and body,
+a MIM's in carea. A script outside the project's tree copied each model subcircuit with that
+AGAUSS draw made a parameter, and ran the offset deck of sample 1 with MC_MM_SWITCH = 0, one
+device position at a time set to a +3 sigma draw in all seven comparators (11 bisection steps,
+0.06 mV); a third of each trip point's shift is that device's 1-sigma share at that comparator,
+and a group's variance is the sum of its devices' squares. Gate resistors took head and body at
++3 sigma together. The ladder's share is computed: segment 5722 ohm, sigma 0.40 % from the
+same terms, a tap's error is the string's division. The sum predicts 3.90 mV over the 140 draws
+with the nominal pattern, against 3.85 mV measured.
+
+| group | sigma, comparators 0 to 6 (mV) | rms | share of variance |
+|---|---|---|---|
+| input pairs XM1-XM4 | 3.25 2.90 2.73 2.66 2.72 2.92 3.26 | 2.93 | 73.8 % |
+| latch NMOS XM5, XM6 | 1.91 1.55 1.35 1.29 1.37 1.57 1.92 | 1.58 | 21.6 % |
+| kick dummies XD1-XD4 | 0.52 0.47 0.43 0.41 0.43 0.46 0.52 | 0.46 | 1.9 % |
+| ladder XR1-XR14 | 0.42 0.39 0.30 0.00 0.30 0.39 0.42 | 0.35 | 1.0 % |
+| latch PMOS XM7, XM8 | 0.33 0.28 0.24 0.24 0.24 0.28 0.33 | 0.28 | 0.7 % |
+| precharge XM9-XM12 | 0.29 0.26 0.25 0.23 0.25 0.26 0.29 | 0.26 | 0.6 % |
+| SR latch, buffers, flags XM13-XM34 | 0.20 0.17 0.14 0.14 0.14 0.16 0.20 | 0.17 | 0.2 % |
+| gate R and C XRS*, XRR*, XCS*, XCR* | 0.17 0.15 0.14 0.15 0.14 0.15 0.17 | 0.15 | 0.2 % |
+| clock buffer and tail XB1-XB4, XMT | 0.02 0 0 0 0 0 0.02 | 0.01 | 0.0 % |
+| total | 3.86 3.38 3.12 3.01 3.11 3.40 3.88 | 3.41 | |
+
+XM13-XM16 are the inverters on XP and XN; XM17-XM34 after them read nothing at 0.02 mV. At the
+outer thresholds the higher gate of each side carries most of the current: its Vt counts 2.25 mV
+a sigma (1.57 times its 1.43 mV), the lower one 0.45 mV, against 1.33 mV each at the middle
+threshold. The pattern without mismatch (rms 1.90 mV about its mean) adds to the pooled figure.
+5. Static preamplifier ahead of each StrongARM (new cell preamp, not committed): the four inputs
+   paralleled two a side as in the StrongARM, 20/1.5 each, 50 kohm res_high_po loads, a tail
+   mirrored from an 8 uA flash-local bias cut by PD, the outputs crossed onto the StrongARM's four
+   inputs for twice the gain. Without mismatch at tt the trip points were off by 5.47, 10.60,
+   8.59, 0.11, -1.23, 3.91 and 6.36 mV, the decision time could not be measured (comparator 6
+   did not fall back 1 mV below its own trip point), and AVDD rose by 81 uA. The outputs settled
+   with about 12 ns (StrongARM gates and dummies, about 200 fF a node) and a gain near 2.7 at
+   the outer thresholds. Not kept.
+6. The same with 25 kohm loads (1.41 um wide) and a 22 uA tail: settled within 15 ns, but the same
+   errors (worst 10.16 mV at tt, comparators 0 to 2 at +5.5 to +10.2 mV), 226 uA from AVDD at
+   tt (189 uA, 0.34 mW, more than before: over the 0.3 mW budget), decision time again not
+   measured. At the decision
+   instants the preamplifier's output stood within 1.8 mV of balance while its input was 4 to 9 mV
+   past the threshold: the ladder taps' common mode sat 4.5 mV below to 2.9 mV above the
+   signal's. The static stage's common source follows the signal, and its 30 um^2 reference
+   gates carry each step's charge into the taps, whose common mode recovers over tens of ns; near
+   weak inversion the paralleled stage moves its trip point by about 2 mV per mV of common-mode
+   difference at the outer thresholds (the StrongARM: 1.2). Mismatch runs not made. Not kept.
+7. Where the share is: input pairs 12/1.2 (14.4 um^2, 0.92 mV Vt sigma each) and latch NMOS
+   12/0.5 lvt, tail and the rest unchanged. The dummies at 2/3 of 0.45/1.2 left +12.2 mV at the
+   outer threshold, and here the error grew as they shortened (0.30 um: +20.6 mV at ss_cold);
+   0.65 um gave, without mismatch, worst 3.68 / 4.58 / 3.01 mV at tt / ss_cold / ff_hot
+   (0.75 um: 5.02 / 8.37 / 3.68 mV). With mismatch at tt (`--samples 20 -j 3`): worst 9.04 mV
+   (sample 12), standard deviation over the 140 draws 3.02 mV about their mean of +1.17 mV
+   (2.13 mV about each comparator's own mean). Decision at 1 mV 4.07 ns at ss_cold (3.17 before);
+   AVDD at tt 58.3 uA (36.7 before, the larger gates switched each clock). Kept (commit 49797e0).
+flash_offset is met by the kept design; the spread over the 140 draws (row flash_spread, at most
+2.5 mV) is not: the comparators' means over the samples (+2.56, -1.63, -2.08, +0.17, +2.06, +3.57,
++3.54 mV; without mismatch 1.67, -1.45, -1.45, -0.11, 2.12, 3.68, 3.46 mV) give about 2.0 mV
+rms of it, the draws 2.1 mV. Both have to fall: the pattern of the kick and of the taps, and the
+input pairs' draws. A preamplifier whose common source does not follow the signal (a dynamic
+first stage, as in a double-tail comparator) or references sampled on capacitors are the next
+structures to try; attempts 5 and 6 show that a static four-input stage disturbs the ladder.
 
 ## Whole-circuit runs that never finished, or never saw VALID (the logic's path)
 In CI runs of commits 38d7807 and 96ce69e on clean clones in /tmp/ci_A and /tmp/ci_B, whole-circuit
@@ -352,3 +425,12 @@ without mismatch), the fault is held to the model's row without mismatch at ever
 (sndr_peak_nominal, 3 runs), and the tracking row that the same patch must fail reads the dc runs
 at +0.5 FS at every corner (3 runs; at -0.5 FS it had read 2.6 to 3.0 as built and 78 to 109 under
 the fault in that CI run). The whole run took 96 minutes.
+
+## Decision flag on the input pair's drain
+Commit bd40ff2 gave the StrongARM the ports DN and RD, but DN was also the name of the drain of the
+side-B input pair (XM3, XM4, XM6, XM12), so the flag's NOR drove that drain. The offset bench at
+tt with 20 samples (`signoff sim signoff/scarp.toml offset --corner tt --samples 20 -j 3`) failed
+every run: every output stayed high, every trip point more than half an LSB from its threshold,
+and the decision time was not found. The drains are now DA and DB (commit 0ba7a77); nothing else
+changed. Every bench with a StrongARM at bd40ff2 (the flash, stage 2, the whole circuit) had the
+fault.
