@@ -327,8 +327,9 @@ threshold. The pattern without mismatch (rms 1.90 mV about its mean) adds to the
    (sample 12), standard deviation over the 140 draws 3.02 mV about their mean of +1.17 mV
    (2.13 mV about each comparator's own mean). Decision at 1 mV 4.07 ns at ss_cold (3.17 before);
    AVDD at tt 58.3 uA (36.7 before, the larger gates switched each clock). Kept (commit 49797e0).
-flash_offset is met by the kept design; the spread over the 140 draws (row flash_spread, at most
-2.5 mV) is not: the comparators' means over the samples (+2.56, -1.63, -2.08, +0.17, +2.06, +3.57,
+flash_offset is met by the kept design; the spread over the 140 draws is not, either as a standard
+deviation (3.02 mV) or as the row flash_spread holds it, a mean square over all draws of at most
+(2.5 mV)^2 (10.47 mV^2, 3.24 mV rms, from the same runs): the comparators' means over the samples (+2.56, -1.63, -2.08, +0.17, +2.06, +3.57,
 +3.54 mV; without mismatch 1.67, -1.45, -1.45, -0.11, 2.12, 3.68, 3.46 mV) give about 2.0 mV
 rms of it, the draws 2.1 mV. Both have to fall: the pattern of the kick and of the taps, and the
 input pairs' draws. A preamplifier whose common source does not follow the signal (a dynamic
@@ -434,3 +435,11 @@ every run: every output stayed high, every trip point more than half an LSB from
 and the decision time was not found. The drains are now DA and DB (commit 0ba7a77); nothing else
 changed. Every bench with a StrongARM at bd40ff2 (the flash, stage 2, the whole circuit) had the
 fault.
+
+## Phase generator stalled at ss_cold with DVDD 1.98 V (open)
+With the decision flags (commit 0ba7a77, and 49797e0 alike) the dc bench at ss_cold, +0.5 FS and
+DVDD 1.98 V (`signoff sim signoff/scarp.toml dc --corner ss_cold --at dcin=0.5 --at dvdd=1.98`)
+fails: in 13.6 us P1 and P1D rose twice while CK_CMP rose 124 times (wake-up run of 0ba7a77; 110
+and once in the run at +0.5 FS of 49797e0), so the decision-margin measure finds no latch change
+before a P1D rise. P1 waits for the flash's RDY, which comes from AVDD gates; the cause is not
+analysed yet.
