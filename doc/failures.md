@@ -327,6 +327,12 @@ threshold. The pattern without mismatch (rms 1.90 mV about its mean) adds to the
    (sample 12), standard deviation over the 140 draws 3.02 mV about their mean of +1.17 mV
    (2.13 mV about each comparator's own mean). Decision at 1 mV 4.07 ns at ss_cold (3.17 before);
    AVDD at tt 58.3 uA (36.7 before, the larger gates switched each clock). Kept (commit 49797e0).
+   The same sensitivities on it (sample 1's deck of that run) give, in rms over the seven
+   comparators: input pairs 1.66 mV (55.9 % of the variance), latch NMOS 1.13 (26.0 %), kick
+   dummies 0.55 (6.1 %), gate R and C 0.43 (3.7 %), precharge 0.42 (3.5 %), ladder 0.35 (2.4 %),
+   latch PMOS 0.31 (1.9 %), the rest under 0.5 %; 2.22 mV in all, 2.50 mV at the outer
+   thresholds, and with the pattern without mismatch (2.04 mV rms) 3.01 mV predicted over the
+   140 draws against 3.02 mV measured.
 flash_offset is met by the kept design; the spread over the 140 draws is not, either as a standard
 deviation (3.02 mV) or as the row flash_spread holds it, a mean square over all draws of at most
 (2.5 mV)^2 (10.47 mV^2, 3.24 mV rms, from the same runs): the comparators' means over the samples (+2.56, -1.63, -2.08, +0.17, +2.06, +3.57,
