@@ -442,10 +442,10 @@ and the decision time was not found. The drains are now DA and DB (commit 0ba7a7
 changed. Every bench with a StrongARM at bd40ff2 (the flash, stage 2, the whole circuit) had the
 fault.
 
-## Phase generator stalled at ss_cold with DVDD 1.98 V (open)
-With the decision flags (commit 0ba7a77, and 49797e0 alike) the dc bench at ss_cold, +0.5 FS and
-DVDD 1.98 V (`signoff sim signoff/scarp.toml dc --corner ss_cold --at dcin=0.5 --at dvdd=1.98`)
-fails: in 13.6 us P1 and P1D rose twice while CK_CMP rose 124 times (wake-up run of 0ba7a77; 110
-and once in the run at +0.5 FS of 49797e0), so the decision-margin measure finds no latch change
-before a P1D rise. P1 waits for the flash's RDY, which comes from AVDD gates; the cause is not
-analysed yet.
+## Phase generator stalled after the first clocks (open)
+With the decision flags (commit 0ba7a77, and 49797e0 alike) the dc bench fails at +0.5 FS at tt
+(`signoff sim signoff/scarp.toml dc --corner tt --at dcin=0.5 --samples 0`) and at ss_cold with
+DVDD 1.98 V (`--corner ss_cold --at dcin=0.5 --at dvdd=1.98`): in 13.6 us P1 rose twice while
+CK_CMP rose 124 times (wake-up runs of 0ba7a77 at both corners; once against 110 in the runs at
++0.5 FS of 49797e0), so the decision-margin measure finds no latch change before a P1D rise. P1
+waits for the flash's RDY; the cause is not analysed yet.
