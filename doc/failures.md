@@ -307,14 +307,13 @@ threshold. The pattern without mismatch (rms 1.90 mV about its mean) adds to the
    inputs for twice the gain. Without mismatch at tt the trip points were off by 5.47, 10.60,
    8.59, 0.11, -1.23, 3.91 and 6.36 mV, the decision time could not be measured (comparator 6
    did not fall back 1 mV below its own trip point), and AVDD rose by 81 uA. The outputs settled
-   with about 12 ns (StrongARM gates and dummies, about 200 fF a node) and a gain near 2.7 at
-   the outer thresholds. Not kept.
-6. The same with 25 kohm loads (1.41 um wide) and a 22 uA tail: settled within 15 ns, but the same
-   errors (worst 10.16 mV at tt, comparators 0 to 2 at +5.5 to +10.2 mV), 226 uA from AVDD at
-   tt (189 uA, 0.34 mW, more than before: over the 0.3 mW budget), decision time again not
-   measured. At the decision
-   instants the preamplifier's output stood within 1.8 mV of balance while its input was 4 to 9 mV
-   past the threshold: the ladder taps' common mode sat 4.5 mV below to 2.9 mV above the
+   with a time constant of about 12 ns (StrongARM gates and dummies, about 200 fF a node), at a
+   gain near 2.7 at the outer thresholds. Not kept.
+6. The same with 25 kohm loads (1.41 um wide) and tails of about 26 uA: the outputs followed a
+   step within about 15 ns, but the errors stayed (worst 10.16 mV at tt, comparators 0 to 2 at
+   +5.5 to +10.2 mV), AVDD rose by 189 uA at tt (0.34 mW, over the 0.3 mW budget), and the
+   decision time again could not be measured. At the decision instants the preamplifier's output
+   stood within 1.8 mV of balance while its input was 4 to 9 mV past the threshold: the ladder taps' common mode sat 4.5 mV below to 2.9 mV above the
    signal's. The static stage's common source follows the signal, and its 30 um^2 reference
    gates carry each step's charge into the taps, whose common mode recovers over tens of ns; near
    weak inversion the paralleled stage moves its trip point by about 2 mV per mV of common-mode
@@ -335,9 +334,10 @@ threshold. The pattern without mismatch (rms 1.90 mV about its mean) adds to the
    140 draws against 3.02 mV measured.
 flash_offset is met by the kept design; the spread over the 140 draws is not, either as a standard
 deviation (3.02 mV) or as the row flash_spread holds it, a mean square over all draws of at most
-(2.5 mV)^2 (10.47 mV^2, 3.24 mV rms, from the same runs): the comparators' means over the samples (+2.56, -1.63, -2.08, +0.17, +2.06, +3.57,
-+3.54 mV; without mismatch 1.67, -1.45, -1.45, -0.11, 2.12, 3.68, 3.46 mV) give about 2.0 mV
-rms of it, the draws 2.1 mV. Both have to fall: the pattern of the kick and of the taps, and the
+(2.5 mV)^2: 10.46 mV^2, 3.24 mV rms (`signoff sim signoff/scarp.toml offset --corner tt
+--samples 20 -j 2` at commit 7e48fe4). The comparators' means over the samples (+2.56, -1.63,
+-2.08, +0.17, +2.06, +3.57, +3.54 mV; without mismatch 1.67, -1.45, -1.45, -0.11, 2.12, 3.68,
+3.46 mV) give about 2.0 mV rms of it, the draws 2.1 mV. Both have to fall: the pattern of the kick and of the taps, and the
 input pairs' draws. A preamplifier whose common source does not follow the signal (a dynamic
 first stage, as in a double-tail comparator) or references sampled on capacitors are the next
 structures to try; attempts 5 and 6 show that a static four-input stage disturbs the ladder.
