@@ -267,7 +267,7 @@ With the decision flags (commit 0ba7a77: bd40ff2 with the input pairs' drains re
 (sample 12, comparator 4); the samples' worsts were 3.91, 4.58, 6.36, 8.59, 9.26, 3.24, 6.81, 7.03,
 7.70, 4.35, 9.04, 12.39, 6.36, 11.27, 8.15, 8.15, 5.69, 5.92, 5.69 and 5.02 mV. Over the 140
 draws the mean is +0.53 mV and the standard deviation about it 3.85 mV (3.37 mV about each
-comparator's own mean). The flag gates reshuffled the draws: the 17.52 mV draw is gone with no
+comparator's own mean; 3.88 mV rms, a mean square of 15.06 mV^2). The flag gates reshuffled the draws: the 17.52 mV draw is gone with no
 change to the input stage. Without mismatch (`--samples 0`) the worst was 3.24 / 2.79 / 2.79 mV at
 tt / ss_cold / ff_hot, the decision at 1 mV took 3.17 ns at ss_cold, and the flash drew 36.7 uA
 from AVDD at tt.
