@@ -260,7 +260,92 @@ the offset bench (tt with 20 samples, and without mismatch at the corners and cr
    worst sample 15.7 mV, but 11.3 mV without mismatch at ss, low res and cap, -40 C, and the
    extracted settling at ss_cold 0.067 % FS; with the gate resistors at 10 kohm as well it read
    0.11 % FS. Not kept.
-flash_offset stays on the pending list with the figure of the kept design.
+
+With the decision flags (commit 0ba7a77: bd40ff2 with the input pairs' drains renamed, section
+"Decision flags on nets of the same name") and the comparator otherwise as in attempt 3,
+`signoff sim signoff/scarp.toml offset --corner tt --samples 20 -j 3` read a worst of 12.39 mV
+(sample 12, comparator 4); the samples' worsts were 3.91, 4.58, 6.36, 8.59, 9.26, 3.24, 6.81, 7.03,
+7.70, 4.35, 9.04, 12.39, 6.36, 11.27, 8.15, 8.15, 5.69, 5.92, 5.69 and 5.02 mV. Over the 140
+draws the mean is +0.53 mV and the standard deviation about it 3.85 mV (3.37 mV about each
+comparator's own mean; 3.88 mV rms, a mean square of 15.06 mV^2). The flag gates reshuffled the draws: the 17.52 mV draw is gone with no
+change to the input stage. Without mismatch (`--samples 0`) the worst was 3.24 / 2.79 / 2.79 mV at
+tt / ss_cold / ff_hot, the decision at 1 mV took 3.17 ns at ss_cold, and the flash drew 36.7 uA
+from AVDD at tt.
+
+Where the spread comes from (commit 0ba7a77, tt). The combined models put each FET's mismatch in
+one term of delvto, sw_mm_vth0 * mismatch_factor * MC_MM_SWITCH * AGAUSS(0,1,1) / sqrt(W L) (for
+nfet_01v8 inside swx_vth, times its geometry factors); a resistor's in rsh of its head and body,
+a MIM's in carea. A script outside the project's tree copied each model subcircuit with that
+AGAUSS draw made a parameter, and ran the offset deck of sample 1 with MC_MM_SWITCH = 0, one
+device position at a time set to a +3 sigma draw in all seven comparators (11 bisection steps,
+0.06 mV); a third of each trip point's shift is that device's 1-sigma share at that comparator,
+and a group's variance is the sum of its devices' squares. Gate resistors took head and body at
++3 sigma together. The ladder's share is computed: segment 5722 ohm, sigma 0.40 % from the
+same terms, a tap's error is the string's division. The sum predicts 3.90 mV over the 140 draws
+with the nominal pattern, against 3.85 mV measured.
+
+| group | sigma, comparators 0 to 6 (mV) | rms | share of variance |
+|---|---|---|---|
+| input pairs XM1-XM4 | 3.25 2.90 2.73 2.66 2.72 2.92 3.26 | 2.93 | 73.8 % |
+| latch NMOS XM5, XM6 | 1.91 1.55 1.35 1.29 1.37 1.57 1.92 | 1.58 | 21.6 % |
+| kick dummies XD1-XD4 | 0.52 0.47 0.43 0.41 0.43 0.46 0.52 | 0.46 | 1.9 % |
+| ladder XR1-XR14 | 0.42 0.39 0.30 0.00 0.30 0.39 0.42 | 0.35 | 1.0 % |
+| latch PMOS XM7, XM8 | 0.33 0.28 0.24 0.24 0.24 0.28 0.33 | 0.28 | 0.7 % |
+| precharge XM9-XM12 | 0.29 0.26 0.25 0.23 0.25 0.26 0.29 | 0.26 | 0.6 % |
+| SR latch, buffers, flags XM13-XM34 | 0.20 0.17 0.14 0.14 0.14 0.16 0.20 | 0.17 | 0.2 % |
+| gate R and C XRS*, XRR*, XCS*, XCR* | 0.17 0.15 0.14 0.15 0.14 0.15 0.17 | 0.15 | 0.2 % |
+| clock buffer and tail XB1-XB4, XMT | 0.02 0 0 0 0 0 0.02 | 0.01 | 0.0 % |
+| total | 3.86 3.38 3.12 3.01 3.11 3.40 3.88 | 3.41 | |
+
+XM13-XM16 are the inverters on XP and XN; XM17-XM34 after them read nothing at 0.02 mV. At the
+outer thresholds the higher gate of each side carries most of the current: its Vt counts 2.25 mV
+a sigma (1.57 times its 1.43 mV), the lower one 0.45 mV, against 1.33 mV each at the middle
+threshold. The pattern without mismatch (rms 1.90 mV about its mean) adds to the pooled figure.
+5. Static preamplifier ahead of each StrongARM (new cell preamp, not committed): the four inputs
+   paralleled two a side as in the StrongARM, 20/1.5 each, 50 kohm res_high_po loads, a tail
+   mirrored from an 8 uA flash-local bias cut by PD, the outputs crossed onto the StrongARM's four
+   inputs for twice the gain. Without mismatch at tt the trip points were off by 5.47, 10.60,
+   8.59, 0.11, -1.23, 3.91 and 6.36 mV, the decision time could not be measured (comparator 6
+   did not fall back 1 mV below its own trip point), and AVDD rose by 81 uA. The outputs settled
+   with a time constant of about 12 ns (StrongARM gates and dummies, about 200 fF a node), at a
+   gain near 2.7 at the outer thresholds. Not kept.
+6. The same with 25 kohm loads (1.41 um wide) and tails of about 26 uA: the outputs followed a
+   step within about 15 ns, but the errors stayed (worst 10.16 mV at tt, comparators 0 to 2 at
+   +5.5 to +10.2 mV), AVDD rose by 189 uA at tt (0.34 mW, over the 0.3 mW budget), and the
+   decision time again could not be measured. At the decision instants the preamplifier's output
+   stood within 1.8 mV of balance while its input was 4 to 9 mV past the threshold: the ladder taps' common mode sat 4.5 mV below to 2.9 mV above the
+   signal's. The static stage's common source follows the signal, and its 30 um^2 reference
+   gates carry each step's charge into the taps, whose common mode recovers over tens of ns; near
+   weak inversion the paralleled stage moves its trip point by about 2 mV per mV of common-mode
+   difference at the outer thresholds (the StrongARM: 1.2). Mismatch runs not made. Not kept.
+7. Where the share is: input pairs 12/1.2 (14.4 um^2, 0.92 mV Vt sigma each) and latch NMOS
+   12/0.5 lvt, tail and the rest unchanged. The dummies at 2/3 of 0.45/1.2 left +12.2 mV at the
+   outer threshold, and here the error grew as they shortened (0.30 um: +20.6 mV at ss_cold);
+   0.65 um gave, without mismatch, worst 3.68 / 4.58 / 3.01 mV at tt / ss_cold / ff_hot
+   (0.75 um: 5.02 / 8.37 / 3.68 mV). With mismatch at tt (`--samples 20 -j 3`): worst 9.04 mV
+   (sample 12), standard deviation over the 140 draws 3.02 mV about their mean of +1.17 mV
+   (2.13 mV about each comparator's own mean). Decision at 1 mV 4.07 ns at ss_cold (3.17 before);
+   AVDD at tt 58.3 uA (36.7 before, the larger gates switched each clock). Not kept: with the
+   corrected phase generator the extracted integ1 behind this flash settled to 0.0995 % FS at
+   ss_cold, against 0.0109 % with the comparator of attempt 3 (settle bench, `signoff sim
+   signoff/scarp.toml settle --corner ss_cold`, each on the tree of commit 974d675 with its own
+   comparator), so the first integrator's margin on the specification's 0.1 % was gone. The same sensitivities on it (sample 1's deck of that run) give, in rms over the seven
+   comparators: input pairs 1.66 mV (55.9 % of the variance), latch NMOS 1.13 (26.0 %), kick
+   dummies 0.55 (6.1 %), gate R and C 0.43 (3.7 %), precharge 0.42 (3.5 %), ladder 0.35 (2.4 %),
+   latch PMOS 0.31 (1.9 %), the rest under 0.5 %; 2.22 mV in all, 2.50 mV at the outer
+   thresholds, and with the pattern without mismatch (2.04 mV rms) 3.01 mV predicted over the
+   140 draws against 3.02 mV measured.
+The comparator of attempt 3 stays. flash_offset is met by it after the reshuffle (12.39 mV), which
+counts as no fix; the spread over the 140 draws is not met, as a standard deviation (3.85 mV) or as
+the row flash_spread holds it, a mean square over all draws of at most (2.5 mV)^2: 15.06 mV^2,
+3.88 mV rms. The best of the three attempts, 7, read 10.46 mV^2, 3.24 mV rms (`signoff sim
+signoff/scarp.toml offset --corner tt --samples 20 -j 2` at commit 7e48fe4), 3.02 mV as a
+standard deviation. The comparators' means over the samples (+2.56, -1.63,
+-2.08, +0.17, +2.06, +3.57, +3.54 mV; without mismatch 1.67, -1.45, -1.45, -0.11, 2.12, 3.68,
+3.46 mV) give about 2.0 mV rms of it, the draws 2.1 mV. Both have to fall: the pattern of the kick and of the taps, and the
+input pairs' draws. A preamplifier whose common source does not follow the signal (a dynamic
+first stage, as in a double-tail comparator) or references sampled on capacitors are the next
+structures to try; attempts 5 and 6 show that a static four-input stage disturbs the ladder.
 
 ## Whole-circuit runs that never finished, or never saw VALID (the logic's path)
 In CI runs of commits 38d7807 and 96ce69e on clean clones in /tmp/ci_A and /tmp/ci_B, whole-circuit
@@ -408,5 +493,9 @@ RDY, so the NMOS that pulls it low on RDYB held the flash's flag low for good. I
 the window bench (tt, AVDD and DVDD 1.62 V) the flash's RDY stayed at 0.05 V, P1 and P1D never
 rose again once the comparators were enabled, and comparator 0 read high with u1 at -0.4 V, below its threshold. The input
 pairs' drains are now DA and DB and the latch's nodes dcd, dcdn and dcds; the cells' comments say
-why. A node
-name that equals a port name in any case is the first thing to look for when a port is added.
+why. With the
+drains renamed but clkgen's clash still in, the offset bench ran (it has no clkgen), but the dc
+bench at tt and at ss_cold with DVDD 1.98 V stalled: in 13.6 us P1 rose twice while CK_CMP rose 124
+times (commit 0ba7a77 on a side branch). With the drains alone the 20 offset samples at tt had all
+failed, every output high. A node name that equals a port name in any case is the first thing to
+look for when a port is added.
