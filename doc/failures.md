@@ -328,8 +328,8 @@ threshold. The pattern without mismatch (rms 1.90 mV about its mean) adds to the
    AVDD at tt 58.3 uA (36.7 before, the larger gates switched each clock). Not kept: with the
    corrected phase generator the extracted integ1 behind this flash settled to 0.0995 % FS at
    ss_cold, against 0.0109 % with the comparator of attempt 3 (settle bench, `signoff sim
-   signoff/scarp.toml settle --corner ss_cold`, each on the tree of commit 974d675 with its own
-   comparator), so the first integrator's margin on the specification's 0.1 % was gone. The same sensitivities on it (sample 1's deck of that run) give, in rms over the seven
+   signoff/scarp.toml settle --corner ss_cold`: commit ed3f651 with this comparator, and commit
+   1ddec78 with that of attempt 3), so the first integrator's margin on the specification's 0.1 % was gone. The same sensitivities on it (sample 1's deck of that run) give, in rms over the seven
    comparators: input pairs 1.66 mV (55.9 % of the variance), latch NMOS 1.13 (26.0 %), kick
    dummies 0.55 (6.1 %), gate R and C 0.43 (3.7 %), precharge 0.42 (3.5 %), ladder 0.35 (2.4 %),
    latch PMOS 0.31 (1.9 %), the rest under 0.5 %; 2.22 mV in all, 2.50 mV at the outer
