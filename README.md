@@ -8,13 +8,13 @@ the differential reference V(REFP) - V(REFN) = 0.8 V. The supply is 1.62 to 1.98
 temperature range -40 to 105 C.
 
 ```
- VINP/VINN ─► integ1 ──u1──► flash (7 StrongARM, 80 kohm ladder) ──T[6:0]──┐
-    (Cs1 = 7 x 50 fF, shared with the DAC)                                  │
-        ▲ DAC controls ◄──────────────── dacdrv (sc_hd) ◄───────────────────┤
- u1 ───► integ2 (Cs2a, Cd2, Cf2) ──u2──► strongarm ──V2──────────────────────┤
- CLK ──► clkgen (sc_hd) ──► P1 P1D P2 P2D, CK_CMP, RST                      │
- PD ───► bias (beta multiplier, start-up) ; PD ──► scarp_cancel ◄────────────┘
-                                       scarp_cancel ──► Y[6:0], VALID, RSTI
+ VINP/VINN ─► integ1 ──u1──► flash (7 StrongARM, 80 kohm ladder) ──codes (AVDD)──┐
+    (Cs1 = 7 x 50 fF, shared with the DAC)            │ decision flags            │
+        ▲ DAC controls ◄──────────── dacdrv (sc_hd, level shifters) ◄────────────┤
+ u1 ───► integ2 (Cs2a, Cd2, Cf2) ──u2──► strongarm ──V2 (AVDD)──────────────────┤
+ CLK ──► clkgen (sc_hd) ──► P1 P1D P2 P2D, CK_CMP, RST   ◄── flags              │
+ PD ───► bias (beta multiplier, start-up)          dacdrv ──T[6:0], V2 (DVDD)──► pins
+                        T[6:0], V2 (DVDD) ──► scarp_cancel ──► Y[6:0], VALID, RSTI
 ```
 
 The combined output is y = 4(2k[n-1] - 7) + 7(v2[n] - v2[n-1]), where k is the number of ones in
@@ -234,7 +234,7 @@ plots from a whole sign-off run and `make sine`, with a Python that has numpy an
 
 | folder | contents |
 |---|---|
-| cells/ | one SPICE subcircuit a block: bias, ota, cmfb, integ1 and integ1_array, integ2, strongarm, flash, clkgen, dacdrv |
+| cells/ | one SPICE subcircuit a block: bias, ota, cmfb, integ1 and integ1_array, integ2, strongarm, flash, clkgen, lvlshift, dacdrv |
 | xschem/ | the top-level schematic scarp.sch and the block symbols |
 | layout/ | the Magic script that draws integ1 (`make layout`) and the script of its picture |
 | long/ | configurations outside CI: the crossings (`make crossings`), the transistor sine (`make sine`) and the tighter-tolerance sine of `make accuracy` |
