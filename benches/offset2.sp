@@ -67,7 +67,7 @@ VTHI THI 0 {vdd}
 VP2D P2D 0 0
 Xdac TLO TLO TLO TLO TLO TLO TLO THI THI THI THI THI THI THI V2 V2B P2D
 + PH0 PH1 PH2 PH3 PH4 PH5 PH6 PL0 PL1 PL2 PL3 PL4 PL5 PL6
-+ NH0 NH1 NH2 NH3 NH4 NH5 NH6 NL0 NL1 NL2 NL3 NL4 NL5 NL6 FPH FPL FNH FNL TD0 TD1 TD2 TD3 TD4 TD5 TD6 V2D TP0 TP1 TP2 TP3 TP4 TP5 TP6 V2P DVDD 0 dacdrv
++ NH0 NH1 NH2 NH3 NH4 NH5 NH6 NL0 NL1 NL2 NL3 NL4 NL5 NL6 FPH FPL FNH FNL TD0 TD1 TD2 TD3 TD4 TD5 TD6 V2D DVDD 0 dacdrv
 CLV2 V2 0 15f
 CLV2B V2B 0 5f
 

@@ -6,27 +6,19 @@ Cclk CLK DVSS 2f
 Cpd PD DVSS 2f
 
 * input gates of the codes as transistors, so that a bench sees the current that a code at the
-* wrong level would draw: an inverter pair each, of a cell that the netlist already holds (clkgen's
-* inv_1), since signoff's netlist carries only the sc_hd cells of the listed blocks
-Xg0 T0 DVSS DVSS DVDD DVDD t0i sky130_fd_sc_hd__inv_1
-Xh0 t0i DVSS DVSS DVDD DVDD t0g sky130_fd_sc_hd__inv_1
-Xg1 T1 DVSS DVSS DVDD DVDD t1i sky130_fd_sc_hd__inv_1
-Xh1 t1i DVSS DVSS DVDD DVDD t1g sky130_fd_sc_hd__inv_1
-Xg2 T2 DVSS DVSS DVDD DVDD t2i sky130_fd_sc_hd__inv_1
-Xh2 t2i DVSS DVSS DVDD DVDD t2g sky130_fd_sc_hd__inv_1
-Xg3 T3 DVSS DVSS DVDD DVDD t3i sky130_fd_sc_hd__inv_1
-Xh3 t3i DVSS DVSS DVDD DVDD t3g sky130_fd_sc_hd__inv_1
-Xg4 T4 DVSS DVSS DVDD DVDD t4i sky130_fd_sc_hd__inv_1
-Xh4 t4i DVSS DVSS DVDD DVDD t4g sky130_fd_sc_hd__inv_1
-Xg5 T5 DVSS DVSS DVDD DVDD t5i sky130_fd_sc_hd__inv_1
-Xh5 t5i DVSS DVSS DVDD DVDD t5g sky130_fd_sc_hd__inv_1
-Xg6 T6 DVSS DVSS DVDD DVDD t6i sky130_fd_sc_hd__inv_1
-Xh6 t6i DVSS DVSS DVDD DVDD t6g sky130_fd_sc_hd__inv_1
-Xg7 V2 DVSS DVSS DVDD DVDD v2i sky130_fd_sc_hd__inv_1
-Xh7 v2i DVSS DVSS DVDD DVDD v2g sky130_fd_sc_hd__inv_1
+* wrong level would draw: one inv_1 each, a cell that the netlist already holds (clkgen's), since
+* signoff's netlist carries only the sc_hd cells of the listed blocks; the wrapper inverts back
+Xg0 T0 DVSS DVSS DVDD DVDD t0n sky130_fd_sc_hd__inv_1
+Xg1 T1 DVSS DVSS DVDD DVDD t1n sky130_fd_sc_hd__inv_1
+Xg2 T2 DVSS DVSS DVDD DVDD t2n sky130_fd_sc_hd__inv_1
+Xg3 T3 DVSS DVSS DVDD DVDD t3n sky130_fd_sc_hd__inv_1
+Xg4 T4 DVSS DVSS DVDD DVDD t4n sky130_fd_sc_hd__inv_1
+Xg5 T5 DVSS DVSS DVDD DVDD t5n sky130_fd_sc_hd__inv_1
+Xg6 T6 DVSS DVSS DVDD DVDD t6n sky130_fd_sc_hd__inv_1
+Xg7 V2 DVSS DVSS DVDD DVDD v2n sky130_fd_sc_hd__inv_1
 
 * d_cosim maps vector bits most significant first
-Ain [CLK PD t0g t1g t2g t3g t4g t5g t6g v2g] [dclk dpd dt0 dt1 dt2 dt3 dt4 dt5 dt6 dv2] tologic
+Ain [CLK PD t0n t1n t2n t3n t4n t5n t6n v2n] [dclk dpd dt0 dt1 dt2 dt3 dt4 dt5 dt6 dv2] tologic
 Acancel [dv2 dt6 dt5 dt4 dt3 dt2 dt1 dt0 dpd dclk] [drsti dvalid dy6 dy5 dy4 dy3 dy2 dy1 dy0] cancel
 Aout [dy0 dy1 dy2 dy3 dy4 dy5 dy6 dvalid drsti] [Y0 Y1 Y2 Y3 Y4 Y5 Y6 VALID RSTI] fromlogic
 

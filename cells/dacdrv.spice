@@ -1,5 +1,5 @@
 * dacdrv: reference switch controls of both DAC arrays, gated by P2D
-.subckt dacdrv T0 T1 T2 T3 T4 T5 T6 TB0 TB1 TB2 TB3 TB4 TB5 TB6 V2 V2B P2D PH0 PH1 PH2 PH3 PH4 PH5 PH6 PL0 PL1 PL2 PL3 PL4 PL5 PL6 NH0 NH1 NH2 NH3 NH4 NH5 NH6 NL0 NL1 NL2 NL3 NL4 NL5 NL6 FPH FPL FNH FNL TD0 TD1 TD2 TD3 TD4 TD5 TD6 V2D TP0 TP1 TP2 TP3 TP4 TP5 TP6 V2P DVDD DVSS
+.subckt dacdrv T0 T1 T2 T3 T4 T5 T6 TB0 TB1 TB2 TB3 TB4 TB5 TB6 V2 V2B P2D PH0 PH1 PH2 PH3 PH4 PH5 PH6 PL0 PL1 PL2 PL3 PL4 PL5 PL6 NH0 NH1 NH2 NH3 NH4 NH5 NH6 NL0 NL1 NL2 NL3 NL4 NL5 NL6 FPH FPL FNH FNL TD0 TD1 TD2 TD3 TD4 TD5 TD6 V2D DVDD DVSS
 
 * PH and NH drive PMOS switches to REFP (active low); PL and NL drive NMOS switches to REFN.
 * A code of one puts the positive plate on REFP and the negative plate on REFN.
@@ -134,16 +134,5 @@ XL4 T4 TB4 TD4 DVDD DVSS lvlshift
 XL5 T5 TB5 TD5 DVDD DVSS lvlshift
 XL6 T6 TB6 TD6 DVDD DVSS lvlshift
 XL7 V2 V2B V2D DVDD DVSS lvlshift
-
-* test pin drivers
-* The pins see the die's wire to a test pad, about 0.5 pF, which the shifters do not drive.
-XD0 TD0 DVSS DVSS DVDD DVDD TP0 sky130_fd_sc_hd__buf_2
-XD1 TD1 DVSS DVSS DVDD DVDD TP1 sky130_fd_sc_hd__buf_2
-XD2 TD2 DVSS DVSS DVDD DVDD TP2 sky130_fd_sc_hd__buf_2
-XD3 TD3 DVSS DVSS DVDD DVDD TP3 sky130_fd_sc_hd__buf_2
-XD4 TD4 DVSS DVSS DVDD DVDD TP4 sky130_fd_sc_hd__buf_2
-XD5 TD5 DVSS DVSS DVDD DVDD TP5 sky130_fd_sc_hd__buf_2
-XD6 TD6 DVSS DVSS DVDD DVDD TP6 sky130_fd_sc_hd__buf_2
-XD7 V2D DVSS DVSS DVDD DVDD V2P sky130_fd_sc_hd__buf_2
 
 .ends dacdrv

@@ -189,84 +189,76 @@ C {lab_pin.sym} 700 940 0 1 {name=l_xclk_rstb lab=RSTB}
 C {lab_pin.sym} 700 960 0 1 {name=l_xclk_dvdd lab=DVDD}
 C {lab_pin.sym} 700 980 0 1 {name=l_xclk_dvss lab=DVSS}
 C {dacdrv.sym} 1200 900 0 0 {name=xdac}
-C {lab_pin.sym} 1100 570 0 0 {name=l_xdac_t0 lab=T0A}
-C {lab_pin.sym} 1100 590 0 0 {name=l_xdac_t1 lab=T1A}
-C {lab_pin.sym} 1100 610 0 0 {name=l_xdac_t2 lab=T2A}
-C {lab_pin.sym} 1100 630 0 0 {name=l_xdac_t3 lab=T3A}
-C {lab_pin.sym} 1100 650 0 0 {name=l_xdac_t4 lab=T4A}
-C {lab_pin.sym} 1100 670 0 0 {name=l_xdac_t5 lab=T5A}
-C {lab_pin.sym} 1100 690 0 0 {name=l_xdac_t6 lab=T6A}
-C {lab_pin.sym} 1100 710 0 0 {name=l_xdac_tb0 lab=TB0A}
-C {lab_pin.sym} 1100 730 0 0 {name=l_xdac_tb1 lab=TB1A}
-C {lab_pin.sym} 1100 750 0 0 {name=l_xdac_tb2 lab=TB2A}
-C {lab_pin.sym} 1100 770 0 0 {name=l_xdac_tb3 lab=TB3A}
-C {lab_pin.sym} 1100 790 0 0 {name=l_xdac_tb4 lab=TB4A}
-C {lab_pin.sym} 1100 810 0 0 {name=l_xdac_tb5 lab=TB5A}
-C {lab_pin.sym} 1100 830 0 0 {name=l_xdac_tb6 lab=TB6A}
-C {lab_pin.sym} 1100 850 0 0 {name=l_xdac_v2 lab=V2A}
-C {lab_pin.sym} 1100 870 0 0 {name=l_xdac_v2b lab=V2BA}
-C {lab_pin.sym} 1100 890 0 0 {name=l_xdac_p2d lab=P2D}
-C {lab_pin.sym} 1100 910 0 0 {name=l_xdac_ph0 lab=PH0}
-C {lab_pin.sym} 1100 930 0 0 {name=l_xdac_ph1 lab=PH1}
-C {lab_pin.sym} 1100 950 0 0 {name=l_xdac_ph2 lab=PH2}
-C {lab_pin.sym} 1100 970 0 0 {name=l_xdac_ph3 lab=PH3}
-C {lab_pin.sym} 1100 990 0 0 {name=l_xdac_ph4 lab=PH4}
-C {lab_pin.sym} 1100 1010 0 0 {name=l_xdac_ph5 lab=PH5}
-C {lab_pin.sym} 1100 1030 0 0 {name=l_xdac_ph6 lab=PH6}
-C {lab_pin.sym} 1100 1050 0 0 {name=l_xdac_pl0 lab=PL0}
-C {lab_pin.sym} 1100 1070 0 0 {name=l_xdac_pl1 lab=PL1}
-C {lab_pin.sym} 1100 1090 0 0 {name=l_xdac_pl2 lab=PL2}
-C {lab_pin.sym} 1100 1110 0 0 {name=l_xdac_pl3 lab=PL3}
-C {lab_pin.sym} 1100 1130 0 0 {name=l_xdac_pl4 lab=PL4}
-C {lab_pin.sym} 1100 1150 0 0 {name=l_xdac_pl5 lab=PL5}
-C {lab_pin.sym} 1100 1170 0 0 {name=l_xdac_pl6 lab=PL6}
-C {lab_pin.sym} 1100 1190 0 0 {name=l_xdac_nh0 lab=NH0}
-C {lab_pin.sym} 1100 1210 0 0 {name=l_xdac_nh1 lab=NH1}
-C {lab_pin.sym} 1100 1230 0 0 {name=l_xdac_nh2 lab=NH2}
-C {lab_pin.sym} 1300 580 0 1 {name=l_xdac_nh3 lab=NH3}
-C {lab_pin.sym} 1300 600 0 1 {name=l_xdac_nh4 lab=NH4}
-C {lab_pin.sym} 1300 620 0 1 {name=l_xdac_nh5 lab=NH5}
-C {lab_pin.sym} 1300 640 0 1 {name=l_xdac_nh6 lab=NH6}
-C {lab_pin.sym} 1300 660 0 1 {name=l_xdac_nl0 lab=NL0}
-C {lab_pin.sym} 1300 680 0 1 {name=l_xdac_nl1 lab=NL1}
-C {lab_pin.sym} 1300 700 0 1 {name=l_xdac_nl2 lab=NL2}
-C {lab_pin.sym} 1300 720 0 1 {name=l_xdac_nl3 lab=NL3}
-C {lab_pin.sym} 1300 740 0 1 {name=l_xdac_nl4 lab=NL4}
-C {lab_pin.sym} 1300 760 0 1 {name=l_xdac_nl5 lab=NL5}
-C {lab_pin.sym} 1300 780 0 1 {name=l_xdac_nl6 lab=NL6}
-C {lab_pin.sym} 1300 800 0 1 {name=l_xdac_fph lab=FPH}
-C {lab_pin.sym} 1300 820 0 1 {name=l_xdac_fpl lab=FPL}
-C {lab_pin.sym} 1300 840 0 1 {name=l_xdac_fnh lab=FNH}
-C {lab_pin.sym} 1300 860 0 1 {name=l_xdac_fnl lab=FNL}
-C {lab_pin.sym} 1300 880 0 1 {name=l_xdac_td0 lab=TL0}
-C {lab_pin.sym} 1300 900 0 1 {name=l_xdac_td1 lab=TL1}
-C {lab_pin.sym} 1300 920 0 1 {name=l_xdac_td2 lab=TL2}
-C {lab_pin.sym} 1300 940 0 1 {name=l_xdac_td3 lab=TL3}
-C {lab_pin.sym} 1300 960 0 1 {name=l_xdac_td4 lab=TL4}
-C {lab_pin.sym} 1300 980 0 1 {name=l_xdac_td5 lab=TL5}
-C {lab_pin.sym} 1300 1000 0 1 {name=l_xdac_td6 lab=TL6}
-C {lab_pin.sym} 1300 1020 0 1 {name=l_xdac_v2d lab=V2L}
-C {lab_pin.sym} 1300 1040 0 1 {name=l_xdac_tp0 lab=T0}
-C {lab_pin.sym} 1300 1060 0 1 {name=l_xdac_tp1 lab=T1}
-C {lab_pin.sym} 1300 1080 0 1 {name=l_xdac_tp2 lab=T2}
-C {lab_pin.sym} 1300 1100 0 1 {name=l_xdac_tp3 lab=T3}
-C {lab_pin.sym} 1300 1120 0 1 {name=l_xdac_tp4 lab=T4}
-C {lab_pin.sym} 1300 1140 0 1 {name=l_xdac_tp5 lab=T5}
-C {lab_pin.sym} 1300 1160 0 1 {name=l_xdac_tp6 lab=T6}
-C {lab_pin.sym} 1300 1180 0 1 {name=l_xdac_v2p lab=V2}
-C {lab_pin.sym} 1300 1200 0 1 {name=l_xdac_dvdd lab=DVDD}
-C {lab_pin.sym} 1300 1220 0 1 {name=l_xdac_dvss lab=DVSS}
+C {lab_pin.sym} 1100 610 0 0 {name=l_xdac_t0 lab=T0A}
+C {lab_pin.sym} 1100 630 0 0 {name=l_xdac_t1 lab=T1A}
+C {lab_pin.sym} 1100 650 0 0 {name=l_xdac_t2 lab=T2A}
+C {lab_pin.sym} 1100 670 0 0 {name=l_xdac_t3 lab=T3A}
+C {lab_pin.sym} 1100 690 0 0 {name=l_xdac_t4 lab=T4A}
+C {lab_pin.sym} 1100 710 0 0 {name=l_xdac_t5 lab=T5A}
+C {lab_pin.sym} 1100 730 0 0 {name=l_xdac_t6 lab=T6A}
+C {lab_pin.sym} 1100 750 0 0 {name=l_xdac_tb0 lab=TB0A}
+C {lab_pin.sym} 1100 770 0 0 {name=l_xdac_tb1 lab=TB1A}
+C {lab_pin.sym} 1100 790 0 0 {name=l_xdac_tb2 lab=TB2A}
+C {lab_pin.sym} 1100 810 0 0 {name=l_xdac_tb3 lab=TB3A}
+C {lab_pin.sym} 1100 830 0 0 {name=l_xdac_tb4 lab=TB4A}
+C {lab_pin.sym} 1100 850 0 0 {name=l_xdac_tb5 lab=TB5A}
+C {lab_pin.sym} 1100 870 0 0 {name=l_xdac_tb6 lab=TB6A}
+C {lab_pin.sym} 1100 890 0 0 {name=l_xdac_v2 lab=V2A}
+C {lab_pin.sym} 1100 910 0 0 {name=l_xdac_v2b lab=V2BA}
+C {lab_pin.sym} 1100 930 0 0 {name=l_xdac_p2d lab=P2D}
+C {lab_pin.sym} 1100 950 0 0 {name=l_xdac_ph0 lab=PH0}
+C {lab_pin.sym} 1100 970 0 0 {name=l_xdac_ph1 lab=PH1}
+C {lab_pin.sym} 1100 990 0 0 {name=l_xdac_ph2 lab=PH2}
+C {lab_pin.sym} 1100 1010 0 0 {name=l_xdac_ph3 lab=PH3}
+C {lab_pin.sym} 1100 1030 0 0 {name=l_xdac_ph4 lab=PH4}
+C {lab_pin.sym} 1100 1050 0 0 {name=l_xdac_ph5 lab=PH5}
+C {lab_pin.sym} 1100 1070 0 0 {name=l_xdac_ph6 lab=PH6}
+C {lab_pin.sym} 1100 1090 0 0 {name=l_xdac_pl0 lab=PL0}
+C {lab_pin.sym} 1100 1110 0 0 {name=l_xdac_pl1 lab=PL1}
+C {lab_pin.sym} 1100 1130 0 0 {name=l_xdac_pl2 lab=PL2}
+C {lab_pin.sym} 1100 1150 0 0 {name=l_xdac_pl3 lab=PL3}
+C {lab_pin.sym} 1100 1170 0 0 {name=l_xdac_pl4 lab=PL4}
+C {lab_pin.sym} 1100 1190 0 0 {name=l_xdac_pl5 lab=PL5}
+C {lab_pin.sym} 1300 620 0 1 {name=l_xdac_pl6 lab=PL6}
+C {lab_pin.sym} 1300 640 0 1 {name=l_xdac_nh0 lab=NH0}
+C {lab_pin.sym} 1300 660 0 1 {name=l_xdac_nh1 lab=NH1}
+C {lab_pin.sym} 1300 680 0 1 {name=l_xdac_nh2 lab=NH2}
+C {lab_pin.sym} 1300 700 0 1 {name=l_xdac_nh3 lab=NH3}
+C {lab_pin.sym} 1300 720 0 1 {name=l_xdac_nh4 lab=NH4}
+C {lab_pin.sym} 1300 740 0 1 {name=l_xdac_nh5 lab=NH5}
+C {lab_pin.sym} 1300 760 0 1 {name=l_xdac_nh6 lab=NH6}
+C {lab_pin.sym} 1300 780 0 1 {name=l_xdac_nl0 lab=NL0}
+C {lab_pin.sym} 1300 800 0 1 {name=l_xdac_nl1 lab=NL1}
+C {lab_pin.sym} 1300 820 0 1 {name=l_xdac_nl2 lab=NL2}
+C {lab_pin.sym} 1300 840 0 1 {name=l_xdac_nl3 lab=NL3}
+C {lab_pin.sym} 1300 860 0 1 {name=l_xdac_nl4 lab=NL4}
+C {lab_pin.sym} 1300 880 0 1 {name=l_xdac_nl5 lab=NL5}
+C {lab_pin.sym} 1300 900 0 1 {name=l_xdac_nl6 lab=NL6}
+C {lab_pin.sym} 1300 920 0 1 {name=l_xdac_fph lab=FPH}
+C {lab_pin.sym} 1300 940 0 1 {name=l_xdac_fpl lab=FPL}
+C {lab_pin.sym} 1300 960 0 1 {name=l_xdac_fnh lab=FNH}
+C {lab_pin.sym} 1300 980 0 1 {name=l_xdac_fnl lab=FNL}
+C {lab_pin.sym} 1300 1000 0 1 {name=l_xdac_td0 lab=T0}
+C {lab_pin.sym} 1300 1020 0 1 {name=l_xdac_td1 lab=T1}
+C {lab_pin.sym} 1300 1040 0 1 {name=l_xdac_td2 lab=T2}
+C {lab_pin.sym} 1300 1060 0 1 {name=l_xdac_td3 lab=T3}
+C {lab_pin.sym} 1300 1080 0 1 {name=l_xdac_td4 lab=T4}
+C {lab_pin.sym} 1300 1100 0 1 {name=l_xdac_td5 lab=T5}
+C {lab_pin.sym} 1300 1120 0 1 {name=l_xdac_td6 lab=T6}
+C {lab_pin.sym} 1300 1140 0 1 {name=l_xdac_v2d lab=V2}
+C {lab_pin.sym} 1300 1160 0 1 {name=l_xdac_dvdd lab=DVDD}
+C {lab_pin.sym} 1300 1180 0 1 {name=l_xdac_dvss lab=DVSS}
 C {scarp_cancel.sym} 3000 0 0 0 {name=xlogic}
 C {lab_pin.sym} 2900 -100 0 0 {name=l215 lab=CLK}
 C {lab_pin.sym} 2900 -80 0 0 {name=l216 lab=PD}
-C {lab_pin.sym} 2900 -60 0 0 {name=l217 lab=TL0}
-C {lab_pin.sym} 2900 -40 0 0 {name=l218 lab=TL1}
-C {lab_pin.sym} 2900 -20 0 0 {name=l219 lab=TL2}
-C {lab_pin.sym} 2900 0 0 0 {name=l220 lab=TL3}
-C {lab_pin.sym} 2900 20 0 0 {name=l221 lab=TL4}
-C {lab_pin.sym} 2900 40 0 0 {name=l222 lab=TL5}
-C {lab_pin.sym} 2900 60 0 0 {name=l223 lab=TL6}
-C {lab_pin.sym} 2900 80 0 0 {name=l224 lab=V2L}
+C {lab_pin.sym} 2900 -60 0 0 {name=l217 lab=T0}
+C {lab_pin.sym} 2900 -40 0 0 {name=l218 lab=T1}
+C {lab_pin.sym} 2900 -20 0 0 {name=l219 lab=T2}
+C {lab_pin.sym} 2900 0 0 0 {name=l220 lab=T3}
+C {lab_pin.sym} 2900 20 0 0 {name=l221 lab=T4}
+C {lab_pin.sym} 2900 40 0 0 {name=l222 lab=T5}
+C {lab_pin.sym} 2900 60 0 0 {name=l223 lab=T6}
+C {lab_pin.sym} 2900 80 0 0 {name=l224 lab=V2}
 C {lab_pin.sym} 2900 100 0 0 {name=l225 lab=Y0}
 C {lab_pin.sym} 3100 -90 0 1 {name=l226 lab=Y1}
 C {lab_pin.sym} 3100 -70 0 1 {name=l227 lab=Y2}
