@@ -1,7 +1,7 @@
 lvlshift: a comparator code into the DVDD domain, the own cell beside the kit's level shifter
 * {vdd} is AVDD (comparators), {dvdd} is DVDD (logic). Each cell and each load has its own DVDD
-* source. The test pin's buf_2 is one per shifter and counts with it; the logic's input belongs
-* to the logic and is read apart.
+* source. The test pin's load, one sc_hd input of the die's test logic behind 50 fF of wire, counts
+* with the shifter; the logic's input belongs to the logic and is read apart.
 Va avdd 0 {vdd}
 Vds dvdds 0 {dvdd}
 Vdp dvddp 0 {dvdd}
@@ -42,18 +42,18 @@ Ckq kq 0 10f
 Vka kq ka 0
 Xkit ka 0 dvddk avddk dvddk kx sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1
 
-* loads on each output: one sc_hd input of the logic and 10 fF of wire, and the test pin's
-* buf_2 on DVDD into 0.5 pF of die wire to the pad
+* loads on each output: one sc_hd input of the logic and 10 fF of wire, and the test pin: 50 fF
+* of die wire into one sc_hd input of the die's test logic
 Xlog x 0 0 dvddl dvddl xl sky130_fd_sc_hd__buf_1
-Cx x 0 10f
+Cx x 0 60f
 Cxl xl 0 5f
-Xpin x 0 0 dvddp dvddp xp sky130_fd_sc_hd__buf_2
-Cxp xp 0 0.5p
+Xpin x 0 0 dvddp dvddp xp sky130_fd_sc_hd__buf_1
+Cxp xp 0 5f
 Xklog kx 0 0 dvddkl dvddkl kxl sky130_fd_sc_hd__buf_1
-Ckx kx 0 10f
+Ckx kx 0 60f
 Ckxl kxl 0 5f
-Xkpin kx 0 0 dvddkp dvddkp kxp sky130_fd_sc_hd__buf_2
-Ckxp kxp 0 0.5p
+Xkpin kx 0 0 dvddkp dvddkp kxp sky130_fd_sc_hd__buf_1
+Ckxp kxp 0 5f
 
 * At ngspice's reltol of 1e-3, node drift within the tolerance read as static current: 0.197 nA at
 * ss_cold (DVDD 1.98 V, AVDD 1.62 V) against 0.025 nA at 1e-5 and 1e-6, which agree within 2 %

@@ -24,8 +24,8 @@ XMP1 n1 n2 DVDD DVDD sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.25 ad=0.1218 as=0.12
 XMP2 n2 n1 DVDD DVDD sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * output inverter on DVDD and DVSS
-* X drives one sc_hd input of the logic and the test pin's buf_2, about 20 fF with the wire; the
-* buf_2, not X, drives the 0.5 pF to the pad, so the logic's edge does not wait for the pin.
+* X drives one sc_hd input of the logic and the test pin, about 70 fF with the wires; the pin is
+* for the die's test logic, not a pad, which would need the die's own driver.
 XMP3 X n1 DVDD DVDD sky130_fd_pr__pfet_01v8_hvt W=1 L=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMN3 X n1 DVSS DVSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
