@@ -144,7 +144,9 @@ The whole circuit at typical was reviewed after it landed, with runs the benches
        (Cf2's controls exchanged between the sides of integ2), which fails stage2_tracking (94.1
        to 96.3) and the model's row without mismatch, sndr_peak_nominal (50.6 to 51.6 dB against
        63.6 to 64.3 dB as built), in the CI run of commit ff2637b; in a patched copy dc_mean still
-       read 0.134 % FS at tt, +0.5 FS
+       read 0.134 % FS at tt, +0.5 FS. The faults check now holds the patch to the model's row and
+       to integ2's feedback coefficient on its own deck (row stage2_feedback, k_f at least 0.3325:
+       -0.3498 with the patch at tt), since three whole-circuit runs in a row no longer fit CI
    * - D4
      - The wake-from-overload row reads a weighted mean that moves only to 0.3 to 0.4 % FS when
        the first codes are wrong.
@@ -291,7 +293,11 @@ builds name that work; everything else names the run or test that shows it.
      - Faults aimed at short benches; the model's block decks only where a row reads them;
        core-minutes recorded.
      - the dc bench runs the model's block decks only with equal supplies and no mismatch; the
-       rest is the next package's
+       stage-2 sign fault is held to integ2_coef's feedback coefficient instead of three dc runs;
+       the window bench runs at the two supply splits only; the logic's input gates are one
+       inverter a code (the whole circuit at 2.31 s a clock against 3.26 s with two inverters and
+       pin drivers, and 1.83 s at commit eaccbc1: the dc bench at tt cut to 50 clocks in scratch
+       copies, run side by side); the rest is the next package's
    * - D12
      - `make dc` without PDK_ROOT in the environment stopped in Magic on a missing technology file.
      - low
