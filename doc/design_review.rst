@@ -295,9 +295,10 @@ builds name that work; everything else names the run or test that shows it.
      - the dc bench runs the model's block decks only with equal supplies and no mismatch; the
        stage-2 sign fault is held to integ2_coef's feedback coefficient instead of three dc runs;
        the window bench runs at the two supply splits only; the logic's input gates are one
-       inverter a code (the whole circuit at 2.31 s a clock against 3.26 s with two inverters and
-       pin drivers, and 1.83 s at commit eaccbc1: the dc bench at tt cut to 50 clocks in scratch
-       copies, run side by side); the rest is the next package's
+       inverter a code and the test pins have no drivers of their own (the dc bench at tt cut to
+       50 clocks in scratch copies on a shared machine: 3.26 s a clock with two inverters a code
+       and buf_2 pin drivers, 2.95 s with one inverter, 2.79 s without the drivers, 2.31 s with
+       both changes, against 1.83 s at commit eaccbc1); the rest is the next package's
    * - D12
      - `make dc` without PDK_ROOT in the environment stopped in Magic on a missing technology file.
      - low
