@@ -499,3 +499,14 @@ bench at tt and at ss_cold with DVDD 1.98 V stalled: in 13.6 us P1 rose twice wh
 times (commit 0ba7a77 on a side branch). With the drains alone the 20 offset samples at tt had all
 failed, every output high. A node name that equals a port name in any case is the first thing to
 look for when a port is added.
+
+## Whole circuit at 3.3 s a clock with the new digital cells
+With the level shifters, the decision flags, two inv_1 a code as the logic's input gates and an
+sc_hd buf_2 driving each test pin, the whole circuit ran at 3.26 s a clock against 1.83 s at commit
+eaccbc1 (the dc bench at tt cut to 50 clocks in scratch copies, run side by side), and a first
+clean-clone CI run was heading past CI's 120 minutes. The sc_hd stages with almost no load switch
+in picoseconds and cut the time step each clock: one inverter a code, with the cosim wrapper
+inverting back, read 2.95 s; no pin drivers 2.79 s; both 2.31 s. The test pins are now the level
+shifters' outputs, meant for the die's test logic and not for a pad (datasheet, pins), and the
+stage-2 sign fault is held to integ2_coef's feedback coefficient instead of three whole-circuit
+runs one after another.
