@@ -32,8 +32,8 @@ wire loads) or **schematic**, and names the run that made it. "CI run of commit 
   comparator that hangs balanced. **DAC drivers** (dacdrv) switch each unit to REFP or REFN
   from its code bit in P2D.
 - **Level shifters** (in dacdrv): the eight codes leave the AVDD comparators into NMOS gates under
-  a cross-coupled DVDD latch, with no static current with either supply higher; the logic and,
-  through sc_hd buf_2 drivers, the test pins T[6:0] and V2 take the shifted codes.
+  a cross-coupled DVDD latch, with no static current with either supply higher; the logic and
+  the test pins T[6:0] and V2 take the shifted codes.
 - **Cancellation** (rtl/scarp_cancel.sv): y = 4(2k[n-1] - 7) + 7(v2[n] - v2[n-1]), k the ones of
   the stage-1 code: Y = z^-2 X + (1 - z^-1)^2 E2/g. The output Y[6:0] is y as a 7-bit
   two's-complement code in -42..42, in units of FS/28. y is always even, so Y[0] is always 0 (the
@@ -57,7 +57,7 @@ wire loads) or **schematic**, and names the run that made it. "CI run of commit 
 | PD | DVDD | input | power-down, high active, asynchronous |
 | Y[6:0] | DVDD | output | combined code, two's complement, FS/28 a step; Y[0] is always 0 |
 | VALID | DVDD | output | high from the 32nd rising CLK edge after PD falls |
-| T[6:0], V2 | DVDD | output | stage codes, for test, level-shifted from the comparators and driven by sc_hd buf_2 |
+| T[6:0], V2 | DVDD | output | stage codes, for test, from the level shifters; each drives the die's test logic, one sc_hd input behind up to 50 fF of wire, not a pad |
 
 ## Operating conditions
 
