@@ -75,7 +75,7 @@ window_margin (DVDD 0.36 V above AVDD) and window_margin_avdd_high (AVDD 0.36 V 
 the smallest time from the last comparator output change after CK_CMP to the rise of P1D, over 16
 clocks, to at least 1 ns at every corner (D9); with the supplies equal the bench is run outside CI,
 since each run costs about 10 core-minutes. The figures below come from `signoff sim signoff/scarp.toml window --corner C -j 2`
-on a side branch whose clkgen, flash, comparator and bench are those of commit 8d3897f (tt as three runs of one or two supply pairs each, by `--at`),
+on a side branch whose clkgen, flash and comparator are those of commit 8d3897f and whose dacdrv had no level shifters yet (tt as three runs of one or two supply pairs each, by `--at`),
 on the schematic:
 
 | corner | AVDD | DVDD | margin | gap, P2 fall to P1D rise | slowest decision | P2 width | non-overlap |
