@@ -50,7 +50,8 @@ and curve.
 | self-checking bench of the cancellation network around the model | no failed check | 0 of 73549 | | logic bench, Icarus |
 | reset test: output bits unknown after reset | none | 0 of 1979 | | logic bench, Icarus |
 | stock OpenROAD flow: violations, setup and hold slack at the slow and fast corners, 5 % derate | 0, at least 0, at least 0 ns | 0, 9.75 ns, 0.195 ns | sky130_fd_sc_hd ss_n40C_1v60 / ff_100C_1v95 | flow bench |
-| worst flash trip-point error, 20 mismatch samples | at most 15 mV | missed: 17.52 mV, the samples 4.35 to 17.52 mV, without mismatch 3.2 mV (pending) | tt | offset bench |
+| worst flash trip-point error, 20 mismatch samples | at most 15 mV | 12.39 mV, the samples 3.24 to 12.39 mV, without mismatch 3.24 mV; met only because the decision flags reshuffled the fixed-seed draws (17.52 mV before), which counts as no fix | tt | offset bench, `signoff sim signoff/scarp.toml offset --corner tt --samples 20` at commit 0ba7a77, the comparator of today |
+| spread of the flash's 140 trip-point errors, rms over 20 samples | at most 2.5 mV ((2.5 mV)^2) | missed: 3.88 mV (15.06 mV^2; 3.85 mV as a standard deviation), pending with three recorded attempts | tt | same run |
 
 Own rows on the whole circuit hold the sequencing and the switch order at every corner: no
 integrator reset after the release, the release within 1.23 ns of a falling CLK edge, the input
@@ -98,9 +99,47 @@ shortest (3.22 ns) and the comparators on 1.62 V at 105 C take 1.51 ns. The clkg
 stand decided, reads the same 5.24 ns gap at ss_cold with DVDD 1.98 V (`signoff sim
 signoff/scarp.toml clkgen --corner ss_cold --at dvdd=1.98`, same sources): the delay alone.
 
+### Supply domains
+
+The comparators run on AVDD and the phase generator, the DAC drivers and the logic on DVDD, and
+either supply may sit 0.36 V above the other. The eight codes cross into DVDD in dacdrv through
+own level shifters (cells/lvlshift.spice): the comparator's Q and QB drive two NMOS under a
+cross-coupled high-Vt PMOS latch on DVDD, so neither supply can drive a static current into the
+other. The logic takes the shifted codes, through one sc_hd inverter a code in the benches so that
+its input current is simulated, and so do the test pins T[6:0] and V2, which are meant for the
+die's test logic. The kit's sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1 ran beside the own
+cell in the same bench and was not clearly better: 0.02 to 0.12 ns faster at most pairs, but
+1.35 nA against 0.68 nA of static current at ff_hot with DVDD at 1.98 V, up to 0.28 nA from AVDD
+through its input inverter, and 16 devices against 6 (lvlshift bench at commit ac0407a, each
+with a test-pin buffer then). AVSS and DVSS are separate pins and separate metal, joined only
+through the p-substrate; the top schematic states the plan, and every level shifter and DVDD
+latch has its NMOS sources on DVSS.
+
+Each comparator also flags its decision, and clkgen's P1 rises only when its delay has run out
+and every comparator has decided, with a longer delay ending the wait for a comparator that hangs
+balanced (Design failures, "Decisions past the window with DVDD above AVDD"). With the supplies
+apart the whole circuit meets the DC rows and holds its decision margin:
+
+| case | limit | result | from |
+|---|---|---|---|
+| level shifter delay, every corner, AVDD and DVDD each at 1.62 and 1.98 V | at most 5 ns | 0.58 to 1.57 ns | lvlshift bench, `signoff sim signoff/scarp.toml lvlshift`, commit 47c9c0a |
+| level shifter static current with its test-pin load, same 12 runs | at most 0.002 uA | 0.0004 uA at worst (ff_hot, DVDD 1.98 V, AVDD 1.62 V) | same run |
+| weighted DC mean, ss_cold, AVDD 1.62 V, DVDD 1.98 V, -0.5 FS | at most 1 % FS | 0.0759 % FS | dc bench, commit 8d3897f with the test-pin drivers of that time |
+| weighted DC mean, ff_hot, AVDD 1.98 V, DVDD 1.62 V, +0.5 FS | at most 1 % FS | 0.0911 % FS | same |
+| decision margin, those two runs | at least 1 ns | 2.394 / 3.284 ns | same |
+| decision margin, wake-up sequence at ss_cold with DVDD 1.98 V | at least 1 ns | 2.413 ns (0.0117 % FS) | same |
+| DVDD in power-down at ff_hot, AVDD 1.62 V, DVDD 1.98 V, with the logic's input gates as transistors | at most 0.05 uA | 0.0175 uA | pd bench, commit 0d6ef1c |
+
+The wake-up run at ss_cold with DVDD at 1.98 V read 6 on wake_first_codes, a row held at tt (at
+most 4; 0 there in the CI run of ff2637b): at +0.97 FS the first codes after VALID sat at the end
+code for six clocks. That row is not judged at that corner, and the run's weighted mean is
+0.0117 % FS; it is recorded here as seen.
+
 Every planted fault is caught in the same run: the start-up injector on the wrong node
 (bias_startup), the stage-2 DAC's controls exchanged between the sides of integ2 (stage2_sign:
-the model's SNDR without mismatch and stage2_tracking), the integrators' reset and the comparator
+the model's SNDR without mismatch, and integ2's feedback coefficient k_f on its own deck, row
+stage2_feedback, -0.3498 against at least 0.3325 at tt; it also moved stage2_tracking from 2.5 to
+94 in the CI run of ff2637b), the integrators' reset and the comparator
 clock's enable on each other's flop (enables_exchanged: wake_first_codes), the cancellation's
 second-stage difference with the wrong sign (logic_stage2_sign: the logic bench), and, in
 signoff/integ1.toml, the last Ci unit of each row left off its nets in the layout (LVS).
