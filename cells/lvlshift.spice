@@ -2,7 +2,7 @@
 .subckt lvlshift A AB X DVDD DVSS
 
 * A and AB are the comparator's Q and QB, at AVDD levels; X follows A at DVDD levels.
-* Not the kit's lsbuf_lh_hl_isowell_tap_1: QB is at hand, so no AVDD inverter; 8 devices, not 16.
+* Not the kit's lsbuf_lh_hl_isowell_tap_1: QB is at hand, so no AVDD inverter; 6 devices, not 16.
 * The codes reach NMOS gates only, so neither supply can drive a static current into the other,
 * whichever is higher.
 * Grounds: every source here is on DVSS, the logic's ground. AVSS (the comparators' ground) and
