@@ -224,9 +224,10 @@ been run at the crossings.
 
 ### Size and speed
 
-The whole circuit has 878 MOSFETs (counted by flattening the netlist of the dc deck at commit
-3ff9d8f, the sc_hd cells' transistors included; the later changes resized devices and added
-none), against the plan's budget of 700. On one core the dc deck runs 1.9 to 3.0 s a clock in the
+The whole circuit has 1042 MOSFETs (counted from the dc deck's netlist at commit 0d6ef1c, the
+sc_hd cells' transistors and the logic's eight input gates included; the same count gives 882 at
+commit eaccbc1), against the plan's budget of 700: the level shifters, the decision flags and
+their latch in clkgen added 160. On one core the dc deck runs 1.9 to 3.0 s a clock in the
 CI run above (gear integration, truncation tolerance factor 7); gear at ngspice's own tolerance
 for a deck with d_cosim took about 13 s a clock (Design failures, "Whole circuit at 13 s a clock
 under gear at the d_cosim tolerance"). The whole CI run took 56 minutes on eight cores,
