@@ -219,8 +219,9 @@ commit 60f7314 (the first pass's dc runs had lost the compiled logic; Design fai
 "Whole-circuit runs that never finished, or never saw VALID"). Every held row is met at every
 crossing; the worst flash trip-point error without mismatch is 4.8 mV (ff, 1.98 V, 105 C, high res
 and cap), against 16.2 mV at ss, 1.62 V, -40 C with low res and cap before the kick dummies were
-shortened. The circuits have not changed since; the benches and rows added with the model have not
-been run at the crossings.
+shortened. Since then the comparators have gained their decision flags, clkgen its wait for them and dacdrv
+the level shifters; `make crossings` has not been run on these circuits, nor on the benches and
+rows added with the model, the window and the level shifters.
 
 ### Size and speed
 
