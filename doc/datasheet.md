@@ -26,7 +26,8 @@ wire loads) or **schematic**, and names the run that made it. "CI run of commit 
   G2 = Cf2/Ci2 = 0.35. A StrongARM gives the bit v2.
 - **Phases** (clkgen, sky130_fd_sc_hd): non-overlapping P1, P1D, P2, P2D; the comparators decide
   in the gap after P2 falls and before P1D rises, so Cs2a never loads u1 while the flash decides.
-  The gap is a delay on DVDD (8.97 ns at ss_cold, clkgen bench on commit bd40ff2) and a wait: every
+  The gap is a delay on DVDD (8.97 ns at ss_cold, 5.24 ns there with DVDD at 1.98 V: the window
+  bench's runs in the README) and a wait: every
   comparator flags its decision, and P1 rises only when the delay has run out and every comparator
   has decided, whatever the split between AVDD and DVDD. A longer delay ends the wait for a
   comparator that hangs balanced. **DAC drivers** (dacdrv) switch each unit to REFP or REFN
