@@ -26,7 +26,11 @@ a 7-bit two's-complement code in -42..42. VALID rises on the 32nd rising CLK edg
 Unless a row says otherwise, the figures below come from one CI run (`.ci/run`) of commit ff2637b
 on a clean clone in /tmp/ci_I with an empty HOME, on eight cores, made on 2026-12-24
 (56 minutes); it printed `SIGNOFF PASS` for signoff/integ1.toml and `SIGNOFF OPEN` for
-signoff/scarp.toml, whose one failed row, flash_offset, is on the pending list. "Model" means the
+signoff/scarp.toml, whose one failed row, flash_offset, was on the pending list. That run predates
+the level shifters, the decision flags and clkgen's wait for them: no whole CI run of the present
+commit has finished yet (one started on commit 47c9c0a had not finished the spec check after 50
+minutes), so the whole-circuit figures below are those of the earlier circuit unless a row names a
+later run, and the present circuit's own runs are in "Supply domains" below. "Model" means the
 real-number model with block parameters from runs at the same corner and seed; "extracted" means
 the transistors with integ1 as extracted from its layout (capacitance only), the other blocks as
 schematics with estimated wire loads. The datasheet (doc/datasheet.md) has every pin, condition
