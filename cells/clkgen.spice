@@ -29,8 +29,8 @@ Xd1g cmpen und early a1e DVSS DVSS DVDD DVDD p1i sky130_fd_sc_hd__a31oi_2
 
 * time-out of the wait
 * A comparator balanced exactly (both integrators at zero after reset, no noise in a simulation)
-* never decides; without the time-out P1 never came, u1 never moved and the loop stayed stuck
-* (whole circuit, ss_cold with DVDD at 1.98 V). early falls four loaded stages after a1e.
+* need never decide, and P1 would then wait for ever with nothing to move u1 off the balance.
+* early falls four loaded stages after a1e.
 Xt1a a1e DVSS DVSS DVDD DVDD t1a sky130_fd_sc_hd__inv_1
 XCt1a t1a DVSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 Xt1b t1a DVSS DVSS DVDD DVDD t1b sky130_fd_sc_hd__inv_1
