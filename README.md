@@ -28,9 +28,14 @@ on a clean clone in /tmp/ci_I with an empty HOME, on eight cores, made on 2026-1
 (56 minutes); it printed `SIGNOFF PASS` for signoff/integ1.toml and `SIGNOFF OPEN` for
 signoff/scarp.toml, whose one failed row, flash_offset, was on the pending list. That run predates
 the level shifters, the decision flags and clkgen's wait for them: no whole CI run of the present
-commit has finished yet (one started on commit 47c9c0a had not finished the spec check after 50
-minutes), so the whole-circuit figures below are those of the earlier circuit unless a row names a
-later run, and the present circuit's own runs are in "Supply domains" below. "Model" means the
+circuit has finished yet. A clean-clone run of commit 47c9c0a (in /tmp/ci_L, empty HOME, started
+at 18:02 UTC) had finished the first 9 of its 18 whole-circuit dc runs and 3 of the 6 window runs
+after 64 minutes, and the rows marked "CI run of 47c9c0a" take their figures from those finished
+runs; its decision margins there were 1.763 to 6.412 ns (at least 1), the window margins 1.912,
+2.276 and 4.899 ns (ff_hot and tt with DVDD above AVDD, tt with AVDD above DVDD). Every other
+figure below is of the earlier circuit unless a row names a later run; the present circuit's own
+runs are also in "Supply domains" below. The changes after 47c9c0a are comments, documents and
+the own row flash_offset_nominal. "Model" means the
 real-number model with block parameters from runs at the same corner and seed; "extracted" means
 the transistors with integ1 as extracted from its layout (capacitance only), the other blocks as
 schematics with estimated wire loads. The datasheet (doc/datasheet.md) has every pin, condition
@@ -39,13 +44,13 @@ and curve.
 | row of the specification | limit | result | where | from |
 |---|---|---|---|---|
 | peak in-band SNDR over an amplitude sweep, 5 mismatch samples | at least 54 dB (stretch 60) | 63.55 to 63.85 / 63.37 to 64.00 / 63.57 to 63.76 dB, all at full scale | tt / ss_cold / ff_hot | model, model bench |
-| model minus transistors, weighted DC mean at -0.5 and +0.5 FS | at most 0.5 % FS | 0.070 / 0.012 / 0.179 % FS, worst of the two inputs | tt / ss_cold / ff_hot | model and extracted, dc bench |
+| model minus transistors, weighted DC mean at -0.5 and +0.5 FS | at most 0.5 % FS | 0.070 / 0.024 / 0.191 % FS, worst of the two inputs | tt / ss_cold / ff_hot | model and extracted, dc bench; CI run of 47c9c0a (below) |
 | first-integrator settling in a 40 ns integration phase | at most 0.1 % FS | 0.034 % FS (0.011 % at ss_cold) | ff_hot | extracted integ1, settle bench |
 | first-integrator supply rejection at 300 kHz, worst of 20 mismatch samples | at least 40 dB (stretch 50) | 60.2 / 59.5 / 62.3 dB | tt / ss_cold / ff_hot | extracted integ1, psrr bench |
-| weighted DC mean at -0.5 and +0.5 FS | at most 1 % FS | 0.125 / 0.076 / 0.134 % FS, worst of the two inputs | tt / ss_cold / ff_hot | extracted, dc bench |
-| weighted DC mean at -0.875, 0 and +0.875 FS | at most 1 % FS | 0.064 to 0.137 % FS | tt | same |
+| weighted DC mean at -0.5 and +0.5 FS | at most 1 % FS | 0.125 / 0.079 / 0.146 % FS, worst of the two inputs | tt / ss_cold / ff_hot | extracted, dc bench; CI run of 47c9c0a |
+| weighted DC mean at -0.875, 0 and +0.875 FS | at most 1 % FS | 0.158 / 0.064 / 0.061 % FS | tt | same |
 | weighted DC mean at 0 FS, 5 fixed-seed mismatch samples | at most 1 % FS | +0.182, +0.085, +0.240, -0.328, -0.197 % FS | tt | same, with mismatch |
-| power while converting | at most 4 mW | 1.202 mW | tt, 1.8 V, 27 C | dc bench at +0.5 FS |
+| power while converting | at most 4 mW | 1.215 mW | tt, 1.8 V, 27 C | dc bench at +0.5 FS; CI run of 47c9c0a |
 | wake-up from overload, -0.97 to +0.97 FS (W2) | at most 1 % FS | 0.0855 % FS | tt | dc bench with wake = 1 |
 | power-down analog supply current, clock running | at most 5 uA | 0.0084 uA | ff_hot | pd bench |
 | bias within 2 % after PD release | at most 2 us | 0.245 us | ss_cold | startup bench |
