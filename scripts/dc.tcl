@@ -98,8 +98,10 @@ puts [format "end_run = %d" $end_run]
 # run's header (corner, seed) and netlist, and its reference is the one this run measured at the
 # pins (R5). The model has no wake-up sequence of its own, so a wake-up run prints no gap; a run
 # with mismatch or with the supplies apart prints none either, because no row reads it there and
-# the block runs, side by side, would add about two minutes to each run.
-if {!$wake && ![params::mismatch [bench::env HEADER]] && [bench::env VDD] == $dvdd} {
+# the block runs, side by side, would add about two minutes to each run; nor does a run at another
+# input than plus or minus half of full scale, where the specification compares the two.
+set half_scale [expr {abs(abs($dcin) - 0.5) < 1e-9}]
+if {$half_scale && !$wake && ![params::mismatch [bench::env HEADER]] && [bench::env VDD] == $dvdd} {
     lassign [params::collect $root [params::listed [bench::env NETLIST]]] fields figures
     dict set fields vref $vref
     set params [file join $dir model.params]
