@@ -34,8 +34,12 @@ after 64 minutes, and the rows marked "CI run of 47c9c0a" take their figures fro
 runs; its decision margins there were 1.763 to 6.412 ns (at least 1), the window margins 1.912,
 2.276 and 4.899 ns (ff_hot and tt with DVDD above AVDD, tt with AVDD above DVDD). Every other
 figure below is of the earlier circuit unless a row names a later run; the present circuit's own
-runs are also in "Supply domains" below. The changes after 47c9c0a are comments, documents and
-the own row flash_offset_nominal. "Model" means the
+runs are also in "Supply domains" below. The changes after 47c9c0a are comments, documents, the
+own row flash_offset_nominal, and the dc bench's model block runs made only at plus and minus
+half of full scale. That run's wall time and CPU minutes are not known, since it had not finished
+when this was written; the last measured CI, of commit ff2637b, took 56 minutes and 436 minutes of
+CPU, and the present one is estimated at 100 to 120 minutes on eight cores from the runs that did
+finish. "Model" means the
 real-number model with block parameters from runs at the same corner and seed; "extracted" means
 the transistors with integ1 as extracted from its layout (capacitance only), the other blocks as
 schematics with estimated wire loads. The datasheet (doc/datasheet.md) has every pin, condition
