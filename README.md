@@ -31,8 +31,9 @@ the level shifters, the decision flags and clkgen's wait for them: no whole CI r
 circuit has finished yet. A clean-clone run of commit 47c9c0a (in /tmp/ci_L, empty HOME, started
 at 18:02 UTC) had finished the first 9 of its 18 whole-circuit dc runs and 3 of the 6 window runs
 after 64 minutes, and the rows marked "CI run of 47c9c0a" take their figures from those finished
-runs; its decision margins there were 1.763 to 6.412 ns (at least 1), the window margins 1.912,
-2.276 and 4.899 ns (ff_hot and tt with DVDD above AVDD, tt with AVDD above DVDD). Every other
+runs, and later the split-supply runs; its decision margins there were 1.763 to 6.412 ns with
+equal supplies (at least 1), the window margins 1.912, 2.276 and 2.61 ns with DVDD above AVDD
+(ff_hot, tt, ss_cold) and 4.899 and 7.906 ns with AVDD above DVDD (tt, ss_cold). Every other
 figure below is of the earlier circuit unless a row names a later run; the present circuit's own
 runs are also in "Supply domains" below. The changes after 47c9c0a are comments, documents, the
 own row flash_offset_nominal, and the dc bench's model block runs made only at plus and minus
@@ -55,7 +56,7 @@ and curve.
 | weighted DC mean at -0.875, 0 and +0.875 FS | at most 1 % FS | 0.158 / 0.064 / 0.061 % FS | tt | same |
 | weighted DC mean at 0 FS, 5 fixed-seed mismatch samples | at most 1 % FS | +0.182, +0.085, +0.240, -0.328, -0.197 % FS | tt | same, with mismatch |
 | power while converting | at most 4 mW | 1.215 mW | tt, 1.8 V, 27 C | dc bench at +0.5 FS; CI run of 47c9c0a |
-| wake-up from overload, -0.97 to +0.97 FS (W2) | at most 1 % FS | 0.0855 % FS | tt | dc bench with wake = 1 |
+| wake-up from overload, -0.97 to +0.97 FS (W2) | at most 1 % FS | 0.0855 % FS (wake_first_codes 0) | tt | dc bench with wake = 1; CI run of 47c9c0a |
 | power-down analog supply current, clock running | at most 5 uA | 0.0084 uA | ff_hot | pd bench |
 | bias within 2 % after PD release | at most 2 us | 0.245 us | ss_cold | startup bench |
 | phase margin of OTA1, differential / common mode | at least 60 / 45 deg | 95.8 / 93.7 deg | ff_hot / ss_cold | loop1 bench |
@@ -137,13 +138,13 @@ apart the whole circuit meets the DC rows and holds its decision margin:
 |---|---|---|---|
 | level shifter delay, every corner, AVDD and DVDD each at 1.62 and 1.98 V | at most 5 ns | 0.58 to 1.57 ns | lvlshift bench, `signoff sim signoff/scarp.toml lvlshift`, commit 47c9c0a |
 | level shifter static current with its test-pin load, same 12 runs | at most 0.002 uA | 0.0004 uA at worst (ff_hot, DVDD 1.98 V, AVDD 1.62 V) | same run |
-| weighted DC mean, ss_cold, AVDD 1.62 V, DVDD 1.98 V, -0.5 FS | at most 1 % FS | 0.0759 % FS | dc bench, commit 8d3897f with the test-pin drivers of that time |
+| weighted DC mean, ss_cold, AVDD 1.62 V, DVDD 1.98 V, -0.5 FS | at most 1 % FS | 0.0759 % FS | dc bench, CI run of 47c9c0a |
 | weighted DC mean, ff_hot, AVDD 1.98 V, DVDD 1.62 V, +0.5 FS | at most 1 % FS | 0.0911 % FS | same |
-| decision margin, those two runs | at least 1 ns | 2.394 / 3.284 ns | same |
-| decision margin, wake-up sequence at ss_cold with DVDD 1.98 V | at least 1 ns | 2.413 ns (0.0117 % FS) | same |
+| decision margin, those two runs | at least 1 ns | 2.579 / 3.278 ns | same |
+| decision margin, wake-up sequence at ss_cold with DVDD 1.98 V | at least 1 ns | 2.339 ns (0.0117 % FS) | same |
 | DVDD in power-down at ff_hot, AVDD 1.62 V, DVDD 1.98 V, with the logic's input gates as transistors | at most 0.05 uA | 0.0175 uA | pd bench, commit 0d6ef1c |
 
-The wake-up run at ss_cold with DVDD at 1.98 V read 6 on wake_first_codes, a row held at tt (at
+The wake-up run at ss_cold with DVDD at 1.98 V read 6 on wake_first_codes (CI run of 47c9c0a), a row held at tt (at
 most 4; 0 there in the CI run of ff2637b): at +0.97 FS the first codes after VALID sat at the end
 code for six clocks. That row is not judged at that corner, and the run's weighted mean is
 0.0117 % FS; it is recorded here as seen.
