@@ -4,6 +4,13 @@ psrr: first integrator held in its integration phase, supply against reference p
 .include ../cells/flash.spice
 .param f=300k tsup=2u tref={2u + 2/300k}
 
+* Gear integration: with the trapezoidal rule and steps up to 20 ns, one mismatch draw at ff_hot
+* (seed 11) flipped clkgen's enable flop on a rising edge (a floating node inside the flop's slave
+* stack stepped to -1.29 V), the clocks fell into a two-cycle pattern and the integrator never
+* took the reference tone (12.18 dB). With Gear, or reltol 1e-4 at twice the time, the same draw
+* reads 71.9 dB (74.1 dB).
+.options method=gear
+
 * supplies; the analog supply carries the first test tone, two whole periods from tsup
 VAVDD avdd_dc 0 {vdd}
 BSUP AVDD avdd_dc v = 10m*sin(2*pi*f*(time - tsup))*u(time - tsup)*u(tsup + 2/f - time)

@@ -510,3 +510,15 @@ inverting back, read 2.95 s; no pin drivers 2.79 s; both 2.31 s. The test pins a
 shifters' outputs, meant for the die's test logic and not for a pad (datasheet, pins), and the
 stage-2 sign fault is held to integ2_coef's feedback coefficient instead of three whole-circuit
 runs one after another.
+
+## A clock flop flipped by the trapezoidal rule (psrr)
+The clean-clone CI run of commit 47c9c0a read psrr 12.18 dB at ff_hot, mismatch sample 11 (the
+reference path's gain 0.0002 instead of 0.49); the other 59 draws read 57.6 dB or more. The run's
+deck, rerun with signoff's simulator settings, showed clkgen's enable flop (cmpen, a dfrtn_1 with
+D tied high) falling on a rising clock edge: a floating node between the two series PMOS of its
+slave stage stepped to -1.29 V in one time step and the slave took the wrong state, so the flop
+toggled every other clock, RST with it, and P2 was never held. The same deck at a 0.1 ns step
+kept cmpen high; it is the integration, not the circuit. The bench ran the trapezoidal rule with
+steps up to 20 ns; with Gear the draw reads 71.9 dB (89 s), with reltol 1e-4 74.1 dB (156 s).
+psrr.sp now runs Gear; signoff sim psrr at ff_hot then read 59.99 to 89.49 dB over the 20 draws.
+The other decks that hold clkgen step at 0.5 ns or less, with reltol 1e-4, or under Gear.
