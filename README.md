@@ -27,20 +27,19 @@ Unless a row says otherwise, the figures below come from one CI run (`.ci/run`) 
 on a clean clone in /tmp/ci_I with an empty HOME, on eight cores, made on 2026-12-24
 (56 minutes); it printed `SIGNOFF PASS` for signoff/integ1.toml and `SIGNOFF OPEN` for
 signoff/scarp.toml, whose one failed row, flash_offset, was on the pending list. That run predates
-the level shifters, the decision flags and clkgen's wait for them: no whole CI run of the present
-circuit has finished yet. A clean-clone run of commit 47c9c0a (in /tmp/ci_L, empty HOME, started
-at 18:02 UTC) had finished the first 9 of its 18 whole-circuit dc runs and 3 of the 6 window runs
-after 64 minutes, and the rows marked "CI run of 47c9c0a" take their figures from those finished
-runs, and later the split-supply runs; its decision margins there were 1.763 to 6.412 ns with
+the level shifters, the decision flags and clkgen's wait for them. A clean-clone run of commit
+47c9c0a, the present circuit (in /tmp/ci_L, empty HOME, started at 18:02 UTC), finished after
+97 minutes and 643 minutes of CPU on eight cores and exited 1: every row was met or pending but
+psrr, which read 12.18 dB in one mismatch draw at ff_hot, a step of the trapezoidal rule that
+flipped a clock flop in the bench (Design failures, "A clock flop flipped by the trapezoidal
+rule"); the psrr bench now integrates with Gear. The rows marked "CI run of 47c9c0a" take their
+figures from that run; its decision margins were 1.763 to 6.412 ns with
 equal supplies (at least 1), the window margins 1.912, 2.276 and 2.61 ns with DVDD above AVDD
 (ff_hot, tt, ss_cold) and 4.899 and 7.906 ns with AVDD above DVDD (tt, ss_cold). Every other
 figure below is of the earlier circuit unless a row names a later run; the present circuit's own
 runs are also in "Supply domains" below. The changes after 47c9c0a are comments, documents, the
-own row flash_offset_nominal, and the dc bench's model block runs made only at plus and minus
-half of full scale. That run's wall time and CPU minutes are not known, since it had not finished
-when this was written; the last measured CI, of commit ff2637b, took 56 minutes and 436 minutes of
-CPU, and the present one is estimated at 100 to 120 minutes on eight cores from the runs that did
-finish. "Model" means the
+own row flash_offset_nominal, the dc bench's model block runs made only at plus and minus
+half of full scale, and Gear in the psrr bench. "Model" means the
 real-number model with block parameters from runs at the same corner and seed; "extracted" means
 the transistors with integ1 as extracted from its layout (capacitance only), the other blocks as
 schematics with estimated wire loads. The datasheet (doc/datasheet.md) has every pin, condition
@@ -245,7 +244,9 @@ commit eaccbc1), against the plan's budget of 700: the level shifters, the decis
 their latch in clkgen added 160. On one core the dc deck runs 1.9 to 3.0 s a clock in the
 CI run above (gear integration, truncation tolerance factor 7); gear at ngspice's own tolerance
 for a deck with d_cosim took about 13 s a clock (Design failures, "Whole circuit at 13 s a clock
-under gear at the d_cosim tolerance"). The whole CI run took 56 minutes on eight cores,
+under gear at the d_cosim tolerance"); in the CI run of 47c9c0a it ran 4 to 6 s a clock, with eight
+runs side by side. The CI run of 47c9c0a took 97 minutes and 643 minutes of CPU on eight cores (the
+spec check 80 minutes, the faults check 13). The CI run of ff2637b took 56 minutes on eight cores,
 against the specification's aim of 30: the spec check about 32 minutes, dominated by the
 15 whole-circuit dc runs (5 to 6 minutes each, plus about 2 minutes of block runs for the model in
 each run without mismatch) and the 18 model-bench runs (about 2.5 minutes each), and the faults
