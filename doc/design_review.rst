@@ -243,8 +243,9 @@ builds name that work; everything else names the run or test that shows it.
      - CI budgeted in core-minutes; faults aimed at short benches; the domain split judged on the
        level shifter's short bench at every corner and on one dc run each way.
      - the lvlshift bench at every corner with each supply pair (rows lvlshift_delay,
-       lvlshift_static); rows dc_split_ss and dc_split_ff; CI's core-minutes are the next
-       package's (OTA2 and CI), recorded in the README from the run it quotes
+       lvlshift_static; 0.58 to 1.57 ns and at most 0.00038 uA in the CI run of ae7f986); rows
+       dc_split_ss and dc_split_ff (0.0759 and 0.0911 % FS, same run); CI's core-minutes are the
+       next package's (OTA2 and CI), recorded in the README from the run it quotes
    * - E2
      - Gating OTA2's current cut on single sines rejects a good circuit and passes a lucky one.
      - medium
@@ -269,8 +270,9 @@ builds name that work; everything else names the run or test that shows it.
      - The flash is judged by its spread over the 140 draws and its error without mismatch
        beside the worst of 20; the offset bench runs once on the unchanged comparator before any
        fix is counted.
-     - offset bench (rows flash_offset and flash_spread); Design failures, "Flash trip points:
-       kick-back gain error and mismatch spread"
+     - offset bench (rows flash_offset, flash_offset_nominal and flash_spread: 12.39 mV, 3.24 mV
+       and 15.06 mV^2 in the CI run of ae7f986, the spread open); Design failures, "Flash trip
+       points: kick-back gain error and mismatch spread"
    * - D9
      - With DVDD 0.36 V above AVDD at ss_cold the decision window shrank from 8.79 to 5.14 ns and
        the whole circuit's decision margin read -0.458 ns in the wake-up run.
@@ -281,7 +283,9 @@ builds name that work; everything else names the run or test that shows it.
        ended").
      - window bench at every corner with each supply pair (row window_margin, at least 1 ns);
        dc rows decision_margin_split_ss, decision_margin_split_ff and decision_margin_wake_split
-       (at least 1 ns)
+       (at least 1 ns); in the CI run of ae7f986 the window margins read 1.91 to 2.61 ns with DVDD
+       above AVDD and 3.38 to 7.91 ns with AVDD above DVDD, the split dc runs 2.579, 3.278 and
+       2.339 ns
    * - D10
      - The ff_hot transistor sines read below the ideal loop while the model pools ff_hot above tt.
      - medium

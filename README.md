@@ -32,7 +32,12 @@ the level shifters, the decision flags and clkgen's wait for them. A clean-clone
 97 minutes and 643 minutes of CPU on eight cores and exited 1: every row was met or pending but
 psrr, which read 12.18 dB in one mismatch draw at ff_hot, a step of the trapezoidal rule that
 flipped a clock flop in the bench (Design failures, "A clock flop flipped by the trapezoidal
-rule"); the psrr bench now integrates with Gear. The rows marked "CI run of 47c9c0a" take their
+rule"); the psrr bench now integrates with Gear. A clean-clone run of commit ae7f986, the same
+circuit with Gear in the psrr bench (in /tmp/ci_N, empty HOME, started at 22:41 UTC), exited 0
+after 114 minutes and 668 minutes of CPU on eight cores, with `make crossings` running two jobs
+beside it: `SIGNOFF PASS` for signoff/integ1.toml and `SIGNOFF OPEN` for signoff/scarp.toml, whose
+one failed row, flash_spread, is on the pending list. Its transistor and model figures are those
+of the run of 47c9c0a wherever both ran the row; the psrr row is its own. The rows marked "CI run of 47c9c0a" take their
 figures from that run; its decision margins were 1.763 to 6.412 ns with
 equal supplies (at least 1), the window margins 1.912, 2.276 and 2.61 ns with DVDD above AVDD
 (ff_hot, tt, ss_cold) and 4.899 and 7.906 ns with AVDD above DVDD (tt, ss_cold). Every other
@@ -50,10 +55,10 @@ and curve.
 | peak in-band SNDR over an amplitude sweep, 5 mismatch samples | at least 54 dB (stretch 60) | 63.55 to 63.85 / 63.37 to 64.00 / 63.57 to 63.76 dB, all at full scale | tt / ss_cold / ff_hot | model, model bench |
 | model minus transistors, weighted DC mean at -0.5 and +0.5 FS | at most 0.5 % FS | 0.070 / 0.024 / 0.191 % FS, worst of the two inputs | tt / ss_cold / ff_hot | model and extracted, dc bench; CI run of 47c9c0a (below) |
 | first-integrator settling in a 40 ns integration phase | at most 0.1 % FS | 0.034 % FS (0.011 % at ss_cold) | ff_hot | extracted integ1, settle bench |
-| first-integrator supply rejection at 300 kHz, worst of 20 mismatch samples | at least 40 dB (stretch 50) | 60.2 / 59.5 / 62.3 dB | tt / ss_cold / ff_hot | extracted integ1, psrr bench |
+| first-integrator supply rejection at 300 kHz, worst of 20 mismatch samples | at least 40 dB (stretch 50) | 56.4 / 56.9 / 60.0 dB | tt / ss_cold / ff_hot | extracted integ1, psrr bench (Gear); CI run of ae7f986 |
 | weighted DC mean at -0.5 and +0.5 FS | at most 1 % FS | 0.125 / 0.079 / 0.146 % FS, worst of the two inputs | tt / ss_cold / ff_hot | extracted, dc bench; CI run of 47c9c0a |
 | weighted DC mean at -0.875, 0 and +0.875 FS | at most 1 % FS | 0.158 / 0.064 / 0.061 % FS | tt | same |
-| weighted DC mean at 0 FS, 5 fixed-seed mismatch samples | at most 1 % FS | +0.182, +0.085, +0.240, -0.328, -0.197 % FS | tt | same, with mismatch |
+| weighted DC mean at 0 FS, 5 fixed-seed mismatch samples | at most 1 % FS | +0.164, +0.085, +0.219, -0.316, -0.203 % FS | tt | extracted, dc bench with mismatch; CI run of ae7f986 |
 | power while converting | at most 4 mW | 1.215 mW | tt, 1.8 V, 27 C | dc bench at +0.5 FS; CI run of 47c9c0a |
 | wake-up from overload, -0.97 to +0.97 FS (W2) | at most 1 % FS | 0.0855 % FS (wake_first_codes 0) | tt | dc bench with wake = 1; CI run of 47c9c0a |
 | power-down analog supply current, clock running | at most 5 uA | 0.0084 uA | ff_hot | pd bench |
@@ -246,7 +251,8 @@ CI run above (gear integration, truncation tolerance factor 7); gear at ngspice'
 for a deck with d_cosim took about 13 s a clock (Design failures, "Whole circuit at 13 s a clock
 under gear at the d_cosim tolerance"); in the CI run of 47c9c0a it ran 4 to 6 s a clock, with eight
 runs side by side. The CI run of 47c9c0a took 97 minutes and 643 minutes of CPU on eight cores (the
-spec check 80 minutes, the faults check 13). The CI run of ff2637b took 56 minutes on eight cores,
+spec check 80 minutes, the faults check 13). The CI run of ae7f986 took 114 minutes and 668 minutes of CPU on eight cores (the spec
+check 100 minutes, the faults check 10), sharing the machine with two jobs of `make crossings`. The CI run of ff2637b took 56 minutes on eight cores,
 against the specification's aim of 30: the spec check about 32 minutes, dominated by the
 15 whole-circuit dc runs (5 to 6 minutes each, plus about 2 minutes of block runs for the model in
 each run without mismatch) and the 18 model-bench runs (about 2.5 minutes each), and the faults

@@ -7,8 +7,10 @@ full scale 0.8 V differential.
 Every figure below says where it comes from: **model** (the real-number model with block
 parameters from this corner's runs on the extracted integ1), **extracted** (transistors, with integ1
 as extracted from its layout, capacitance only, and the other blocks as schematics with estimated
-wire loads) or **schematic**, and names the run that made it. "CI run of commit ff2637b" is the run of
-`.ci/run` on a clean clone with an empty HOME, on eight cores (in /tmp/ci_I, 2026-12-24).
+wire loads) or **schematic**, and names the run that made it. "CI run of commit ae7f986" is the run of
+`.ci/run` on a clean clone with an empty HOME, on eight cores (in /tmp/ci_N, 2026-12-24, exit 0),
+on the present circuit: level shifters, decision flags and clkgen's wait for them. "CI run of
+commit ff2637b" is the same kind of run (in /tmp/ci_I, 2026-12-24) on the circuit before them.
 
 ## The design
 
@@ -75,56 +77,61 @@ wire loads) or **schematic**, and names the run that made it. "CI run of commit 
 ## Pin currents
 
 Converting, at tt (1.8 V, 27 C), mean over the 96 clocks after VALID, positive into the macro
-(dc bench at +0.5 FS, extracted, CI run of commit ff2637b):
+(dc bench at +0.5 FS, extracted, CI run of commit ae7f986):
 
 | pin | current |
 |---|---|
-| AVDD | 637.2 uA |
-| DVDD (clkgen and dacdrv; the logic runs in Icarus and is not counted) | 25.2 uA |
+| AVDD | 639.4 uA |
+| DVDD (clkgen, dacdrv with the level shifters, which also drive the test pins, and the logic's eight input gates; the rest of the logic runs in Icarus and is not counted) | 30.0 uA |
 | REFP | 12.5 uA |
 | REFN | -12.5 uA |
-| power from every supply and reference pin | 1.202 mW |
+| power from every supply and reference pin | 1.215 mW |
 
-At ss_cold AVDD draws 458.4 uA and at ff_hot 893.7 uA (same run, +0.5 FS).
+At ss_cold AVDD draws 460.2 uA and at ff_hot 896.4 uA (same run, +0.5 FS).
 
 In power-down with the clock running, at ff_hot (pd bench, extracted, 4 to 6 us after the start,
-CI run of commit ff2637b):
+CI run of commit ae7f986):
 
 | pin | equal supplies | DVDD 1.62 V, AVDD 1.98 V | AVDD 1.62 V, DVDD 1.98 V |
 |---|---|---|---|
-| AVDD | 0.0084 uA | 0.0084 uA | 0.0075 uA |
-| DVDD (logic excluded) | 0.0134 uA | 0.0087 uA | 0.0135 uA |
+| AVDD | 0.0090 uA | 0.0091 uA | 0.0080 uA |
+| DVDD (as above, logic's input gates included) | 0.0154 uA | 0.0101 uA | 0.0175 uA |
 | REFP | 0.34 nA | 0.97 nA | 0.32 nA |
 | REFN | 0.08 nA | 0.86 nA | 0.12 nA |
 | VINP, VINN | 0.05, 0.03 nA | 0.08, 0.22 nA | 0.06, 0.04 nA |
-
-The logic's own current is not simulated (it runs in Icarus); its cells are 76 sc_hd cells, 31 of
-them flip-flops (flow bench).
 
 ## Results
 
 | figure | specification | result | corner | from | run |
 |---|---|---|---|---|---|
-| peak in-band SNDR over the amplitude sweep, 5 mismatch samples | at least 54 dB | 63.55 to 63.85 / 63.37 to 64.00 / 63.57 to 63.76 dB, all at full scale | tt / ss_cold / ff_hot | model | CI run of commit ff2637b |
-| the same, without mismatch | at least 54 dB (own row) | 63.80 / 63.55 / 64.28 dB | tt / ss_cold / ff_hot | model | same |
-| SNDR of a 1024-clock 0.7 FS sine | (not a row) | 61.95 / 61.87 / 59.88 dB | tt / ss_cold / ff_hot | extracted | `make sine` at commit 999fdea |
-| model minus transistors, weighted DC mean at -0.5 and +0.5 FS | at most 0.5 % FS | 0.070 / 0.012 / 0.179 % FS, worst of the two inputs | tt / ss_cold / ff_hot | model and extracted | CI run of commit ff2637b |
-| weighted DC mean minus input at -0.5 and +0.5 FS | at most 1 % FS | 0.125 / 0.076 / 0.134 % FS | tt / ss_cold / ff_hot | extracted | same |
-| the same at -0.875, 0 and +0.875 FS | at most 1 % FS | 0.137, 0.064, 0.079 % FS | tt | extracted | same |
-| the same at 0 FS, 5 mismatch samples | at most 1 % FS | worst 0.328 % FS | tt | extracted | same |
+| peak in-band SNDR over the amplitude sweep, 5 mismatch samples | at least 54 dB | 63.26 to 63.84 / 63.29 to 63.61 / 63.24 to 63.76 dB, all at full scale | tt / ss_cold / ff_hot | model | CI run of commit ae7f986 |
+| the same, without mismatch | at least 54 dB (own row) | 63.86 / 63.64 / 63.91 dB | tt / ss_cold / ff_hot | model | same |
+| SNDR of a 1024-clock 0.7 FS sine | (not a row) | 61.95 / 61.87 / 59.88 dB | tt / ss_cold / ff_hot | extracted | `make sine` at commit 999fdea (the circuit before the level shifters) |
+| model minus transistors, weighted DC mean at -0.5 and +0.5 FS | at most 0.5 % FS | 0.070 / 0.024 / 0.191 % FS, worst of the two inputs | tt / ss_cold / ff_hot | model and extracted | CI run of commit ae7f986 |
+| weighted DC mean minus input at -0.5 and +0.5 FS | at most 1 % FS | 0.125 / 0.079 / 0.146 % FS | tt / ss_cold / ff_hot | extracted | same |
+| the same at -0.875, 0 and +0.875 FS | at most 1 % FS | 0.158, 0.064, 0.061 % FS | tt | extracted | same |
+| the same at 0 FS, 5 mismatch samples | at most 1 % FS | worst 0.316 % FS (+0.164, +0.085, +0.219, -0.316, -0.203) | tt | extracted | same |
+| the same with AVDD 1.62 V and DVDD 1.98 V at -0.5 FS / AVDD 1.98 V and DVDD 1.62 V at +0.5 FS | at most 1 % FS (own rows) | 0.0759 / 0.0911 % FS | ss_cold / ff_hot | extracted | same |
 | wake-up from overload (-0.97 FS, power-down, +0.97 FS), weighted mean | at most 1 % FS | 0.0855 % FS | tt | extracted | same |
 | first codes after wake-up at the end code | at most 4 (own row) | 0 | tt | extracted | same |
-| second stage following the first stage's error, spread at +0.5 FS | at most 12 (own row) | 2.72 / 2.67 / 2.52 | tt / ss_cold / ff_hot | extracted | same |
+| second stage following the first stage's error, spread at +0.5 FS | at most 12 (own row) | 2.79 / 2.80 / 2.84 | tt / ss_cold / ff_hot | extracted | same |
 | first-integrator settling, 40 ns | at most 0.1 % FS | 0.034 % FS worst (0.011 at ss_cold) | ff_hot | extracted integ1 | same |
-| supply rejection at 300 kHz, 20 mismatch samples | at least 40 dB | 60.2 / 59.5 / 62.3 dB | tt / ss_cold / ff_hot | extracted integ1 | same |
-| power while converting | at most 4 mW | 1.202 mW | tt | extracted | same |
-| power-down AVDD current, clock running | at most 5 uA | 0.0084 uA | ff_hot | extracted | same |
+| supply rejection at 300 kHz, 20 mismatch samples | at least 40 dB | 56.4 / 56.9 / 60.0 dB | tt / ss_cold / ff_hot | extracted integ1 | same |
+| power while converting | at most 4 mW | 1.215 mW | tt | extracted | same |
+| power-down AVDD current, clock running | at most 5 uA | 0.0090 uA (0.0091 uA with DVDD at 1.62 V) | ff_hot | extracted | same |
+| power-down DVDD current, clock running, logic's input gates included | at most 0.05 uA (own row) | 0.0154 uA (0.0175 uA with AVDD at 1.62 V and DVDD at 1.98 V) | ff_hot | extracted | same |
 | bias within 2 % after release | at most 2 us | 0.245 us | ss_cold | schematic | same |
 | OTA1 phase margin, differential / common mode | at least 60 / 45 deg | 95.8 / 93.7 deg | worst corner | schematic | same |
 | OTA2 phase margin, differential / common mode | at least 60 / 45 deg | 87.1 / 76.0 deg | worst corner | schematic | same |
-| flash trip-point error, 20 mismatch samples | at most 15 mV | **missed**: 17.52 mV (4.35 to 17.52) | tt | schematic | same |
-| comparator decision at 1 mV | at most 5 ns | 3.10 ns | ss_cold | schematic | same |
-| decision gap of the phase generator | at least 5 ns (own row) | 8.79 ns | ss_cold | schematic | same |
+| flash trip-point error, 20 mismatch samples | at most 15 mV | 12.39 mV (3.24 to 12.39); met only because the decision flags reshuffled the fixed-seed draws (17.52 mV in the CI run of commit ff2637b), which counts as no fix | tt | schematic | same |
+| the same without mismatch | at most 5 mV (own row) | 3.24 / 2.79 / 2.79 mV | tt / ss_cold / ff_hot | schematic | same |
+| flash trip-point errors, mean square of the 140 draws | at most (2.5 mV)^2 (own row) | **open**: 15.06 mV^2, 3.88 mV rms, pending with three recorded attempts | tt | schematic | same |
+| comparator decision at 1 mV | at most 5 ns | 3.17 ns | ss_cold | schematic | same |
+| decision gap of the phase generator | at least 5 ns (own row) | 8.98 ns | ss_cold | schematic | same |
+| decision window margin, last latch change to P1D, 1 mV overdrive, DVDD 0.36 V above AVDD / AVDD 0.36 V above DVDD | at least 1 ns (own rows) | 2.28 / 2.61 / 1.91 ns; 4.90 / 7.91 / 3.38 ns | tt / ss_cold / ff_hot | schematic, window bench | same |
+| decision margin in the whole circuit, equal supplies / split supplies / wake-up with DVDD above AVDD | at least 1 ns (own rows) | 1.763 to 6.412 ns / 2.579 and 3.278 ns / 2.339 ns | every corner / ss_cold, ff_hot / ss_cold | extracted | same |
+| level shifter delay, AVDD and DVDD each at 1.62 and 1.98 V | at most 5 ns (own row) | 0.58 to 1.57 ns | every corner | schematic | same |
+| level shifter static current | at most 0.002 uA (own row) | 0.00038 uA worst | ff_hot, DVDD 1.98 V | schematic | same |
 | in-band thermal noise | at most -75 dBFS (own row, budget) | -78.8 / -81.1 / -77.1 dBFS, an estimate | tt / ss_cold / ff_hot | schematic, .noise | same |
 | logic: failed checks / unknown outputs after reset | 0 / 0 | 0 of 73549 / 0 of 1979 | | RTL, Icarus | same |
 | logic: flow violations, setup and hold slack (slow and fast, 5 % derate) | 0, at least 0, at least 0 ns | 0, 9.75 ns, 0.195 ns | sky130_fd_sc_hd ss_n40C_1v60, ff_100C_1v95 | routed sc_hd | same |
@@ -148,7 +155,7 @@ The drawn integ1 (17474 um2):
 
 ![integ1 layout](integ1_layout.png)
 
-The plots are written by doc/plots.py (`make plots`) from the CI run of commit ff2637b (model sweeps at every corner and sample, the dc runs at tt, model sample 1 at tt for the spectrum) and `make sine` at commit 999fdea.
+The plots are written by doc/plots.py (`make plots`) from the CI run of commit ff2637b, on the circuit before the level shifters and decision flags (model sweeps at every corner and sample, the dc runs at tt, model sample 1 at tt for the spectrum) and `make sine` at commit 999fdea.
 
 ## The model beside the transistor sine
 
@@ -180,7 +187,8 @@ folds into its coefficient.
 In-band thermal noise, referred to the input against a full-scale sine, is an **estimate from
 .noise**, not a simulation of the clocked circuit: ngspice has no periodic noise analysis, and its
 devices are silent in a transient. The noise deck adds 4kT/(Cs1 OSR) for both phases to OTA1's
-noise in its integration-phase network from .noise (CI run of commit ff2637b):
+noise in its integration-phase network from .noise (CI run of commit ff2637b; the CI run of commit
+ae7f986 gave the same totals, -78.8 / -81.1 / -77.1 dBFS):
 
 | corner | total | kT/C | OTA1 | other | OTA1's 1/f, not in the total |
 |---|---|---|---|---|---|
@@ -193,13 +201,10 @@ quantisation noise that sets the model's SNDR.
 
 ## Open items
 
-- **Flash offset**: the specification's worst trip-point error of 15 mV is missed by one of 20
-  mismatch samples (17.52 mV, CI run of commit ff2637b), four attempts recorded (Design failures, "Flash trip
-  points: kick-back gain error and mismatch spread"). The model carries each sample's offsets; at
-  g = 4 the largest |g E1| it saw is 0.744 (ss_cold sample 5; 0.58 to 0.61 without mismatch), under the stage-2 overload.
-- **Supply domains**: the comparator codes enter the logic's sc_hd inputs and the test pins at
-  AVDD level; with AVDD at 1.62 V and DVDD at 1.98 V each such input leaks about 0.055 uA at
-  ff, 105 C. No level shifter is placed yet.
+- **Flash spread**: the mean square of the 140 fixed-seed trip-point errors at tt is 15.06 mV^2
+  (3.88 mV rms) against the own row's (2.5 mV)^2; the worst error, 12.39 mV, meets the
+  specification's 15 mV. The input pairs hold 73.8 % of the variance and the latch NMOS 21.6 %;
+  three attempts are recorded (Design failures, flash section), and the row is on the pending list.
 - **integ2's sampling switches** settle with a 7.6 ns time constant at ss_cold against the plan's
   2 ns budget (Design failures).
 - Only integ1 is drawn; the other blocks are schematics with estimated wire loads.
