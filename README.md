@@ -231,15 +231,19 @@ transistor sines above carry at least that uncertainty. `make accuracy` has not 
 ### Crossings
 
 The crossings outside CI (slow and cold, fast and hot at low supply, passives against
-transistors) are in the Crossings document of doc/: every block's bench and the dc bench at -0.5 and +0.5 FS at
-six crossings, run by `make crossings`: the block benches at commit 96ce69e and the dc bench at
-commit 60f7314 (the first pass's dc runs had lost the compiled logic; Design failures,
-"Whole-circuit runs that never finished, or never saw VALID"). Every held row is met at every
-crossing; the worst flash trip-point error without mismatch is 4.8 mV (ff, 1.98 V, 105 C, high res
-and cap), against 16.2 mV at ss, 1.62 V, -40 C with low res and cap before the kick dummies were
-shortened. Since then the comparators have gained their decision flags, clkgen its wait for them and dacdrv
-the level shifters; `make crossings` has not been run on these circuits, nor on the benches and
-rows added with the model, the window and the level shifters.
+transistors) are in the Crossings document of doc/: every block's bench and the dc bench at -0.5
+and +0.5 FS at six crossings, run by `make crossings` (two jobs) at commit ae7f986, the present
+circuit, in a clean clone in /tmp/cross_N with an empty HOME, from 22:42 to 01:05 UTC on
+2026-12-24/25 (143 minutes, 252 minutes of CPU, beside the CI run of ae7f986). Every held row is
+met at every crossing. The worst flash trip-point error without mismatch is 4.80 mV (ff, 1.98 V,
+105 C, high res and cap; at most 5 mV); the worst DC mean 0.234 % FS (ff, 1.62 V, 105 C, low res
+and cap, at -0.5 FS); the whole circuit's smallest decision margin 2.604 ns (ff, 1.98 V, 105 C,
+high res and cap); the first integrator's settling at most 0.0375 % FS and its supply rejection at
+least 61.3 dB; the slowest decision 3.23 ns (ss, 1.62 V, -40 C, low res and cap). The table holds
+decision_margin to the sign-off's 1 ns: long/crossings.toml held it at 0 ns when the runs were
+made, and the table was written again from the same logs after the limit was raised (the limit
+does not enter the runs). The window bench and the level shifter's bench are not in `make
+crossings`; they run at the sign-off corners with each supply split in CI.
 
 ### Size and speed
 

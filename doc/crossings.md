@@ -26,29 +26,29 @@ Every held row is met at every crossing.
 
 | crossing | bench | figure | limit | value | status | run |
 |---|---|---|---|---|---|---|
-| ss_cold | dc at -0.5 FS | err_pct | at most 1.0 % FS | 0.0759 | met | R1 |
-| ss_cold | dc at -0.5 FS | decision_margin_ns | at least 0 ns | 5.314 | met | R1 |
+| ss_cold | dc at -0.5 FS | err_pct | at most 1.0 % FS | 0.079 | met | R1 |
+| ss_cold | dc at -0.5 FS | decision_margin_ns | at least 1 ns | 5.839 | met | R1 |
 | ss_cold | dc at -0.5 FS | resets | at most 0 | 0 | met | R1 |
 | ss_cold | dc at -0.5 FS | release_ns | at most 10 ns | 1.226 | met | R1 |
-| ss_cold | dc at -0.5 FS | power_mw | recorded | 0.7887 | - | R1 |
+| ss_cold | dc at -0.5 FS | power_mw | recorded | 0.7993 | - | R1 |
 | ss_cold | dc at -0.5 FS | vref_v | recorded | 0.79878 | - | R1 |
-| ss_cold | dc at -0.5 FS | sample_lag_ns | recorded | 1.076 | - | R1 |
-| ss_cold | dc at -0.5 FS | dac_lag_ns | recorded | 1.412 | - | R1 |
+| ss_cold | dc at -0.5 FS | sample_lag_ns | recorded | 1.038 | - | R1 |
+| ss_cold | dc at -0.5 FS | dac_lag_ns | recorded | 1.604 | - | R1 |
 | ss_cold | dc at 0.5 FS | err_pct | at most 1.0 % FS | 0.0698 | met | R2 |
-| ss_cold | dc at 0.5 FS | decision_margin_ns | at least 0 ns | 4.841 | met | R2 |
+| ss_cold | dc at 0.5 FS | decision_margin_ns | at least 1 ns | 6.412 | met | R2 |
 | ss_cold | dc at 0.5 FS | resets | at most 0 | 0 | met | R2 |
 | ss_cold | dc at 0.5 FS | release_ns | at most 10 ns | 1.226 | met | R2 |
-| ss_cold | dc at 0.5 FS | power_mw | recorded | 0.789 | - | R2 |
+| ss_cold | dc at 0.5 FS | power_mw | recorded | 0.7996 | - | R2 |
 | ss_cold | dc at 0.5 FS | vref_v | recorded | 0.79878 | - | R2 |
-| ss_cold | dc at 0.5 FS | sample_lag_ns | recorded | 1.052 | - | R2 |
-| ss_cold | dc at 0.5 FS | dac_lag_ns | recorded | 1.501 | - | R2 |
-| ss_cold | pd | iavdd_ua | at most 5.0 uA | 0.000551205 | met | R3 |
-| ss_cold | pd | idvdd_ua | recorded | 6.1385e-05 | - | R3 |
-| ss_cold | pd | irefp_ua | recorded | 9.9219e-06 | - | R3 |
-| ss_cold | settle | err_pct | at most 0.1 % FS | 0.0109 | met | R4 |
-| ss_cold | psrr | psrr_db | at least 40 dB | 70.5369 | met | R5 |
+| ss_cold | dc at 0.5 FS | sample_lag_ns | recorded | 1.042 | - | R2 |
+| ss_cold | dc at 0.5 FS | dac_lag_ns | recorded | 1.566 | - | R2 |
+| ss_cold | pd | iavdd_ua | at most 5.0 uA | 0.000597037 | met | R3 |
+| ss_cold | pd | idvdd_ua | recorded | 0.00015835 | - | R3 |
+| ss_cold | pd | irefp_ua | recorded | 9.922e-06 | - | R3 |
+| ss_cold | settle | err_pct | at most 0.1 % FS | 0.01085 | met | R4 |
+| ss_cold | psrr | psrr_db | at least 40 dB | 61.8169 | met | R5 |
 | ss_cold | loop1 | dm_pm_deg | at least 60 deg | 105.028 | met | R6 |
-| ss_cold | loop1 | cm_pm_deg | at least 45 deg | 93.6983 | met | R6 |
+| ss_cold | loop1 | cm_pm_deg | at least 45 deg | 93.6984 | met | R6 |
 | ss_cold | loop1 | ocm_mv | at most 10 mV | 2.4187 | met | R6 |
 | ss_cold | loop2 | dm_pm_deg | at least 60 deg | 98.4015 | met | R7 |
 | ss_cold | loop2 | cm_pm_deg | at least 45 deg | 76.0002 | met | R7 |
@@ -56,32 +56,32 @@ Every held row is met at every crossing.
 | ss_cold | startup | settle_us | at most 2.0 us | 0.245056 | met | R8 |
 | ss_cold | startup | dip_us | at most 2.0 us | 0.302041 | met | R8 |
 | ss_cold | offset | worst_mv | at most 15 mV | 2.79018 | met | R9 |
-| ss_cold | offset | decision_ns | at most 5 ns | 3.1009 | met | R9 |
+| ss_cold | offset | decision_ns | at most 5 ns | 3.1684 | met | R9 |
 | ss_cold | ota_gain | gain_db | recorded | 62.728 | - | R10 |
 | ss_cold | ota_gain | gain_mid_db | recorded | 64.135 | - | R10 |
-| ss_cold | clkgen | gap_ns | at least 5 ns | 8.7939 | met | R11 |
-| ff_hot_low | dc at -0.5 FS | err_pct | at most 1.0 % FS | 0.243 | met | R12 |
-| ff_hot_low | dc at -0.5 FS | decision_margin_ns | at least 0 ns | 2.462 | met | R12 |
+| ss_cold | clkgen | gap_ns | at least 5 ns | 8.9789 | met | R11 |
+| ff_hot_low | dc at -0.5 FS | err_pct | at most 1.0 % FS | 0.2338 | met | R12 |
+| ff_hot_low | dc at -0.5 FS | decision_margin_ns | at least 1 ns | 2.78 | met | R12 |
 | ff_hot_low | dc at -0.5 FS | resets | at most 0 | 0 | met | R12 |
 | ff_hot_low | dc at -0.5 FS | release_ns | at most 10 ns | 0.635 | met | R12 |
-| ff_hot_low | dc at -0.5 FS | power_mw | recorded | 1.4285 | - | R12 |
-| ff_hot_low | dc at -0.5 FS | vref_v | recorded | 0.79866 | - | R12 |
-| ff_hot_low | dc at -0.5 FS | sample_lag_ns | recorded | 0.494 | - | R12 |
-| ff_hot_low | dc at -0.5 FS | dac_lag_ns | recorded | 0.598 | - | R12 |
+| ff_hot_low | dc at -0.5 FS | power_mw | recorded | 1.4377 | - | R12 |
+| ff_hot_low | dc at -0.5 FS | vref_v | recorded | 0.79867 | - | R12 |
+| ff_hot_low | dc at -0.5 FS | sample_lag_ns | recorded | 0.488 | - | R12 |
+| ff_hot_low | dc at -0.5 FS | dac_lag_ns | recorded | 0.594 | - | R12 |
 | ff_hot_low | dc at 0.5 FS | err_pct | at most 1.0 % FS | 0.1458 | met | R13 |
-| ff_hot_low | dc at 0.5 FS | decision_margin_ns | at least 0 ns | 2.958 | met | R13 |
+| ff_hot_low | dc at 0.5 FS | decision_margin_ns | at least 1 ns | 2.922 | met | R13 |
 | ff_hot_low | dc at 0.5 FS | resets | at most 0 | 0 | met | R13 |
-| ff_hot_low | dc at 0.5 FS | release_ns | at most 10 ns | 0.714 | met | R13 |
-| ff_hot_low | dc at 0.5 FS | power_mw | recorded | 1.4286 | - | R13 |
-| ff_hot_low | dc at 0.5 FS | vref_v | recorded | 0.79866 | - | R13 |
-| ff_hot_low | dc at 0.5 FS | sample_lag_ns | recorded | 0.494 | - | R13 |
-| ff_hot_low | dc at 0.5 FS | dac_lag_ns | recorded | 0.6 | - | R13 |
-| ff_hot_low | pd | iavdd_ua | at most 5.0 uA | 0.00740393 | met | R14 |
-| ff_hot_low | pd | idvdd_ua | recorded | 0.0087215 | - | R14 |
+| ff_hot_low | dc at 0.5 FS | release_ns | at most 10 ns | 0.635 | met | R13 |
+| ff_hot_low | dc at 0.5 FS | power_mw | recorded | 1.438 | - | R13 |
+| ff_hot_low | dc at 0.5 FS | vref_v | recorded | 0.79867 | - | R13 |
+| ff_hot_low | dc at 0.5 FS | sample_lag_ns | recorded | 0.492 | - | R13 |
+| ff_hot_low | dc at 0.5 FS | dac_lag_ns | recorded | 0.604 | - | R13 |
+| ff_hot_low | pd | iavdd_ua | at most 5.0 uA | 0.00756522 | met | R14 |
+| ff_hot_low | pd | idvdd_ua | recorded | 0.011166 | - | R14 |
 | ff_hot_low | pd | irefp_ua | recorded | 0.0077321 | - | R14 |
 | ff_hot_low | settle | err_pct | at most 0.1 % FS | 0.035675 | met | R15 |
-| ff_hot_low | psrr | psrr_db | at least 40 dB | 72.8978 | met | R16 |
-| ff_hot_low | loop1 | dm_pm_deg | at least 60 deg | 96.725 | met | R17 |
+| ff_hot_low | psrr | psrr_db | at least 40 dB | 69.3092 | met | R16 |
+| ff_hot_low | loop1 | dm_pm_deg | at least 60 deg | 96.7249 | met | R17 |
 | ff_hot_low | loop1 | cm_pm_deg | at least 45 deg | 95.0693 | met | R17 |
 | ff_hot_low | loop1 | ocm_mv | at most 10 mV | 2.19057 | met | R17 |
 | ff_hot_low | loop2 | dm_pm_deg | at least 60 deg | 93.5871 | met | R18 |
@@ -90,31 +90,31 @@ Every held row is met at every crossing.
 | ff_hot_low | startup | settle_us | at most 2.0 us | 0.139976 | met | R19 |
 | ff_hot_low | startup | dip_us | at most 2.0 us | 0.328022 | met | R19 |
 | ff_hot_low | offset | worst_mv | at most 15 mV | 2.79018 | met | R20 |
-| ff_hot_low | offset | decision_ns | recorded (held at ss_cold, ss_rclo_cold, ss_rclo_hot) | 1.7891 | - | R20 |
+| ff_hot_low | offset | decision_ns | recorded (held at ss_cold, ss_rclo_cold, ss_rclo_hot) | 1.7681 | - | R20 |
 | ff_hot_low | ota_gain | gain_db | recorded | 54.789 | - | R21 |
 | ff_hot_low | ota_gain | gain_mid_db | recorded | 60.676 | - | R21 |
-| ff_hot_low | clkgen | gap_ns | recorded (held at ss_cold, ss_rclo_cold, ss_rclo_hot) | 4.1975 | - | R22 |
-| ss_rclo_cold | dc at -0.5 FS | err_pct | at most 1.0 % FS | 0.1124 | met | R23 |
-| ss_rclo_cold | dc at -0.5 FS | decision_margin_ns | at least 0 ns | 4.087 | met | R23 |
+| ff_hot_low | clkgen | gap_ns | recorded (held at ss_cold, ss_rclo_cold, ss_rclo_hot) | 4.2994 | - | R22 |
+| ss_rclo_cold | dc at -0.5 FS | err_pct | at most 1.0 % FS | 0.082 | met | R23 |
+| ss_rclo_cold | dc at -0.5 FS | decision_margin_ns | at least 1 ns | 4.492 | met | R23 |
 | ss_rclo_cold | dc at -0.5 FS | resets | at most 0 | 0 | met | R23 |
 | ss_rclo_cold | dc at -0.5 FS | release_ns | at most 10 ns | 1.234 | met | R23 |
-| ss_rclo_cold | dc at -0.5 FS | power_mw | recorded | 1.1154 | - | R23 |
+| ss_rclo_cold | dc at -0.5 FS | power_mw | recorded | 1.1241 | - | R23 |
 | ss_rclo_cold | dc at -0.5 FS | vref_v | recorded | 0.79854 | - | R23 |
-| ss_rclo_cold | dc at -0.5 FS | sample_lag_ns | recorded | 0.816 | - | R23 |
-| ss_rclo_cold | dc at -0.5 FS | dac_lag_ns | recorded | 1.125 | - | R23 |
-| ss_rclo_cold | dc at 0.5 FS | err_pct | at most 1.0 % FS | 0.0759 | met | R24 |
-| ss_rclo_cold | dc at 0.5 FS | decision_margin_ns | at least 0 ns | 4.551 | met | R24 |
+| ss_rclo_cold | dc at -0.5 FS | sample_lag_ns | recorded | 0.859 | - | R23 |
+| ss_rclo_cold | dc at -0.5 FS | dac_lag_ns | recorded | 1.312 | - | R23 |
+| ss_rclo_cold | dc at 0.5 FS | err_pct | at most 1.0 % FS | 0.0547 | met | R24 |
+| ss_rclo_cold | dc at 0.5 FS | decision_margin_ns | at least 1 ns | 3.618 | met | R24 |
 | ss_rclo_cold | dc at 0.5 FS | resets | at most 0 | 0 | met | R24 |
 | ss_rclo_cold | dc at 0.5 FS | release_ns | at most 10 ns | 1.234 | met | R24 |
-| ss_rclo_cold | dc at 0.5 FS | power_mw | recorded | 1.1155 | - | R24 |
+| ss_rclo_cold | dc at 0.5 FS | power_mw | recorded | 1.1244 | - | R24 |
 | ss_rclo_cold | dc at 0.5 FS | vref_v | recorded | 0.79855 | - | R24 |
-| ss_rclo_cold | dc at 0.5 FS | sample_lag_ns | recorded | 0.838 | - | R24 |
-| ss_rclo_cold | dc at 0.5 FS | dac_lag_ns | recorded | 1.128 | - | R24 |
-| ss_rclo_cold | pd | iavdd_ua | at most 5.0 uA | 0.000534761 | met | R25 |
-| ss_rclo_cold | pd | idvdd_ua | recorded | 8.6666e-05 | - | R25 |
-| ss_rclo_cold | pd | irefp_ua | recorded | 9.921e-06 | - | R25 |
+| ss_rclo_cold | dc at 0.5 FS | sample_lag_ns | recorded | 0.871 | - | R24 |
+| ss_rclo_cold | dc at 0.5 FS | dac_lag_ns | recorded | 1.323 | - | R24 |
+| ss_rclo_cold | pd | iavdd_ua | at most 5.0 uA | 0.000579727 | met | R25 |
+| ss_rclo_cold | pd | idvdd_ua | recorded | 0.00012652 | - | R25 |
+| ss_rclo_cold | pd | irefp_ua | recorded | 9.9209e-06 | - | R25 |
 | ss_rclo_cold | settle | err_pct | at most 0.1 % FS | 0.027625 | met | R26 |
-| ss_rclo_cold | psrr | psrr_db | at least 40 dB | 84.9003 | met | R27 |
+| ss_rclo_cold | psrr | psrr_db | at least 40 dB | 82.3904 | met | R27 |
 | ss_rclo_cold | loop1 | dm_pm_deg | at least 60 deg | 103.013 | met | R28 |
 | ss_rclo_cold | loop1 | cm_pm_deg | at least 45 deg | 90.6599 | met | R28 |
 | ss_rclo_cold | loop1 | ocm_mv | at most 10 mV | 2.17932 | met | R28 |
@@ -124,31 +124,31 @@ Every held row is met at every crossing.
 | ss_rclo_cold | startup | settle_us | at most 2.0 us | 0.144576 | met | R30 |
 | ss_rclo_cold | startup | dip_us | at most 2.0 us | 0.24164 | met | R30 |
 | ss_rclo_cold | offset | worst_mv | at most 15 mV | 4.35268 | met | R31 |
-| ss_rclo_cold | offset | decision_ns | at most 5 ns | 3.1425 | met | R31 |
+| ss_rclo_cold | offset | decision_ns | at most 5 ns | 3.2343 | met | R31 |
 | ss_rclo_cold | ota_gain | gain_db | recorded | 61.233 | - | R32 |
 | ss_rclo_cold | ota_gain | gain_mid_db | recorded | 62.973 | - | R32 |
-| ss_rclo_cold | clkgen | gap_ns | at least 5 ns | 7.2334 | met | R33 |
+| ss_rclo_cold | clkgen | gap_ns | at least 5 ns | 7.415 | met | R33 |
 | ss_rclo_hot | dc at -0.5 FS | err_pct | at most 1.0 % FS | 0.1458 | met | R34 |
-| ss_rclo_hot | dc at -0.5 FS | decision_margin_ns | at least 0 ns | 4.254 | met | R34 |
+| ss_rclo_hot | dc at -0.5 FS | decision_margin_ns | at least 1 ns | 4.261 | met | R34 |
 | ss_rclo_hot | dc at -0.5 FS | resets | at most 0 | 0 | met | R34 |
 | ss_rclo_hot | dc at -0.5 FS | release_ns | at most 10 ns | 1.044 | met | R34 |
-| ss_rclo_hot | dc at -0.5 FS | power_mw | recorded | 1.5235 | - | R34 |
+| ss_rclo_hot | dc at -0.5 FS | power_mw | recorded | 1.5324 | - | R34 |
 | ss_rclo_hot | dc at -0.5 FS | vref_v | recorded | 0.79865 | - | R34 |
-| ss_rclo_hot | dc at -0.5 FS | sample_lag_ns | recorded | 0.649 | - | R34 |
-| ss_rclo_hot | dc at -0.5 FS | dac_lag_ns | recorded | 0.88 | - | R34 |
-| ss_rclo_hot | dc at 0.5 FS | err_pct | at most 1.0 % FS | 0.0425 | met | R35 |
-| ss_rclo_hot | dc at 0.5 FS | decision_margin_ns | at least 0 ns | 4.204 | met | R35 |
+| ss_rclo_hot | dc at -0.5 FS | sample_lag_ns | recorded | 0.654 | - | R34 |
+| ss_rclo_hot | dc at -0.5 FS | dac_lag_ns | recorded | 0.908 | - | R34 |
+| ss_rclo_hot | dc at 0.5 FS | err_pct | at most 1.0 % FS | 0.0213 | met | R35 |
+| ss_rclo_hot | dc at 0.5 FS | decision_margin_ns | at least 1 ns | 4.353 | met | R35 |
 | ss_rclo_hot | dc at 0.5 FS | resets | at most 0 | 0 | met | R35 |
 | ss_rclo_hot | dc at 0.5 FS | release_ns | at most 10 ns | 1.044 | met | R35 |
-| ss_rclo_hot | dc at 0.5 FS | power_mw | recorded | 1.5235 | - | R35 |
+| ss_rclo_hot | dc at 0.5 FS | power_mw | recorded | 1.5327 | - | R35 |
 | ss_rclo_hot | dc at 0.5 FS | vref_v | recorded | 0.79865 | - | R35 |
-| ss_rclo_hot | dc at 0.5 FS | sample_lag_ns | recorded | 0.659 | - | R35 |
-| ss_rclo_hot | dc at 0.5 FS | dac_lag_ns | recorded | 0.867 | - | R35 |
-| ss_rclo_hot | pd | iavdd_ua | at most 5.0 uA | 0.00558986 | met | R36 |
-| ss_rclo_hot | pd | idvdd_ua | recorded | 0.0004171 | - | R36 |
+| ss_rclo_hot | dc at 0.5 FS | sample_lag_ns | recorded | 0.656 | - | R35 |
+| ss_rclo_hot | dc at 0.5 FS | dac_lag_ns | recorded | 0.915 | - | R35 |
+| ss_rclo_hot | pd | iavdd_ua | at most 5.0 uA | 0.0057214 | met | R36 |
+| ss_rclo_hot | pd | idvdd_ua | recorded | 0.00061482 | - | R36 |
 | ss_rclo_hot | pd | irefp_ua | recorded | 0.0003091 | - | R36 |
-| ss_rclo_hot | settle | err_pct | at most 0.1 % FS | 0.037475 | met | R37 |
-| ss_rclo_hot | psrr | psrr_db | at least 40 dB | 62.0358 | met | R38 |
+| ss_rclo_hot | settle | err_pct | at most 0.1 % FS | 0.0375 | met | R37 |
+| ss_rclo_hot | psrr | psrr_db | at least 40 dB | 61.346 | met | R38 |
 | ss_rclo_hot | loop1 | dm_pm_deg | at least 60 deg | 98.9567 | met | R39 |
 | ss_rclo_hot | loop1 | cm_pm_deg | at least 45 deg | 94.4447 | met | R39 |
 | ss_rclo_hot | loop1 | ocm_mv | at most 10 mV | 0.60957 | met | R39 |
@@ -158,31 +158,31 @@ Every held row is met at every crossing.
 | ss_rclo_hot | startup | settle_us | at most 2.0 us | 0.147944 | met | R41 |
 | ss_rclo_hot | startup | dip_us | at most 2.0 us | 0.418597 | met | R41 |
 | ss_rclo_hot | offset | worst_mv | at most 15 mV | 2.34375 | met | R42 |
-| ss_rclo_hot | offset | decision_ns | at most 5 ns | 2.3104 | met | R42 |
+| ss_rclo_hot | offset | decision_ns | at most 5 ns | 2.3171 | met | R42 |
 | ss_rclo_hot | ota_gain | gain_db | recorded | 52.926 | - | R43 |
 | ss_rclo_hot | ota_gain | gain_mid_db | recorded | 59.907 | - | R43 |
-| ss_rclo_hot | clkgen | gap_ns | at least 5 ns | 6.1271 | met | R44 |
-| ff_rchi_cold | dc at -0.5 FS | err_pct | at most 1.0 % FS | 0.0729 | met | R45 |
-| ff_rchi_cold | dc at -0.5 FS | decision_margin_ns | at least 0 ns | 2.629 | met | R45 |
+| ss_rclo_hot | clkgen | gap_ns | at least 5 ns | 6.2821 | met | R44 |
+| ff_rchi_cold | dc at -0.5 FS | err_pct | at most 1.0 % FS | 0.085 | met | R45 |
+| ff_rchi_cold | dc at -0.5 FS | decision_margin_ns | at least 1 ns | 2.764 | met | R45 |
 | ff_rchi_cold | dc at -0.5 FS | resets | at most 0 | 0 | met | R45 |
 | ff_rchi_cold | dc at -0.5 FS | release_ns | at most 10 ns | 0.588 | met | R45 |
-| ff_rchi_cold | dc at -0.5 FS | power_mw | recorded | 0.9936 | - | R45 |
+| ff_rchi_cold | dc at -0.5 FS | power_mw | recorded | 1.0091 | - | R45 |
 | ff_rchi_cold | dc at -0.5 FS | vref_v | recorded | 0.79881 | - | R45 |
-| ff_rchi_cold | dc at -0.5 FS | sample_lag_ns | recorded | 0.383 | - | R45 |
-| ff_rchi_cold | dc at -0.5 FS | dac_lag_ns | recorded | 0.537 | - | R45 |
-| ff_rchi_cold | dc at 0.5 FS | err_pct | at most 1.0 % FS | 0.0364 | met | R46 |
-| ff_rchi_cold | dc at 0.5 FS | decision_margin_ns | at least 0 ns | 2.806 | met | R46 |
+| ff_rchi_cold | dc at -0.5 FS | sample_lag_ns | recorded | 0.395 | - | R45 |
+| ff_rchi_cold | dc at -0.5 FS | dac_lag_ns | recorded | 0.573 | - | R45 |
+| ff_rchi_cold | dc at 0.5 FS | err_pct | at most 1.0 % FS | 0.0273 | met | R46 |
+| ff_rchi_cold | dc at 0.5 FS | decision_margin_ns | at least 1 ns | 2.824 | met | R46 |
 | ff_rchi_cold | dc at 0.5 FS | resets | at most 0 | 0 | met | R46 |
 | ff_rchi_cold | dc at 0.5 FS | release_ns | at most 10 ns | 0.588 | met | R46 |
-| ff_rchi_cold | dc at 0.5 FS | power_mw | recorded | 0.9936 | - | R46 |
-| ff_rchi_cold | dc at 0.5 FS | vref_v | recorded | 0.79881 | - | R46 |
-| ff_rchi_cold | dc at 0.5 FS | sample_lag_ns | recorded | 0.387 | - | R46 |
-| ff_rchi_cold | dc at 0.5 FS | dac_lag_ns | recorded | 0.513 | - | R46 |
-| ff_rchi_cold | pd | iavdd_ua | at most 5.0 uA | 0.000691076 | met | R47 |
-| ff_rchi_cold | pd | idvdd_ua | recorded | 0.00043173 | - | R47 |
+| ff_rchi_cold | dc at 0.5 FS | power_mw | recorded | 1.0097 | - | R46 |
+| ff_rchi_cold | dc at 0.5 FS | vref_v | recorded | 0.79882 | - | R46 |
+| ff_rchi_cold | dc at 0.5 FS | sample_lag_ns | recorded | 0.392 | - | R46 |
+| ff_rchi_cold | dc at 0.5 FS | dac_lag_ns | recorded | 0.569 | - | R46 |
+| ff_rchi_cold | pd | iavdd_ua | at most 5.0 uA | 0.000747268 | met | R47 |
+| ff_rchi_cold | pd | idvdd_ua | recorded | 0.00060341 | - | R47 |
 | ff_rchi_cold | pd | irefp_ua | recorded | 2.1082e-05 | - | R47 |
-| ff_rchi_cold | settle | err_pct | at most 0.1 % FS | 0.012025 | met | R48 |
-| ff_rchi_cold | psrr | psrr_db | at least 40 dB | 65.2505 | met | R49 |
+| ff_rchi_cold | settle | err_pct | at most 0.1 % FS | 0.011975 | met | R48 |
+| ff_rchi_cold | psrr | psrr_db | at least 40 dB | 68.2179 | met | R49 |
 | ff_rchi_cold | loop1 | dm_pm_deg | at least 60 deg | 96.8477 | met | R50 |
 | ff_rchi_cold | loop1 | cm_pm_deg | at least 45 deg | 97.0014 | met | R50 |
 | ff_rchi_cold | loop1 | ocm_mv | at most 10 mV | 2.24372 | met | R50 |
@@ -192,32 +192,32 @@ Every held row is met at every crossing.
 | ff_rchi_cold | startup | settle_us | at most 2.0 us | 0.223629 | met | R52 |
 | ff_rchi_cold | startup | dip_us | at most 2.0 us | 0.2135 | met | R52 |
 | ff_rchi_cold | offset | worst_mv | at most 15 mV | 3.90625 | met | R53 |
-| ff_rchi_cold | offset | decision_ns | recorded (held at ss_cold, ss_rclo_cold, ss_rclo_hot) | 1.094 | - | R53 |
+| ff_rchi_cold | offset | decision_ns | recorded (held at ss_cold, ss_rclo_cold, ss_rclo_hot) | 1.1014 | - | R53 |
 | ff_rchi_cold | ota_gain | gain_db | recorded | 65.969 | - | R54 |
 | ff_rchi_cold | ota_gain | gain_mid_db | recorded | 66.616 | - | R54 |
-| ff_rchi_cold | clkgen | gap_ns | recorded (held at ss_cold, ss_rclo_cold, ss_rclo_hot) | 3.7206 | - | R55 |
+| ff_rchi_cold | clkgen | gap_ns | recorded (held at ss_cold, ss_rclo_cold, ss_rclo_hot) | 3.8045 | - | R55 |
 | ff_rchi_hot | dc at -0.5 FS | err_pct | at most 1.0 % FS | 0.0577 | met | R56 |
-| ff_rchi_hot | dc at -0.5 FS | decision_margin_ns | at least 0 ns | 2.759 | met | R56 |
+| ff_rchi_hot | dc at -0.5 FS | decision_margin_ns | at least 1 ns | 2.604 | met | R56 |
 | ff_rchi_hot | dc at -0.5 FS | resets | at most 0 | 0 | met | R56 |
 | ff_rchi_hot | dc at -0.5 FS | release_ns | at most 10 ns | 0.579 | met | R56 |
-| ff_rchi_hot | dc at -0.5 FS | power_mw | recorded | 1.2767 | - | R56 |
-| ff_rchi_hot | dc at -0.5 FS | vref_v | recorded | 0.79888 | - | R56 |
+| ff_rchi_hot | dc at -0.5 FS | power_mw | recorded | 1.2935 | - | R56 |
+| ff_rchi_hot | dc at -0.5 FS | vref_v | recorded | 0.79889 | - | R56 |
 | ff_rchi_hot | dc at -0.5 FS | sample_lag_ns | recorded | 0.413 | - | R56 |
-| ff_rchi_hot | dc at -0.5 FS | dac_lag_ns | recorded | 0.489 | - | R56 |
+| ff_rchi_hot | dc at -0.5 FS | dac_lag_ns | recorded | 0.522 | - | R56 |
 | ff_rchi_hot | dc at 0.5 FS | err_pct | at most 1.0 % FS | 0.1215 | met | R57 |
-| ff_rchi_hot | dc at 0.5 FS | decision_margin_ns | at least 0 ns | 2.884 | met | R57 |
+| ff_rchi_hot | dc at 0.5 FS | decision_margin_ns | at least 1 ns | 2.939 | met | R57 |
 | ff_rchi_hot | dc at 0.5 FS | resets | at most 0 | 0 | met | R57 |
 | ff_rchi_hot | dc at 0.5 FS | release_ns | at most 10 ns | 0.579 | met | R57 |
-| ff_rchi_hot | dc at 0.5 FS | power_mw | recorded | 1.2771 | - | R57 |
-| ff_rchi_hot | dc at 0.5 FS | vref_v | recorded | 0.79888 | - | R57 |
-| ff_rchi_hot | dc at 0.5 FS | sample_lag_ns | recorded | 0.412 | - | R57 |
-| ff_rchi_hot | dc at 0.5 FS | dac_lag_ns | recorded | 0.49 | - | R57 |
-| ff_rchi_hot | pd | iavdd_ua | at most 5.0 uA | 0.00828807 | met | R58 |
-| ff_rchi_hot | pd | idvdd_ua | recorded | 0.013394 | - | R58 |
+| ff_rchi_hot | dc at 0.5 FS | power_mw | recorded | 1.2944 | - | R57 |
+| ff_rchi_hot | dc at 0.5 FS | vref_v | recorded | 0.79889 | - | R57 |
+| ff_rchi_hot | dc at 0.5 FS | sample_lag_ns | recorded | 0.414 | - | R57 |
+| ff_rchi_hot | dc at 0.5 FS | dac_lag_ns | recorded | 0.527 | - | R57 |
+| ff_rchi_hot | pd | iavdd_ua | at most 5.0 uA | 0.00895123 | met | R58 |
+| ff_rchi_hot | pd | idvdd_ua | recorded | 0.015389 | - | R58 |
 | ff_rchi_hot | pd | irefp_ua | recorded | 0.00033751 | - | R58 |
-| ff_rchi_hot | settle | err_pct | at most 0.1 % FS | 0.013575 | met | R59 |
-| ff_rchi_hot | psrr | psrr_db | at least 40 dB | 65.808 | met | R60 |
-| ff_rchi_hot | loop1 | dm_pm_deg | at least 60 deg | 97.5898 | met | R61 |
+| ff_rchi_hot | settle | err_pct | at most 0.1 % FS | 0.013625 | met | R59 |
+| ff_rchi_hot | psrr | psrr_db | at least 40 dB | 63.8794 | met | R60 |
+| ff_rchi_hot | loop1 | dm_pm_deg | at least 60 deg | 97.5897 | met | R61 |
 | ff_rchi_hot | loop1 | cm_pm_deg | at least 45 deg | 97.4958 | met | R61 |
 | ff_rchi_hot | loop1 | ocm_mv | at most 10 mV | 2.19934 | met | R61 |
 | ff_rchi_hot | loop2 | dm_pm_deg | at least 60 deg | 87.9153 | met | R62 |
@@ -226,76 +226,76 @@ Every held row is met at every crossing.
 | ff_rchi_hot | startup | settle_us | at most 2.0 us | 0.223619 | met | R63 |
 | ff_rchi_hot | startup | dip_us | at most 2.0 us | 0.178189 | met | R63 |
 | ff_rchi_hot | offset | worst_mv | at most 15 mV | 4.79911 | met | R64 |
-| ff_rchi_hot | offset | decision_ns | recorded (held at ss_cold, ss_rclo_cold, ss_rclo_hot) | 1.22 | - | R64 |
+| ff_rchi_hot | offset | decision_ns | recorded (held at ss_cold, ss_rclo_cold, ss_rclo_hot) | 1.2069 | - | R64 |
 | ff_rchi_hot | ota_gain | gain_db | recorded | 63.1 | - | R65 |
 | ff_rchi_hot | ota_gain | gain_mid_db | recorded | 64.579 | - | R65 |
-| ff_rchi_hot | clkgen | gap_ns | recorded (held at ss_cold, ss_rclo_cold, ss_rclo_hot) | 3.8062 | - | R66 |
+| ff_rchi_hot | clkgen | gap_ns | recorded (held at ss_cold, ss_rclo_cold, ss_rclo_hot) | 3.8873 | - | R66 |
 
 ## Runs
 
-- R1: `signoff sim long/crossings.toml dc --corner ss_cold --at dcin=-0.5`, 2026-12-24 03:38 UTC, 60f7314 with uncommitted changes
-- R2: `signoff sim long/crossings.toml dc --corner ss_cold --at dcin=0.5`, 2026-12-24 03:38 UTC, 60f7314 with uncommitted changes
-- R3: `signoff sim long/crossings.toml pd --corner ss_cold`, 2026-12-24 02:54 UTC, 96ce69e
-- R4: `signoff sim long/crossings.toml settle --corner ss_cold`, 2026-12-24 02:53 UTC, 96ce69e
-- R5: `signoff sim long/crossings.toml psrr --corner ss_cold`, 2026-12-24 02:53 UTC, 96ce69e
-- R6: `signoff sim long/crossings.toml loop1 --corner ss_cold`, 2026-12-24 02:53 UTC, 96ce69e
-- R7: `signoff sim long/crossings.toml loop2 --corner ss_cold`, 2026-12-24 02:53 UTC, 96ce69e
-- R8: `signoff sim long/crossings.toml startup --corner ss_cold`, 2026-12-24 02:53 UTC, 96ce69e
-- R9: `signoff sim long/crossings.toml offset --corner ss_cold`, 2026-12-24 02:53 UTC, 96ce69e
-- R10: `signoff sim long/crossings.toml ota_gain --corner ss_cold`, 2026-12-24 02:53 UTC, 96ce69e
-- R11: `signoff sim long/crossings.toml clkgen --corner ss_cold`, 2026-12-24 02:54 UTC, 96ce69e
-- R12: `signoff sim long/crossings.toml dc --corner ff_hot_low --at dcin=-0.5`, 2026-12-24 03:45 UTC, 60f7314 with uncommitted changes
-- R13: `signoff sim long/crossings.toml dc --corner ff_hot_low --at dcin=0.5`, 2026-12-24 03:45 UTC, 60f7314 with uncommitted changes
-- R14: `signoff sim long/crossings.toml pd --corner ff_hot_low`, 2026-12-24 02:55 UTC, 96ce69e
-- R15: `signoff sim long/crossings.toml settle --corner ff_hot_low`, 2026-12-24 02:55 UTC, 96ce69e
-- R16: `signoff sim long/crossings.toml psrr --corner ff_hot_low`, 2026-12-24 02:55 UTC, 96ce69e
-- R17: `signoff sim long/crossings.toml loop1 --corner ff_hot_low`, 2026-12-24 02:55 UTC, 96ce69e
-- R18: `signoff sim long/crossings.toml loop2 --corner ff_hot_low`, 2026-12-24 02:55 UTC, 96ce69e
-- R19: `signoff sim long/crossings.toml startup --corner ff_hot_low`, 2026-12-24 02:54 UTC, 96ce69e
-- R20: `signoff sim long/crossings.toml offset --corner ff_hot_low`, 2026-12-24 02:55 UTC, 96ce69e
-- R21: `signoff sim long/crossings.toml ota_gain --corner ff_hot_low`, 2026-12-24 02:54 UTC, 96ce69e
-- R22: `signoff sim long/crossings.toml clkgen --corner ff_hot_low`, 2026-12-24 02:55 UTC, 96ce69e
-- R23: `signoff sim long/crossings.toml dc --corner ss_rclo_cold --at dcin=-0.5`, 2026-12-24 03:51 UTC, 60f7314 with uncommitted changes
-- R24: `signoff sim long/crossings.toml dc --corner ss_rclo_cold --at dcin=0.5`, 2026-12-24 03:52 UTC, 60f7314 with uncommitted changes
-- R25: `signoff sim long/crossings.toml pd --corner ss_rclo_cold`, 2026-12-24 02:57 UTC, 96ce69e
-- R26: `signoff sim long/crossings.toml settle --corner ss_rclo_cold`, 2026-12-24 02:56 UTC, 96ce69e
-- R27: `signoff sim long/crossings.toml psrr --corner ss_rclo_cold`, 2026-12-24 02:56 UTC, 96ce69e
-- R28: `signoff sim long/crossings.toml loop1 --corner ss_rclo_cold`, 2026-12-24 02:56 UTC, 96ce69e
-- R29: `signoff sim long/crossings.toml loop2 --corner ss_rclo_cold`, 2026-12-24 02:56 UTC, 96ce69e
-- R30: `signoff sim long/crossings.toml startup --corner ss_rclo_cold`, 2026-12-24 02:56 UTC, 96ce69e
-- R31: `signoff sim long/crossings.toml offset --corner ss_rclo_cold`, 2026-12-24 02:56 UTC, 96ce69e
-- R32: `signoff sim long/crossings.toml ota_gain --corner ss_rclo_cold`, 2026-12-24 02:56 UTC, 96ce69e
-- R33: `signoff sim long/crossings.toml clkgen --corner ss_rclo_cold`, 2026-12-24 02:57 UTC, 96ce69e
-- R34: `signoff sim long/crossings.toml dc --corner ss_rclo_hot --at dcin=-0.5`, 2026-12-24 04:00 UTC, 60f7314 with uncommitted changes
-- R35: `signoff sim long/crossings.toml dc --corner ss_rclo_hot --at dcin=0.5`, 2026-12-24 04:00 UTC, 60f7314 with uncommitted changes
-- R36: `signoff sim long/crossings.toml pd --corner ss_rclo_hot`, 2026-12-24 02:58 UTC, 96ce69e
-- R37: `signoff sim long/crossings.toml settle --corner ss_rclo_hot`, 2026-12-24 02:58 UTC, 96ce69e
-- R38: `signoff sim long/crossings.toml psrr --corner ss_rclo_hot`, 2026-12-24 02:58 UTC, 96ce69e
-- R39: `signoff sim long/crossings.toml loop1 --corner ss_rclo_hot`, 2026-12-24 02:57 UTC, 96ce69e
-- R40: `signoff sim long/crossings.toml loop2 --corner ss_rclo_hot`, 2026-12-24 02:58 UTC, 96ce69e
-- R41: `signoff sim long/crossings.toml startup --corner ss_rclo_hot`, 2026-12-24 02:57 UTC, 96ce69e
-- R42: `signoff sim long/crossings.toml offset --corner ss_rclo_hot`, 2026-12-24 02:58 UTC, 96ce69e
-- R43: `signoff sim long/crossings.toml ota_gain --corner ss_rclo_hot`, 2026-12-24 02:57 UTC, 96ce69e
-- R44: `signoff sim long/crossings.toml clkgen --corner ss_rclo_hot`, 2026-12-24 02:58 UTC, 96ce69e
-- R45: `signoff sim long/crossings.toml dc --corner ff_rchi_cold --at dcin=-0.5`, 2026-12-24 04:06 UTC, 60f7314 with uncommitted changes
-- R46: `signoff sim long/crossings.toml dc --corner ff_rchi_cold --at dcin=0.5`, 2026-12-24 04:06 UTC, 60f7314 with uncommitted changes
-- R47: `signoff sim long/crossings.toml pd --corner ff_rchi_cold`, 2026-12-24 03:00 UTC, 96ce69e
-- R48: `signoff sim long/crossings.toml settle --corner ff_rchi_cold`, 2026-12-24 02:59 UTC, 96ce69e
-- R49: `signoff sim long/crossings.toml psrr --corner ff_rchi_cold`, 2026-12-24 02:59 UTC, 96ce69e
-- R50: `signoff sim long/crossings.toml loop1 --corner ff_rchi_cold`, 2026-12-24 02:59 UTC, 96ce69e
-- R51: `signoff sim long/crossings.toml loop2 --corner ff_rchi_cold`, 2026-12-24 02:59 UTC, 96ce69e
-- R52: `signoff sim long/crossings.toml startup --corner ff_rchi_cold`, 2026-12-24 02:59 UTC, 96ce69e
-- R53: `signoff sim long/crossings.toml offset --corner ff_rchi_cold`, 2026-12-24 02:59 UTC, 96ce69e
-- R54: `signoff sim long/crossings.toml ota_gain --corner ff_rchi_cold`, 2026-12-24 02:59 UTC, 96ce69e
-- R55: `signoff sim long/crossings.toml clkgen --corner ff_rchi_cold`, 2026-12-24 03:00 UTC, 96ce69e
-- R56: `signoff sim long/crossings.toml dc --corner ff_rchi_hot --at dcin=-0.5`, 2026-12-24 04:14 UTC, 60f7314 with uncommitted changes
-- R57: `signoff sim long/crossings.toml dc --corner ff_rchi_hot --at dcin=0.5`, 2026-12-24 04:14 UTC, 60f7314 with uncommitted changes
-- R58: `signoff sim long/crossings.toml pd --corner ff_rchi_hot`, 2026-12-24 03:02 UTC, 96ce69e
-- R59: `signoff sim long/crossings.toml settle --corner ff_rchi_hot`, 2026-12-24 03:01 UTC, 96ce69e
-- R60: `signoff sim long/crossings.toml psrr --corner ff_rchi_hot`, 2026-12-24 03:01 UTC, 96ce69e
-- R61: `signoff sim long/crossings.toml loop1 --corner ff_rchi_hot`, 2026-12-24 03:01 UTC, 96ce69e
-- R62: `signoff sim long/crossings.toml loop2 --corner ff_rchi_hot`, 2026-12-24 03:01 UTC, 96ce69e
-- R63: `signoff sim long/crossings.toml startup --corner ff_rchi_hot`, 2026-12-24 03:01 UTC, 96ce69e
-- R64: `signoff sim long/crossings.toml offset --corner ff_rchi_hot`, 2026-12-24 03:01 UTC, 96ce69e
-- R65: `signoff sim long/crossings.toml ota_gain --corner ff_rchi_hot`, 2026-12-24 03:01 UTC, 96ce69e
-- R66: `signoff sim long/crossings.toml clkgen --corner ff_rchi_hot`, 2026-12-24 03:01 UTC, 96ce69e
+- R1: `signoff sim long/crossings.toml dc --corner ss_cold --at dcin=-0.5`, 2026-12-24 23:23 UTC, ae7f986
+- R2: `signoff sim long/crossings.toml dc --corner ss_cold --at dcin=0.5`, 2026-12-24 23:23 UTC, ae7f986
+- R3: `signoff sim long/crossings.toml pd --corner ss_cold`, 2026-12-24 22:45 UTC, ae7f986
+- R4: `signoff sim long/crossings.toml settle --corner ss_cold`, 2026-12-24 22:42 UTC, ae7f986
+- R5: `signoff sim long/crossings.toml psrr --corner ss_cold`, 2026-12-24 22:42 UTC, ae7f986
+- R6: `signoff sim long/crossings.toml loop1 --corner ss_cold`, 2026-12-24 22:42 UTC, ae7f986
+- R7: `signoff sim long/crossings.toml loop2 --corner ss_cold`, 2026-12-24 22:42 UTC, ae7f986
+- R8: `signoff sim long/crossings.toml startup --corner ss_cold`, 2026-12-24 22:42 UTC, ae7f986
+- R9: `signoff sim long/crossings.toml offset --corner ss_cold`, 2026-12-24 22:44 UTC, ae7f986
+- R10: `signoff sim long/crossings.toml ota_gain --corner ss_cold`, 2026-12-24 22:42 UTC, ae7f986
+- R11: `signoff sim long/crossings.toml clkgen --corner ss_cold`, 2026-12-24 22:45 UTC, ae7f986
+- R12: `signoff sim long/crossings.toml dc --corner ff_hot_low --at dcin=-0.5`, 2026-12-24 23:46 UTC, ae7f986
+- R13: `signoff sim long/crossings.toml dc --corner ff_hot_low --at dcin=0.5`, 2026-12-24 23:46 UTC, ae7f986
+- R14: `signoff sim long/crossings.toml pd --corner ff_hot_low`, 2026-12-24 22:54 UTC, ae7f986
+- R15: `signoff sim long/crossings.toml settle --corner ff_hot_low`, 2026-12-24 22:46 UTC, ae7f986
+- R16: `signoff sim long/crossings.toml psrr --corner ff_hot_low`, 2026-12-24 22:48 UTC, ae7f986
+- R17: `signoff sim long/crossings.toml loop1 --corner ff_hot_low`, 2026-12-24 22:45 UTC, ae7f986
+- R18: `signoff sim long/crossings.toml loop2 --corner ff_hot_low`, 2026-12-24 22:46 UTC, ae7f986
+- R19: `signoff sim long/crossings.toml startup --corner ff_hot_low`, 2026-12-24 22:45 UTC, ae7f986
+- R20: `signoff sim long/crossings.toml offset --corner ff_hot_low`, 2026-12-24 22:52 UTC, ae7f986
+- R21: `signoff sim long/crossings.toml ota_gain --corner ff_hot_low`, 2026-12-24 22:45 UTC, ae7f986
+- R22: `signoff sim long/crossings.toml clkgen --corner ff_hot_low`, 2026-12-24 22:53 UTC, ae7f986
+- R23: `signoff sim long/crossings.toml dc --corner ss_rclo_cold --at dcin=-0.5`, 2026-12-25 00:05 UTC, ae7f986
+- R24: `signoff sim long/crossings.toml dc --corner ss_rclo_cold --at dcin=0.5`, 2026-12-25 00:07 UTC, ae7f986
+- R25: `signoff sim long/crossings.toml pd --corner ss_rclo_cold`, 2026-12-24 23:02 UTC, ae7f986
+- R26: `signoff sim long/crossings.toml settle --corner ss_rclo_cold`, 2026-12-24 22:54 UTC, ae7f986
+- R27: `signoff sim long/crossings.toml psrr --corner ss_rclo_cold`, 2026-12-24 22:56 UTC, ae7f986
+- R28: `signoff sim long/crossings.toml loop1 --corner ss_rclo_cold`, 2026-12-24 22:54 UTC, ae7f986
+- R29: `signoff sim long/crossings.toml loop2 --corner ss_rclo_cold`, 2026-12-24 22:54 UTC, ae7f986
+- R30: `signoff sim long/crossings.toml startup --corner ss_rclo_cold`, 2026-12-24 22:54 UTC, ae7f986
+- R31: `signoff sim long/crossings.toml offset --corner ss_rclo_cold`, 2026-12-24 23:01 UTC, ae7f986
+- R32: `signoff sim long/crossings.toml ota_gain --corner ss_rclo_cold`, 2026-12-24 22:54 UTC, ae7f986
+- R33: `signoff sim long/crossings.toml clkgen --corner ss_rclo_cold`, 2026-12-24 23:02 UTC, ae7f986
+- R34: `signoff sim long/crossings.toml dc --corner ss_rclo_hot --at dcin=-0.5`, 2026-12-25 00:25 UTC, ae7f986
+- R35: `signoff sim long/crossings.toml dc --corner ss_rclo_hot --at dcin=0.5`, 2026-12-25 00:25 UTC, ae7f986
+- R36: `signoff sim long/crossings.toml pd --corner ss_rclo_hot`, 2026-12-24 23:08 UTC, ae7f986
+- R37: `signoff sim long/crossings.toml settle --corner ss_rclo_hot`, 2026-12-24 23:03 UTC, ae7f986
+- R38: `signoff sim long/crossings.toml psrr --corner ss_rclo_hot`, 2026-12-24 23:03 UTC, ae7f986
+- R39: `signoff sim long/crossings.toml loop1 --corner ss_rclo_hot`, 2026-12-24 23:03 UTC, ae7f986
+- R40: `signoff sim long/crossings.toml loop2 --corner ss_rclo_hot`, 2026-12-24 23:03 UTC, ae7f986
+- R41: `signoff sim long/crossings.toml startup --corner ss_rclo_hot`, 2026-12-24 23:03 UTC, ae7f986
+- R42: `signoff sim long/crossings.toml offset --corner ss_rclo_hot`, 2026-12-24 23:06 UTC, ae7f986
+- R43: `signoff sim long/crossings.toml ota_gain --corner ss_rclo_hot`, 2026-12-24 23:03 UTC, ae7f986
+- R44: `signoff sim long/crossings.toml clkgen --corner ss_rclo_hot`, 2026-12-24 23:07 UTC, ae7f986
+- R45: `signoff sim long/crossings.toml dc --corner ff_rchi_cold --at dcin=-0.5`, 2026-12-25 00:35 UTC, ae7f986
+- R46: `signoff sim long/crossings.toml dc --corner ff_rchi_cold --at dcin=0.5`, 2026-12-25 00:36 UTC, ae7f986
+- R47: `signoff sim long/crossings.toml pd --corner ff_rchi_cold`, 2026-12-24 23:14 UTC, ae7f986
+- R48: `signoff sim long/crossings.toml settle --corner ff_rchi_cold`, 2026-12-24 23:08 UTC, ae7f986
+- R49: `signoff sim long/crossings.toml psrr --corner ff_rchi_cold`, 2026-12-24 23:09 UTC, ae7f986
+- R50: `signoff sim long/crossings.toml loop1 --corner ff_rchi_cold`, 2026-12-24 23:08 UTC, ae7f986
+- R51: `signoff sim long/crossings.toml loop2 --corner ff_rchi_cold`, 2026-12-24 23:08 UTC, ae7f986
+- R52: `signoff sim long/crossings.toml startup --corner ff_rchi_cold`, 2026-12-24 23:08 UTC, ae7f986
+- R53: `signoff sim long/crossings.toml offset --corner ff_rchi_cold`, 2026-12-24 23:13 UTC, ae7f986
+- R54: `signoff sim long/crossings.toml ota_gain --corner ff_rchi_cold`, 2026-12-24 23:08 UTC, ae7f986
+- R55: `signoff sim long/crossings.toml clkgen --corner ff_rchi_cold`, 2026-12-24 23:13 UTC, ae7f986
+- R56: `signoff sim long/crossings.toml dc --corner ff_rchi_hot --at dcin=-0.5`, 2026-12-25 00:53 UTC, ae7f986
+- R57: `signoff sim long/crossings.toml dc --corner ff_rchi_hot --at dcin=0.5`, 2026-12-25 00:54 UTC, ae7f986
+- R58: `signoff sim long/crossings.toml pd --corner ff_rchi_hot`, 2026-12-24 23:22 UTC, ae7f986
+- R59: `signoff sim long/crossings.toml settle --corner ff_rchi_hot`, 2026-12-24 23:15 UTC, ae7f986
+- R60: `signoff sim long/crossings.toml psrr --corner ff_rchi_hot`, 2026-12-24 23:16 UTC, ae7f986
+- R61: `signoff sim long/crossings.toml loop1 --corner ff_rchi_hot`, 2026-12-24 23:15 UTC, ae7f986
+- R62: `signoff sim long/crossings.toml loop2 --corner ff_rchi_hot`, 2026-12-24 23:15 UTC, ae7f986
+- R63: `signoff sim long/crossings.toml startup --corner ff_rchi_hot`, 2026-12-24 23:14 UTC, ae7f986
+- R64: `signoff sim long/crossings.toml offset --corner ff_rchi_hot`, 2026-12-24 23:19 UTC, ae7f986
+- R65: `signoff sim long/crossings.toml ota_gain --corner ff_rchi_hot`, 2026-12-24 23:15 UTC, ae7f986
+- R66: `signoff sim long/crossings.toml clkgen --corner ff_rchi_hot`, 2026-12-24 23:21 UTC, ae7f986

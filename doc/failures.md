@@ -522,3 +522,12 @@ kept cmpen high; it is the integration, not the circuit. The bench ran the trape
 steps up to 20 ns; with Gear the draw reads 71.9 dB (89 s), with reltol 1e-4 74.1 dB (156 s).
 psrr.sp now runs Gear; signoff sim psrr at ff_hot then read 59.99 to 89.49 dB over the 20 draws.
 The other decks that hold clkgen step at 0.5 ns or less, with reltol 1e-4, or under Gear.
+Under Gear the clean-clone CI run of commit ae7f986 read 56.4, 56.9 and 60.0 dB as the worst of
+the 20 draws at tt, ss_cold and ff_hot.
+
+## A crossing limit left behind a sign-off limit (decision_margin)
+When the decision window gained its wait for the comparators' flags, the sign-off configuration
+raised decision_margin from 0 to 1 ns, the limit of window_margin, but long/crossings.toml kept
+0 ns, so the crossings table judged the margin more loosely than sign-off. `make crossings` at
+commit ae7f986 read 2.604 ns at the worst crossing, so nothing was missed; the crossing limit is
+now 1 ns, and the table was written again from the same logs.
