@@ -36,8 +36,10 @@ rule"); the psrr bench now integrates with Gear. A clean-clone run of commit ae7
 circuit with Gear in the psrr bench (in /tmp/ci_N, empty HOME, started at 22:41 UTC), exited 0
 after 114 minutes and 668 minutes of CPU on eight cores, with `make crossings` running two jobs
 beside it: `SIGNOFF PASS` for signoff/integ1.toml and `SIGNOFF OPEN` for signoff/scarp.toml, whose
-one failed row, flash_spread, is on the pending list. Its transistor and model figures are those
-of the run of 47c9c0a wherever both ran the row; the psrr row is its own. The rows marked "CI run of 47c9c0a" take their
+one failed row, flash_spread, is on the pending list. Of the figures quoted below from the run of
+47c9c0a, those compared with this run read the same in it (the DC means at -0.5, +0.5, -0.875, 0 and
++0.875 FS, model minus transistors, power, wake-up, the decision and window margins); the psrr and
+mismatch rows are its own. The rows marked "CI run of 47c9c0a" take their
 figures from that run; its decision margins were 1.763 to 6.412 ns with
 equal supplies (at least 1), the window margins 1.912, 2.276 and 2.61 ns with DVDD above AVDD
 (ff_hot, tt, ss_cold) and 4.899 and 7.906 ns with AVDD above DVDD (tt, ss_cold). Every other
@@ -52,17 +54,17 @@ and curve.
 
 | row of the specification | limit | result | where | from |
 |---|---|---|---|---|
-| peak in-band SNDR over an amplitude sweep, 5 mismatch samples | at least 54 dB (stretch 60) | 63.55 to 63.85 / 63.37 to 64.00 / 63.57 to 63.76 dB, all at full scale | tt / ss_cold / ff_hot | model, model bench |
+| peak in-band SNDR over an amplitude sweep, 5 mismatch samples | at least 54 dB (stretch 60) | 63.26 to 63.84 / 63.29 to 63.61 / 63.24 to 63.76 dB, all at full scale | tt / ss_cold / ff_hot | model, model bench; CI run of ae7f986 |
 | model minus transistors, weighted DC mean at -0.5 and +0.5 FS | at most 0.5 % FS | 0.070 / 0.024 / 0.191 % FS, worst of the two inputs | tt / ss_cold / ff_hot | model and extracted, dc bench; CI run of 47c9c0a (below) |
-| first-integrator settling in a 40 ns integration phase | at most 0.1 % FS | 0.034 % FS (0.011 % at ss_cold) | ff_hot | extracted integ1, settle bench |
+| first-integrator settling in a 40 ns integration phase | at most 0.1 % FS | 0.034 % FS (0.011 % at ss_cold) | ff_hot | extracted integ1, settle bench; CI run of ae7f986 |
 | first-integrator supply rejection at 300 kHz, worst of 20 mismatch samples | at least 40 dB (stretch 50) | 56.4 / 56.9 / 60.0 dB | tt / ss_cold / ff_hot | extracted integ1, psrr bench (Gear); CI run of ae7f986 |
 | weighted DC mean at -0.5 and +0.5 FS | at most 1 % FS | 0.125 / 0.079 / 0.146 % FS, worst of the two inputs | tt / ss_cold / ff_hot | extracted, dc bench; CI run of 47c9c0a |
 | weighted DC mean at -0.875, 0 and +0.875 FS | at most 1 % FS | 0.158 / 0.064 / 0.061 % FS | tt | same |
 | weighted DC mean at 0 FS, 5 fixed-seed mismatch samples | at most 1 % FS | +0.164, +0.085, +0.219, -0.316, -0.203 % FS | tt | extracted, dc bench with mismatch; CI run of ae7f986 |
 | power while converting | at most 4 mW | 1.215 mW | tt, 1.8 V, 27 C | dc bench at +0.5 FS; CI run of 47c9c0a |
 | wake-up from overload, -0.97 to +0.97 FS (W2) | at most 1 % FS | 0.0855 % FS (wake_first_codes 0) | tt | dc bench with wake = 1; CI run of 47c9c0a |
-| power-down analog supply current, clock running | at most 5 uA | 0.0084 uA | ff_hot | pd bench |
-| bias within 2 % after PD release | at most 2 us | 0.245 us | ss_cold | startup bench |
+| power-down analog supply current, clock running | at most 5 uA | 0.0090 uA | ff_hot | pd bench; CI run of ae7f986 |
+| bias within 2 % after PD release | at most 2 us | 0.245 us | ss_cold | startup bench; CI run of ae7f986 |
 | phase margin of OTA1, differential / common mode | at least 60 / 45 deg | 95.8 / 93.7 deg | ff_hot / ss_cold | loop1 bench |
 | phase margin of OTA2, differential / common mode | at least 60 / 45 deg | 87.1 / 76.0 deg | ff_hot / ss_cold | loop2 bench |
 | self-checking bench of the cancellation network around the model | no failed check | 0 of 73549 | | logic bench, Icarus |

@@ -100,6 +100,9 @@ CI run of commit ae7f986):
 | REFN | 0.08 nA | 0.86 nA | 0.12 nA |
 | VINP, VINN | 0.05, 0.03 nA | 0.08, 0.22 nA | 0.06, 0.04 nA |
 
+The logic's own current is not simulated apart from its eight input gates (it runs in Icarus); its
+cells are 76 sc_hd cells, 31 of them flip-flops (flow bench).
+
 ## Results
 
 | figure | specification | result | corner | from | run |
