@@ -67,7 +67,8 @@ PYTHON ?= python3
 plots:
 	$(PYTHON) doc/plots.py build/signoff/scarp/spec build/signoff/scarp-sine.sim.sine/spec doc
 
-# the 1024-clock transistor sine at every corner, about 70 minutes on three cores, on the extracted integ1; not in CI
+# the 1024-clock transistor sine at every corner and at four more start phases at ff_hot (seven runs side
+# by side), on the extracted integ1; not in CI
 sine: all
 	signoff sim long/sine.toml sine
 	mkdir -p build/sine

@@ -1,4 +1,5 @@
-* bench sources through the bench's source impedances; needs params dcin, release, wake, amp and fin
+* bench sources through the bench's source impedances; needs params dcin, release, wake, amp, fin
+* and phase
 VAVDD AVDD 0 {vdd}
 VDVDD DVDD 0 {dvdd}
 VAVSS AVSS 0 0
@@ -10,16 +11,16 @@ RREFP refp_source REFP 50
 VREFN refn_source 0 0.5
 RREFN refn_source REFN 50
 
-* input, 1 kohm each side, dcin + amp*sin(2*pi*fin*t) of full scale
+* input, 1 kohm each side, dcin + amp*sin(2*pi*fin*t + phase) of full scale, phase in degrees
 * With wake = 1 the macro first converts -dcin, is powered down 3.5 us after the release, sees the
 * input step to +dcin in power-down and is released again 4 us after the first release.
 VINP vinp_source 0 pwl(0 {0.9 + 0.4*dcin*(1 - 2*wake)} {release + 3.7u} {0.9 + 0.4*dcin*(1 - 2*wake)}
 + {release + 3.71u} {0.9 + 0.4*dcin})
-VSINP vinp_tone vinp_source sin(0 {0.4*amp} {fin})
+VSINP vinp_tone vinp_source sin(0 {0.4*amp} {fin} 0 0 {phase})
 RINP vinp_tone VINP 1k
 VINN vinn_source 0 pwl(0 {0.9 - 0.4*dcin*(1 - 2*wake)} {release + 3.7u} {0.9 - 0.4*dcin*(1 - 2*wake)}
 + {release + 3.71u} {0.9 - 0.4*dcin})
-VSINN vinn_tone vinn_source sin(0 {-0.4*amp} {fin})
+VSINN vinn_tone vinn_source sin(0 {-0.4*amp} {fin} 0 0 {phase})
 RINN vinn_tone VINN 1k
 
 * clock and power-down, 50 ohm, 1 ns edges

@@ -3,8 +3,9 @@
 // Writes one line a clock from VALID on, 1 ns after each falling edge: the edge's time (ns), the
 // code y (units of FS/28), the number of ones of the stage-1 code and the stage-2 bit that the
 // integration at that edge used, and u1 and u2 (volts) after it. Plusargs:
-//   +params=FILE  +out=FILE  +clocks=N  +dc=X  +amp=A  +cycles=C
-// with X and A in units of the nominal full scale, 0.8 V, and C cycles of the sine in 1024 clocks.
+//   +params=FILE  +out=FILE  +clocks=N  +dc=X  +amp=A  +cycles=C  +phase=P
+// with X and A in units of the nominal full scale, 0.8 V, C cycles of the sine in 1024 clocks and P
+// its phase at t = 0 in degrees, as the transistor benches' sine source takes it.
 `timescale 1ns/1ps
 
 module model_tb;
@@ -22,7 +23,7 @@ module model_tb;
   scarp_model model (.clk(clk), .rsti(rsti), .vin(vin), .t1(t1), .v2(v2), .u1(u1), .u2(u2));
   scarp_cancel logic_block (.clk(clk), .pd(pd), .t1(t1), .v2(v2), .y(y), .valid(valid), .rsti(rsti));
 
-  real dc = 0.0, amp = 0.0, cycles = 11.0;
+  real dc = 0.0, amp = 0.0, cycles = 11.0, phase = 0.0;
   int clocks = 1024;
   string out = "model.codes";
 
@@ -30,7 +31,7 @@ module model_tb;
 
   // input: the value that P1 holds at its end, the falling edge, set 1 ps before it
   function automatic real input_at(input real t_ns);
-    return FS_VOLTS * (dc + amp * $sin(2.0 * PI * cycles / 1024.0 * t_ns / PERIOD_NS));
+    return FS_VOLTS * (dc + amp * $sin(2.0 * PI * cycles / 1024.0 * t_ns / PERIOD_NS + phase * PI / 180.0));
   endfunction
   always @(posedge clk) begin
     #(PERIOD_NS / 2.0 - 0.001);
@@ -48,6 +49,7 @@ module model_tb;
     void'($value$plusargs("dc=%f", dc));
     void'($value$plusargs("amp=%f", amp));
     void'($value$plusargs("cycles=%f", cycles));
+    void'($value$plusargs("phase=%f", phase));
     void'($value$plusargs("clocks=%d", clocks));
     void'($value$plusargs("out=%s", out));
     vin = 0.0;

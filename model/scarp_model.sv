@@ -6,11 +6,12 @@
 //   integ1:  u1[n+1] = beta1 * u1[n] + alpha1 * (vin[n] - vref * v1[n])
 //            alpha1 = G1 / (1 + mu (1 + G1)),  beta1 = (1 + mu) / (1 + mu (1 + G1))
 //   integ2:  u2[n+1] = beta2 * u2[n] + (Gs2 * u1[n] - Gd2 * vref * v1[n] - Gf2 * vref * v2[n]) / D2
-//            D2 = 1 + mu (1 + G2tot),  G2tot = |Gs2| + |Gd2| + |Gf2|,  beta2 = (1 + mu) / D2
+//            D2 = 1 + mu2 (1 + G2tot),  G2tot = |Gs2| + |Gd2| + |Gf2|,  beta2 = (1 + mu2) / D2
 //
-// with mu the inverse of the OTA's DC gain, vin = V(VINP) - V(VINN) and vref = V(REFP) - V(REFN)
-// at the pins. Added to the ideal loop:
-//   - settling: each step of u1 falls short of its settled value by the fraction settle1;
+// with mu and mu2 the inverses of OTA1's and OTA2's DC gains (each OTA on its own bias lines),
+// vin = V(VINP) - V(VINN) and vref = V(REFP) - V(REFN) at the pins. Added to the ideal loop:
+//   - settling: each step of u1 falls short of its settled value by the fraction settle1, each
+//     step of u2 by settle2;
 //   - the stage-1 DAC level v1 = sum_k (1 + e_k) (2 t1[k] - 1) / 7, with e_k the error of unit k's
 //     charge against the mean of the seven (the input is sampled on all seven, so it sees the mean);
 //   - comparator k of the flash trips at u1 = (k - 3) * vref / 7 + off_k, and the stage-2
@@ -40,18 +41,18 @@ module scarp_model #(
 );
 
   // parameters, from the file
-  real vref, mu, g1, settle1, swing;
+  real vref, mu, g1, settle1, swing, mu2, settle2;
   real gs2, gd2, gf2;
   real off [0:6];
   real unit_err [0:6];
   real off2;
 
   // the file's fields, in this order in value[]
-  localparam int NFIELDS = 23;
+  localparam int NFIELDS = 25;
   string field [0:NFIELDS-1] = '{
     "vref", "mu", "g1", "settle1", "swing", "gs2", "gd2", "gf2",
     "off0", "off1", "off2", "off3", "off4", "off5", "off6",
-    "e0", "e1", "e2", "e3", "e4", "e5", "e6", "offv2"
+    "e0", "e1", "e2", "e3", "e4", "e5", "e6", "offv2", "mu2", "settle2"
   };
 
   initial begin : read_parameters
@@ -101,20 +102,24 @@ module scarp_model #(
       unit_err[k] = value[15 + k];
     end
     off2 = value[22];
+    mu2 = value[23];
+    settle2 = value[24];
     if (vref <= 0.0) $fatal(1, "scarp_model: vref must be positive");
     if (mu < 0.0) $fatal(1, "scarp_model: mu must not be negative");
+    if (mu2 < 0.0) $fatal(1, "scarp_model: mu2 must not be negative");
     if (g1 <= 0.0) $fatal(1, "scarp_model: g1 must be positive");
     if (gf2 == 0.0) $fatal(1, "scarp_model: gf2 must not be zero");
     if (swing <= 0.0) $fatal(1, "scarp_model: swing must be positive");
     if (settle1 < 0.0 || settle1 >= 1.0) $fatal(1, "scarp_model: settle1 must lie in [0, 1)");
+    if (settle2 < 0.0 || settle2 >= 1.0) $fatal(1, "scarp_model: settle2 must lie in [0, 1)");
   end
 
-  // the integrators' coefficients
-  function automatic real alpha(input real g, input real gtot);
-    return g / (1.0 + mu * (1.0 + gtot));
+  // the integrators' coefficients, for an OTA of inverse gain m
+  function automatic real alpha(input real m, input real g, input real gtot);
+    return g / (1.0 + m * (1.0 + gtot));
   endfunction
-  function automatic real beta(input real gtot);
-    return (1.0 + mu) / (1.0 + mu * (1.0 + gtot));
+  function automatic real beta(input real m, input real gtot);
+    return (1.0 + m) / (1.0 + m * (1.0 + gtot));
   endfunction
   function automatic real abs(input real a);
     return a < 0.0 ? -a : a;
@@ -167,14 +172,15 @@ module scarp_model #(
       u2 = 0.0;
     end else begin
       if (cmpen) begin : integrate
-        real v1, g2tot, d2, s, u1_settled;
+        real v1, g2tot, d2, s, u1_settled, u2_settled;
         v1 = dac1(t1);
         g2tot = abs(gs2) + abs(gd2) + abs(gf2);
-        d2 = 1.0 + mu * (1.0 + g2tot);
+        d2 = 1.0 + mu2 * (1.0 + g2tot);
         s = (gs2 * u1 - gd2 * vref * v1) / (gf2 * vref);
         if (abs(s) > s_max) s_max = abs(s);
-        u2 = clip(beta(g2tot) * u2 + (gs2 * u1 - gd2 * vref * v1 - gf2 * vref * (v2 ? 1.0 : -1.0)) / d2);
-        u1_settled = beta(g1) * u1 + alpha(g1, g1) * (vin - vref * v1);
+        u2_settled = beta(mu2, g2tot) * u2 + (gs2 * u1 - gd2 * vref * v1 - gf2 * vref * (v2 ? 1.0 : -1.0)) / d2;
+        u2 = clip(u2_settled - settle2 * (u2_settled - u2));
+        u1_settled = beta(mu, g1) * u1 + alpha(mu, g1, g1) * (vin - vref * v1);
         u1 = clip(u1_settled - settle1 * (u1_settled - u1));
       end else begin
         u1 = 0.0;

@@ -43,8 +43,8 @@ proc ::bench::includes {root} {
     return [join $lines \n]
 }
 
-proc ::bench::sources {root dcin release wake {amplitude 0} {frequency 1e5}} {
-    set params "dcin=$dcin release=$release wake=$wake amp=$amplitude fin=$frequency"
+proc ::bench::sources {root dcin release wake {amplitude 0} {frequency 1e5} {phase 0}} {
+    set params "dcin=$dcin release=$release wake=$wake amp=$amplitude fin=$frequency phase=$phase"
     return ".param $params\n.include [file join $root benches sources.spice]"
 }
 
@@ -77,10 +77,11 @@ proc ::bench::xtrtol {} {
     return 7
 }
 
-# The whole modulator from power-down release, with the input dcin + amplitude*sin(2 pi frequency t)
-# of full scale: writes and runs the deck NAME.sp in the run folder and returns the record, the
-# codes of the count clocks from VALID on, the time window of those clocks and the release time.
-proc ::bench::whole {name dcin wake count {amplitude 0} {frequency 1e5}} {
+# The whole modulator from power-down release, with the input
+# dcin + amplitude*sin(2 pi frequency t + phase) of full scale (phase in degrees): writes and runs
+# the deck NAME.sp in the run folder and returns the record, the codes of the count clocks from
+# VALID on, the time window of those clocks and the release time.
+proc ::bench::whole {name dcin wake count {amplitude 0} {frequency 1e5} {phase 0}} {
     set root [pwd]
     set dir [env DIR]
     set dvdd [env DVDD]
@@ -91,9 +92,9 @@ proc ::bench::whole {name dcin wake count {amplitude 0} {frequency 1e5}} {
 
     set deck [file join $dir $name.sp]
     set fh [open $deck w]
-    puts $fh "$name at [env CORNER], dcin = $dcin, amplitude = $amplitude, wake = $wake"
+    puts $fh "$name at [env CORNER], dcin = $dcin, amplitude = $amplitude, phase = $phase, wake = $wake"
     puts $fh [includes $root]
-    puts $fh [sources $root $dcin $release $wake $amplitude $frequency]
+    puts $fh [sources $root $dcin $release $wake $amplitude $frequency $phase]
     puts $fh "Xdut AVDD AVSS DVDD DVSS VINP VINN REFP REFN CLK PD Y0 Y1 Y2 Y3 Y4 Y5 Y6 VALID\
         T0 T1 T2 T3 T4 T5 T6 V2 scarp"
     set vectors {clk valid y0 y1 y2 y3 y4 y5 y6 t0 t1 t2 t3 t4 t5 t6 v2 xdut.ckc xdut.p1 xdut.p1d xdut.p2 xdut.p2d xdut.rst

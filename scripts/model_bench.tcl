@@ -1,12 +1,13 @@
 #!/usr/bin/env tclsh
 # model bench: block runs at this corner and seed give the model's parameters; the model then runs
 # an amplitude sweep and the peak in-band SNDR is read with the Hann window and bins of the
-# measurement code.
+# measurement code. Without mismatch the same sweep also runs with stage 2 ideal, and the bench
+# prints what stage 2 costs of the peak.
 
 set root [pwd]
 source [file join $root scripts measure.tcl]
 source [file join $root scripts bench.tcl]
-source [file join $root scripts params.tcl]
+if {[info commands ::params::collect] eq {}} { source [file join $root scripts params.tcl] }
 source [file join $root scripts model.tcl]
 
 set dir [bench::env DIR]
@@ -27,27 +28,76 @@ set length 1024
 set amplitudes {0.25 0.5 0.63 0.7 0.79 0.84 0.89 0.94 0.97 1.0}
 
 set vvp [model::compile $root $dir]
-set peak {}
-set clocks 0
-set seconds 0.0
-set table [open [file join $dir sweep.txt] w]
-puts $table "# amplitude_fs sndr_db s_max"
-foreach amp $amplitudes {
-    set run [model::run $vvp $params [file join $dir codes_$amp.txt] [expr {$records * $length}] 0 $amp]
-    set sndr [measure::sndr_pooled [dict get $run codes] $length]
-    puts $table [format "%.3f %.3f %.4f" $amp $sndr [dict get $run s_max]]
-    if {$peak eq {} || $sndr > [lindex $peak 1]} {
-        set peak [list $amp $sndr [dict get $run s_max]]
+
+# The sweeps, each at every amplitude: the pooled SNDR at each amplitude into sweepTAG.txt, and
+# the peak as {amplitude sndr s_max}. The sweeps of one amplitude run side by side.
+proc sweeps {vvp dir tags files amplitudes records length} {
+    set peaks {}
+    set tables {}
+    foreach tag $tags {
+        dict set peaks $tag {}
+        set table [open [file join $dir sweep$tag.txt] w]
+        puts $table "# amplitude_fs sndr_db s_max"
+        dict set tables $tag $table
     }
-    incr clocks [expr {$records * $length}]
-    set seconds [expr {$seconds + [dict get $run seconds]}]
+    set clocks 0
+    set seconds 0.0
+    foreach amp $amplitudes {
+        set jobs {}
+        foreach tag $tags file $files {
+            lappend jobs [list $file [file join $dir codes${tag}_$amp.txt] [expr {$records * $length}] 0 $amp]
+        }
+        set runs [model::run_all $vvp $jobs]
+        foreach tag $tags run $runs {
+            set sndr [measure::sndr_pooled [dict get $run codes] $length]
+            puts [dict get $tables $tag] [format "%.3f %.3f %.4f" $amp $sndr [dict get $run s_max]]
+            set peak [dict get $peaks $tag]
+            if {$peak eq {} || $sndr > [lindex $peak 1]} {
+                dict set peaks $tag [list $amp $sndr [dict get $run s_max]]
+            }
+            # the ideal sweep's codes are not read again (doc/plots.py reads the measured sweep's)
+            if {$tag ne {}} {
+                file delete [file join $dir codes${tag}_$amp.txt]
+            }
+        }
+        # clocks a second of one run (the runs side by side each have a core of their own)
+        incr clocks [expr {$records * $length}]
+        set seconds [expr {$seconds + [dict get [lindex $runs 0] seconds]}]
+    }
+    dict for {tag table} $tables {
+        close $table
+    }
+    return [list $peaks [expr {$clocks / $seconds}]]
 }
-close $table
+
+# What stage 2 costs (the review of the plan for OTA2's cut): the same sweep with stage 2 ideal
+# (integ2's drawn ratios, OTA2 of infinite gain and complete settling, no stage-2 comparator
+# offset), stage 1 and the reference as measured, beside the measured sweep; the loss is the ideal
+# sweep's peak less the measured one. Its row reads the runs without mismatch, at every corner,
+# and only those run it: a sweep costs about a minute of one core, and the 15 mismatch runs would
+# add 15 of them.
+set tags [list {}]
+set files [list $params]
+set mismatch [params::mismatch [bench::env HEADER]]
+if {!$mismatch} {
+    set ideal [file join $dir model_ideal2.params]
+    params::write $ideal [params::ideal_stage2 $fields] " at [params::label [bench::env HEADER]], stage 2 ideal"
+    lappend tags _ideal2
+    lappend files $ideal
+}
+lassign [sweeps $vvp $dir $tags $files $amplitudes $records $length] peaks rate
+set peak [dict get $peaks {}]
 
 puts [format "sndr_peak_db = %.3f" [lindex $peak 1]]
 puts [format "peak_amp_fs = %.3f" [lindex $peak 0]]
 puts [format "s_max = %.4f" [lindex $peak 2]]
-puts [format "model_clocks_per_s = %.0f" [expr {$clocks / $seconds}]]
-foreach name {mu settle1 gs2 gd2 gf2 vref offv2} {
+puts [format "model_clocks_per_s = %.0f" $rate]
+foreach name {mu mu2 settle1 settle2 gs2 gd2 gf2 vref offv2} {
     puts [format "param_%s = %.6g" $name [dict get $fields $name]]
+}
+if {!$mismatch} {
+    set ideal_peak [dict get $peaks _ideal2]
+    puts [format "sndr_peak_ideal2_db = %.3f" [lindex $ideal_peak 1]]
+    puts [format "peak_amp_ideal2_fs = %.3f" [lindex $ideal_peak 0]]
+    puts [format "stage2_loss_db = %.3f" [expr {[lindex $ideal_peak 1] - [lindex $peak 1]}]]
 }

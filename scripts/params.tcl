@@ -8,8 +8,9 @@
 namespace eval ::params {
     # the decks and the figures each must print
     variable decks {
-        ota_gain    {mu gain_db}
+        ota_gain    {mu gain_db mu2 gain2_db}
         settle      {err_pct step_fs}
+        settle2     {err_pct step_fs}
         offset      {off0_mv off1_mv off2_mv off3_mv off4_mv off5_mv off6_mv worst_mv}
         units       {unit0_err unit1_err unit2_err unit3_err unit4_err unit5_err unit6_err}
         integ2_coef {k_s k_d k_f vref_v}
@@ -22,6 +23,10 @@ namespace eval ::params {
     # The OTAs' differential output range in the model. It is not simulated: it only bounds an
     # overloaded loop (ota_gain holds 50 dB and more out to +-0.6 V differential).
     variable swing 1.0
+    # integ2's branch ratios as drawn: Cs2a, Cd2 and Cf2 over Ci2 (280, 140 and 35 fF over 100 fF,
+    # cells/integ2.spice), and the stage-2 comparator without offset. With OTA2's gain infinite and its settling
+    # complete these are the ideal stage 2, against which the model bench reads what stage 2 costs.
+    variable ideal2 {gs2 2.8 gd2 1.4 gf2 0.35 mu2 0.0 settle2 0.0 offv2 0.0}
 }
 
 # What a header sets up: "CORNER, mismatch seed N" or "CORNER, no mismatch"
@@ -216,30 +221,32 @@ proc ::params::collect {root listed} {
 }
 
 # The model's fields from the block figures.
-#   mu       the worst OTA gain over the output range (ota_gain), 10^(-gain/20)
+#   mu       OTA1's worst gain over the output range (ota_gain), 10^(-gain/20)
+#   mu2      OTA2's, on its own bias lines (ota_gain)
 #   settle1  the settle bench's error as a fraction of its step
+#   settle2  the same of integ2 (settle2 bench)
 #   offK     the flash trip-point errors, volts at u1
 #   eK       the DAC units' charge errors against their mean
-#   gs2 gd2 gf2  integ2's branch ratios: the measured steps per clock k are G / (1 + mu (1 + G2tot)),
-#            so G = k (1 + mu (1 + G2tot)) with G2tot the sum of the magnitudes
+#   gs2 gd2 gf2  integ2's branch ratios: the steps per clock k that integ2_coef measures on the
+#            clocked circuit are (1 - settle2) G / (1 + mu2 (1 + G2tot)), the settling shortfall
+#            included, and the model applies settle2 to every step of u2, so
+#            G = k (1 + mu2 (1 + G2tot)) / (1 - settle2) with G2tot the sum of the magnitudes
 #   offv2    the stage-2 comparator's trip point, volts at u2
 #   vref     the on-chip reference of integ2's run, whose DAC and the ladder draw it through the pins
 proc ::params::fields {figures g1 swing} {
     set f {}
     set mu [dict get $figures ota_gain mu]
+    set mu2 [dict get $figures ota_gain mu2]
     dict set f vref [dict get $figures integ2_coef vref_v]
     dict set f mu $mu
     dict set f g1 $g1
-    set step [dict get $figures settle step_fs]
-    if {$step == 0} {
-        error "settle bench: zero step"
-    }
-    dict set f settle1 [expr {[dict get $figures settle err_pct] / 100.0 / abs($step)}]
+    dict set f settle1 [shortfall $figures settle]
+    set settle2 [shortfall $figures settle2]
     dict set f swing $swing
     set ks [dict get $figures integ2_coef k_s]
     set kd [dict get $figures integ2_coef k_d]
     set kf [dict get $figures integ2_coef k_f]
-    set scale [expr {1.0 + $mu * (1.0 + abs($ks) + abs($kd) + abs($kf))}]
+    set scale [expr {(1.0 + $mu2 * (1.0 + abs($ks) + abs($kd) + abs($kf))) / (1.0 - $settle2)}]
     dict set f gs2 [expr {$ks * $scale}]
     dict set f gd2 [expr {$kd * $scale}]
     dict set f gf2 [expr {$kf * $scale}]
@@ -250,7 +257,29 @@ proc ::params::fields {figures g1 swing} {
         dict set f e$k [dict get $figures units unit${k}_err]
     }
     dict set f offv2 [expr {[dict get $figures offset2 off_mv] / 1000.0}]
+    dict set f mu2 $mu2
+    dict set f settle2 $settle2
     return $f
+}
+
+# A settle deck's error as a fraction of its step
+proc ::params::shortfall {figures deck} {
+    set step [dict get $figures $deck step_fs]
+    if {$step == 0} {
+        error "$deck bench: zero step"
+    }
+    set fraction [expr {[dict get $figures $deck err_pct] / 100.0 / abs($step)}]
+    if {$fraction < 0 || $fraction >= 1} {
+        error "$deck bench: settling error $fraction of the step, outside 0 to 1"
+    }
+    return $fraction
+}
+
+# The same fields with stage 2 ideal: integ2's drawn ratios, OTA2 of infinite gain and complete
+# settling, and the stage-2 comparator without offset; stage 1 and the reference as measured.
+proc ::params::ideal_stage2 {fields} {
+    variable ideal2
+    return [dict merge $fields $ideal2]
 }
 
 proc ::params::write {file fields {comment {}}} {

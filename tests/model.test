@@ -12,19 +12,20 @@ set cases [file join $here cases]
 set scratch [makeDirectory model_runs]
 
 set ideal [dict create vref 0.8 mu 0 g1 0.5 settle1 0 swing 10 gs2 2.8 gd2 1.4 gf2 0.35 \
-    off0 0 off1 0 off2 0 off3 0 off4 0 off5 0 off6 0 e0 0 e1 0 e2 0 e3 0 e4 0 e5 0 e6 0 offv2 0]
+    mu2 0 settle2 0 off0 0 off1 0 off2 0 off3 0 off4 0 off5 0 off6 0 e0 0 e1 0 e2 0 e3 0 e4 0 e5 0 e6 0 offv2 0]
 
 # Every error term of the model at once, each large enough to move the codes: an OTA gain of
-# 26 dB, 1 % settling error, offsets of a few mV, unit errors of 0.2 to 0.5 %, integ2's ratios off
+# 26 dB on OTA1 and 20 dB on OTA2, 1 % and 2 % settling errors, offsets of a few mV, unit errors of 0.2 to 0.5 %, integ2's ratios off
 # their nominal values, and a reference 1 % low.
-set errors [dict merge $ideal [dict create vref 0.792 mu 0.05 settle1 0.01 gs2 2.75 gd2 1.43 gf2 0.34 \
+set errors [dict merge $ideal [dict create vref 0.792 mu 0.05 settle1 0.01 mu2 0.1 settle2 0.02 gs2 2.75 gd2 1.43 gf2 0.34 \
     off0 0.004 off1 -0.006 off2 0.002 off3 0.0015 off4 -0.003 off5 0.007 off6 -0.002 \
     e0 0.003 e1 -0.002 e2 0.005 e3 -0.004 e4 0.001 e5 -0.005 e6 0.002 offv2 0.003]]
 
 # The loop's equations written apart, on the integrators' states in units of full scale,
 # w1 = u1/(G1 vref) and w2 = u2/(Gf2 vref):
 #   w1[n+1] = beta1 w1[n] + (alpha1/G1) (x[n] - v1[n]), then the settling shortfall settle1
-#   w2[n+1] = beta2 w2[n] + (G1 Gs2/Gf2 w1[n] - Gd2/Gf2 v1[n] - v2[n]) / D2
+#   w2[n+1] = beta2 w2[n] + (G1 Gs2/Gf2 w1[n] - Gd2/Gf2 v1[n] - v2[n]) / D2, then the shortfall settle2
+# with beta1 and alpha1 of OTA1's mu, beta2 and D2 of OTA2's mu2
 # Starting from the state on the first line of a model run, each clock's decisions and states
 # are compared with the next line. Returns the number of lines that disagree.
 proc reference_misses {p run dc amp {cycles 11}} {
@@ -32,10 +33,10 @@ proc reference_misses {p run dc amp {cycles 11}} {
     set pi 3.14159265358979323846
     set g2tot [expr {abs($gs2) + abs($gd2) + abs($gf2)}]
     set d1 [expr {1.0 + $mu * (1.0 + $g1)}]
-    set d2 [expr {1.0 + $mu * (1.0 + $g2tot)}]
+    set d2 [expr {1.0 + $mu2 * (1.0 + $g2tot)}]
     set alpha1 [expr {$g1 / $d1}]
     set beta1 [expr {(1.0 + $mu) / $d1}]
-    set beta2 [expr {(1.0 + $mu) / $d2}]
+    set beta2 [expr {(1.0 + $mu2) / $d2}]
     set times [dict get $run time]
     set w1 [expr {[lindex [dict get $run u1] 0] / ($g1 * $vref)}]
     set w2 [expr {[lindex [dict get $run u2] 0] / ($gf2 * $vref)}]
@@ -53,7 +54,8 @@ proc reference_misses {p run dc amp {cycles 11}} {
         # the input at this falling edge, as model_tb computes it
         set t [lindex $times $n]
         set x [expr {0.8 * ($dc + $amp * sin(2.0 * $pi * $cycles / 1024.0 * $t / 100.0)) / $vref}]
-        set w2 [expr {$beta2 * $w2 + ($g1 * $gs2 / $gf2 * $w1 - $gd2 / $gf2 * $v1 - ($v2 ? 1.0 : -1.0)) / $d2}]
+        set settled2 [expr {$beta2 * $w2 + ($g1 * $gs2 / $gf2 * $w1 - $gd2 / $gf2 * $v1 - ($v2 ? 1.0 : -1.0)) / $d2}]
+        set w2 [expr {$settled2 - $settle2 * ($settled2 - $w2)}]
         set settled [expr {$beta1 * $w1 + $alpha1 / $g1 * ($x - $v1)}]
         set w1 [expr {$settled - $settle1 * ($settled - $w1)}]
         set u1 [expr {$w1 * $g1 * $vref}]
@@ -113,11 +115,21 @@ test model-2.1 {the ideal loop's SQNR at -2 dBFS is the architecture's} -body {
 # the first stage's error is no longer cancelled by the digital (1 - z^-1). The clock-by-clock
 # agreement of test 1.2 shows the model's leak is the equations'; here the leak must cost SQNR.
 test model-2.2 {a large mu lowers the SQNR} -body {
-    set leaky [dict merge $ideal [dict create mu 0.05]]
+    set leaky [dict merge $ideal [dict create mu 0.05 mu2 0.05]]
     set a [measure::sndr_pooled [dict get [model_run ideal_07 $ideal 16384 0 0.7] codes] 1024]
     set b [measure::sndr_pooled [dict get [model_run leaky_07 $leaky 16384 0 0.7] codes] 1024]
     expr {$a - $b > 3.0 ? "lower" : "ideal $a dB, leaky $b dB"}
 } -result {lower}
+
+# OTA2's leak on its own: stage 2's errors reach the output shaped by (1 - z^-1)^2 and divided by
+# g, so OTA2 at the same 26 dB costs less than both OTAs there.
+test model-2.3 {OTA2's leak alone costs less than both OTAs' leak} -body {
+    set both [dict merge $ideal [dict create mu 0.05 mu2 0.05]]
+    set second [dict merge $ideal [dict create mu2 0.05]]
+    set a [measure::sndr_pooled [dict get [model_run both_07 $both 16384 0 0.7] codes] 1024]
+    set b [measure::sndr_pooled [dict get [model_run second_07 $second 16384 0 0.7] codes] 1024]
+    expr {$b > $a + 1.0 ? "less" : "both $a dB, OTA2 alone $b dB"}
+} -result {less}
 
 # Planted: the comparison of test 1.2 must catch the slips of the review of the plan, case R2.
 test model-3.1 {alpha and beta exchanged: the clock-by-clock comparison fails} -body {
@@ -172,7 +184,7 @@ test model-4.2 {a garbled value fails} -body {
 
 test model-4.3 {an unknown field fails} -body {
     run_with_file unknown [file join $cases params_unknown.txt]
-} -returnCodes error -match glob -result "*unknown field mu2*"
+} -returnCodes error -match glob -result "*unknown field mu3*"
 
 test model-4.4 {a field given twice fails} -body {
     run_with_file twice [file join $cases params_twice.txt]
