@@ -103,8 +103,8 @@ puts $fh "# core-minutes a bench: user + system time of every process of its run
 puts $fh [format "%-36s %9s %13s" key processes core_minutes]
 set total 0
 foreach key [lsort [array names cpu]] {
-    puts $fh [format "%-36s %9d %13.1f" $key $count($key) [expr {$cpu($key) / double($hz) / 60.0}]]
+    puts $fh [format "%-36s %9d %13.2f" $key $count($key) [expr {$cpu($key) / double($hz) / 60.0}]]
     incr total $cpu($key)
 }
-puts $fh [format "%-36s %9d %13.1f" total [array size seen] [expr {$total / double($hz) / 60.0}]]
+puts $fh [format "%-36s %9d %13.2f" total [array size seen] [expr {$total / double($hz) / 60.0}]]
 close $fh
