@@ -30,9 +30,11 @@ set amplitudes {0.25 0.5 0.63 0.7 0.79 0.84 0.89 0.94 0.97 1.0}
 set vvp [model::compile $root $dir]
 
 # The sweeps, each at every amplitude: the pooled SNDR at each amplitude into sweepTAG.txt, and
-# the peak as {amplitude sndr s_max}. The sweeps of one amplitude run side by side.
+# for each tag the peak as {amplitude sndr s_max} and the list of SNDR at the amplitudes. The sweeps
+# of one amplitude run side by side.
 proc sweeps {vvp dir tags files amplitudes records length} {
     set peaks {}
+    set curves {}
     set tables {}
     foreach tag $tags {
         dict set peaks $tag {}
@@ -50,6 +52,7 @@ proc sweeps {vvp dir tags files amplitudes records length} {
         set runs [model::run_all $vvp $jobs]
         foreach tag $tags run $runs {
             set sndr [measure::sndr_pooled [dict get $run codes] $length]
+            dict lappend curves $tag $sndr
             puts [dict get $tables $tag] [format "%.3f %.3f %.4f" $amp $sndr [dict get $run s_max]]
             set peak [dict get $peaks $tag]
             if {$peak eq {} || $sndr > [lindex $peak 1]} {
@@ -67,15 +70,20 @@ proc sweeps {vvp dir tags files amplitudes records length} {
     dict for {tag table} $tables {
         close $table
     }
-    return [list $peaks [expr {$clocks / $seconds}]]
+    return [list $peaks $curves [expr {$clocks / $seconds}]]
 }
 
 # What stage 2 costs (the review of the plan for OTA2's cut): the same sweep with stage 2 ideal
 # (integ2's drawn ratios, OTA2 of infinite gain and complete settling, no stage-2 comparator
-# offset), stage 1 and the reference as measured, beside the measured sweep; the loss is the ideal
-# sweep's peak less the measured one. Its row reads the runs without mismatch, at every corner,
-# and only those run it: a sweep costs about a minute of one core, and the 15 mismatch runs would
-# add 15 of them.
+# offset), stage 1 and the reference as measured, beside the measured sweep. The ideal sweep's
+# peak less the measured one is printed (stage2_peak_loss_db), but it scatters: the 64 records
+# of one amplitude read about 57.8 to 63.8 dB each, so a pooled figure carries about 0.2 dB of
+# chance and the difference of two about 0.3 dB; with the design's stage 2 the peak loss read
+# -0.27, +0.36 and -0.22 dB at tt, ss_cold and ff_hot (model bench at commit 0e7b8ff), where a
+# negative loss is chance alone. The row reads the loss averaged over the sweep's ten amplitudes (stage2_loss_db), each pooled,
+# which divides that chance by about three. Its row reads the runs without mismatch, at every
+# corner, and only those run the ideal sweep: a sweep costs about a minute of one core, and the
+# 15 mismatch runs would add 15 of them.
 set tags [list {}]
 set files [list $params]
 set mismatch [params::mismatch [bench::env HEADER]]
@@ -85,7 +93,7 @@ if {!$mismatch} {
     lappend tags _ideal2
     lappend files $ideal
 }
-lassign [sweeps $vvp $dir $tags $files $amplitudes $records $length] peaks rate
+lassign [sweeps $vvp $dir $tags $files $amplitudes $records $length] peaks curves rate
 set peak [dict get $peaks {}]
 
 puts [format "sndr_peak_db = %.3f" [lindex $peak 1]]
@@ -99,5 +107,10 @@ if {!$mismatch} {
     set ideal_peak [dict get $peaks _ideal2]
     puts [format "sndr_peak_ideal2_db = %.3f" [lindex $ideal_peak 1]]
     puts [format "peak_amp_ideal2_fs = %.3f" [lindex $ideal_peak 0]]
-    puts [format "stage2_loss_db = %.3f" [expr {[lindex $ideal_peak 1] - [lindex $peak 1]}]]
+    puts [format "stage2_peak_loss_db = %.3f" [expr {[lindex $ideal_peak 1] - [lindex $peak 1]}]]
+    set sum 0.0
+    foreach ideal_sndr [dict get $curves _ideal2] sndr [dict get $curves {}] {
+        set sum [expr {$sum + $ideal_sndr - $sndr}]
+    }
+    puts [format "stage2_loss_db = %.3f" [expr {$sum / [llength $amplitudes]}]]
 }
