@@ -10,7 +10,7 @@
 .include ../cells/ota.spice
 .include ../cells/cmfb.spice
 
-Xbias PD VBN VBNC VBP VBPC VBCM AVDD AVSS bias
+Xbias PD VBN VBNC VBP VBPC VBCM VBN2 VBNC2 VBP2 VBPC2 VBCM2 AVDD AVSS bias
 Xclk CLK RSTI RDY RDYB RD2 DN2 P1 P1B P1D P1DB P2 P2B P2D P2DB CKC RST RSTB DVDD DVSS clkgen
 Xdac T0 T1 T2 T3 T4 T5 T6 TB0 TB1 TB2 TB3 TB4 TB5 TB6 V2 V2B P2D
 + PH0 PH1 PH2 PH3 PH4 PH5 PH6 PL0 PL1 PL2 PL3 PL4 PL5 PL6
@@ -23,5 +23,5 @@ Xflash U1P U1N REFP REFN PD CKC F0 F1 F2 F3 F4 F5 F6 FB0 FB1 FB2 FB3 FB4 FB5 FB6
 Xint2 U1P U1N REFP REFN VCM U2P U2N P1 P1B P1D P1DB P2 P2B P2D P2DB RST RSTB
 + PH0 PH1 PH2 PH3 PH4 PH5 PH6 PL0 PL1 PL2 PL3 PL4 PL5 PL6
 + NH0 NH1 NH2 NH3 NH4 NH5 NH6 NL0 NL1 NL2 NL3 NL4 NL5 NL6 FPH FPL FNH FNL
-+ VBN VBNC VBP VBPC VBCM AVDD AVSS integ2
++ VBN2 VBNC2 VBP2 VBPC2 VBCM2 AVDD AVSS integ2
 Xcmp2 U2P U2N VCM VCM CKC Q2 Q2B DN2 RD2 AVDD AVSS strongarm

@@ -161,7 +161,7 @@ RTB6 TB6S TB6 1k
 RV2 V2S V2 1k
 RV2B V2BS V2B 1k
 
-Xbias PD VBN VBNC VBP VBPC VBCM AVDD AVSS bias
+Xbias PD VBN VBNC VBP VBPC VBCM VBN2 VBNC2 VBP2 VBPC2 VBCM2 AVDD AVSS bias
 * no flash here: its flags stand decided, so P1 waits on the stage-2 comparator alone
 VRDY RDY 0 {vdd}
 VRDYB RDYB 0 0
@@ -172,7 +172,7 @@ Xdac T0 T1 T2 T3 T4 T5 T6 TB0 TB1 TB2 TB3 TB4 TB5 TB6 V2 V2B P2D
 Xint2 U1P U1N REFP REFN VCM U2P U2N P1 P1B P1D P1DB P2 P2B P2D P2DB RST RSTB
 + PH0 PH1 PH2 PH3 PH4 PH5 PH6 PL0 PL1 PL2 PL3 PL4 PL5 PL6
 + NH0 NH1 NH2 NH3 NH4 NH5 NH6 NL0 NL1 NL2 NL3 NL4 NL5 NL6 FPH FPL FNH FNL
-+ VBN VBNC VBP VBPC VBCM AVDD AVSS integ2
++ VBN2 VBNC2 VBP2 VBPC2 VBCM2 AVDD AVSS integ2
 Xcmp2 U2P U2N VCM VCM CKC Q2 Q2B DN2 RD2 AVDD AVSS strongarm
 
 .control

@@ -6,7 +6,7 @@ VAVDD AVDD 0 {vdd}
 VDVDD DVDD 0 {dvdd}
 VPD PDS 0 0
 RPD PDS PD 50
-XBIAS PD VBN VBNC VBP VBPC VBCM AVDD 0 bias
+XBIAS PD VBN VBNC VBP VBPC VBCM VBN2 VBNC2 VBP2 VBPC2 VBCM2 AVDD 0 bias
 VREFP REFPS 0 1.3
 RREFP REFPS REFP 50
 VREFN REFNS 0 0.5
@@ -41,19 +41,19 @@ XARRAY VCM VCM REFP REFN VCM OUTP OUTN SUMP SUMN P1 P1B P1D P1DB P2 P2B P2D P2DB
 LCIP OUTP SUMN 1G
 LCIN OUTN SUMP 1G
 
-* amplifier, both loops broken at its pins by series voltage and shunt current injection
-XOTA INP INN OUTP OUTN VCMFBO VBN VBNC VBP VBPC AVDD 0 ota
+* OTA2 on its own bias lines, both loops broken at its pins by series voltage and shunt current injection
+XOTA INP INN OUTP OUTN VCMFBO VBN2 VBNC2 VBP2 VBPC2 AVDD 0 ota
 VZP INP SUMP dc 0 ac 0
 VZN INN SUMN dc 0 ac 0
 IZP 0 INP dc 0 ac 0
 IZN 0 INN dc 0 ac 0
-XCMFB OUTP OUTN VCM VBCM P1 P1B P2 P2B RST RSTB VCMFBC AVDD 0 cmfb
+XCMFB OUTP OUTN VCM VBCM2 P1 P1B P2 P2B RST RSTB VCMFBC AVDD 0 cmfb
 VZC VCMFBO VCMFBC dc 0 ac 0
 IZC 0 VCMFBO dc 0 ac 0
 
 * The CMFB capacitors hold their charge in P2, which DC analysis cannot see.
 * This path, open at the analysis frequencies, stands for that charge: VCMFB - VBCM = Vocm - VCM.
-BCMDC CMDC 0 V = v(VBCM) + 0.5*(v(OUTP) + v(OUTN)) - v(VCM)
+BCMDC CMDC 0 V = v(VBCM2) + 0.5*(v(OUTP) + v(OUTN)) - v(VCM)
 LCMDC CMDC VCMFBC 1G
 
 * next stage: one comparator in precharge

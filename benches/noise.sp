@@ -34,7 +34,7 @@ VAVDD AVDD 0 {vdd}
 VDVDD DVDD 0 {dvdd}
 VPD PDS 0 0
 RPD PDS PD 50
-XBIAS PD VBN VBNC VBP VBPC VBCM AVDD 0 bias
+XBIAS PD VBN VBNC VBP VBPC VBCM VBN2 VBNC2 VBP2 VBPC2 VBCM2 AVDD 0 bias
 VREFP REFPS 0 dc 1.3 ac 1
 RREFP REFPS REFP 50
 VREFN REFNS 0 0.5

@@ -4,7 +4,7 @@ ota_gain: DC gain of the ota at the output extremes
 VAVDD AVDD 0 {vdd}
 VPD PDS 0 0
 RPD PDS PD 50
-XBIAS PD VBN VBNC VBP VBPC VBCM AVDD 0 bias
+XBIAS PD VBN VBNC VBP VBPC VBCM VBN2 VBNC2 VBP2 VBPC2 VBCM2 AVDD 0 bias
 VVCM VCMS 0 0.9
 RVCM VCMS VCM 50
 

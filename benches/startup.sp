@@ -10,7 +10,7 @@ RPD PDS PD 50
 
 * bias, its supply current measured on its own pin
 VIB AVDD AVDDB 0
-XBIAS PD VBN VBNC VBP VBPC VBCM AVDDB 0 bias
+XBIAS PD VBN VBNC VBP VBPC VBCM VBN2 VBNC2 VBP2 VBPC2 VBCM2 AVDDB 0 bias
 
 * common mode from the ladder midpoint, decoupled
 VVCM VCMS 0 0.9
@@ -28,13 +28,14 @@ VP2B P2B 0 PULSE({dvdd} 0 52.5n 1n 1n 44n 100n)
 VRST RST 0 PWL(0 {dvdd} 2.53u {dvdd} 2.531u 0 4.53u 0 4.531u {dvdd} 7.53u {dvdd} 7.531u 0)
 VRSTB RSTB 0 PWL(0 0 2.53u 0 2.531u {dvdd} 4.53u {dvdd} 4.531u 0 7.53u 0 7.531u {dvdd})
 
-* two amplifiers on the bias lines, each a unity-gain buffer with its CMFB and a load
+* the two amplifiers, OTA1 and OTA2 each on its own bias lines, each a unity-gain buffer with its
+* CMFB and a load
 XOTA1 OUTN1 OUTP1 OUTP1 OUTN1 VCMFB1 VBN VBNC VBP VBPC AVDD 0 ota
 XCMFB1 OUTP1 OUTN1 VCM VBCM P1 P1B P2 P2B RST RSTB VCMFB1 AVDD 0 cmfb
 XCLP1 OUTP1 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XCLN1 OUTN1 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10
-XOTA2 OUTN2 OUTP2 OUTP2 OUTN2 VCMFB2 VBN VBNC VBP VBPC AVDD 0 ota
-XCMFB2 OUTP2 OUTN2 VCM VBCM P1 P1B P2 P2B RST RSTB VCMFB2 AVDD 0 cmfb
+XOTA2 OUTN2 OUTP2 OUTP2 OUTN2 VCMFB2 VBN2 VBNC2 VBP2 VBPC2 AVDD 0 ota
+XCMFB2 OUTP2 OUTN2 VCM VBCM2 P1 P1B P2 P2B RST RSTB VCMFB2 AVDD 0 cmfb
 XCLP2 OUTP2 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XCLN2 OUTN2 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 

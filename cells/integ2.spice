@@ -194,7 +194,7 @@ Cwno OUTN AVSS 10f ; wire estimate, output to the comparator
 .subckt integ2 INP INN REFP REFN VCM OUTP OUTN P1 P1B P1D P1DB P2 P2B P2D P2DB RST RSTB
 + PH0 PH1 PH2 PH3 PH4 PH5 PH6 PL0 PL1 PL2 PL3 PL4 PL5 PL6
 + NH0 NH1 NH2 NH3 NH4 NH5 NH6 NL0 NL1 NL2 NL3 NL4 NL5 NL6
-+ FPH FPL FNH FNL VBN VBNC VBP VBPC VBCM AVDD AVSS
++ FPH FPL FNH FNL VBN2 VBNC2 VBP2 VBPC2 VBCM2 AVDD AVSS
 
 * the arrays on their own, so that the loop bench simulates the very same units
 Xarray INP INN REFP REFN VCM OUTP OUTN sum_p sum_n P1 P1B P1D P1DB P2 P2B P2D P2DB RST RSTB
@@ -202,7 +202,9 @@ Xarray INP INN REFP REFN VCM OUTP OUTN sum_p sum_n P1 P1B P1D P1DB P2 P2B P2D P2
 + NH0 NH1 NH2 NH3 NH4 NH5 NH6 NL0 NL1 NL2 NL3 NL4 NL5 NL6
 + FPH FPL FNH FNL AVDD AVSS integ2_array
 
-* amplifier and common-mode loop
-Xota sum_p sum_n OUTP OUTN vcmfb VBN VBNC VBP VBPC AVDD AVSS ota
-Xcmfb OUTP OUTN VCM VBCM P1 P1B P2 P2B RST RSTB vcmfb AVDD AVSS cmfb
+* amplifier and common-mode loop on OTA2's own bias lines: the ota cell of integ1 at a third of
+* its current (bias cell). Its sizes need not differ: at the lower current density the same devices
+* run nearer weak inversion, with more gm per current and more gain, and one drawn OTA serves both.
+Xota sum_p sum_n OUTP OUTN vcmfb VBN2 VBNC2 VBP2 VBPC2 AVDD AVSS ota
+Xcmfb OUTP OUTN VCM VBCM2 P1 P1B P2 P2B RST RSTB vcmfb AVDD AVSS cmfb
 .ends integ2

@@ -158,21 +158,21 @@ T {FNH} 75 105.0 0 1 0.15 0.15 {}
 B 5 97.5 127.5 102.5 132.5 {name=FNL dir=inout}
 L 7 80 130.0 100 130.0 {}
 T {FNL} 75 125.0 0 1 0.15 0.15 {}
-B 5 97.5 147.5 102.5 152.5 {name=VBN dir=inout}
+B 5 97.5 147.5 102.5 152.5 {name=VBN2 dir=inout}
 L 7 80 150.0 100 150.0 {}
-T {VBN} 75 145.0 0 1 0.15 0.15 {}
-B 5 97.5 167.5 102.5 172.5 {name=VBNC dir=inout}
+T {VBN2} 75 145.0 0 1 0.15 0.15 {}
+B 5 97.5 167.5 102.5 172.5 {name=VBNC2 dir=inout}
 L 7 80 170.0 100 170.0 {}
-T {VBNC} 75 165.0 0 1 0.15 0.15 {}
-B 5 97.5 187.5 102.5 192.5 {name=VBP dir=inout}
+T {VBNC2} 75 165.0 0 1 0.15 0.15 {}
+B 5 97.5 187.5 102.5 192.5 {name=VBP2 dir=inout}
 L 7 80 190.0 100 190.0 {}
-T {VBP} 75 185.0 0 1 0.15 0.15 {}
-B 5 97.5 207.5 102.5 212.5 {name=VBPC dir=inout}
+T {VBP2} 75 185.0 0 1 0.15 0.15 {}
+B 5 97.5 207.5 102.5 212.5 {name=VBPC2 dir=inout}
 L 7 80 210.0 100 210.0 {}
-T {VBPC} 75 205.0 0 1 0.15 0.15 {}
-B 5 97.5 227.5 102.5 232.5 {name=VBCM dir=inout}
+T {VBPC2} 75 205.0 0 1 0.15 0.15 {}
+B 5 97.5 227.5 102.5 232.5 {name=VBCM2 dir=inout}
 L 7 80 230.0 100 230.0 {}
-T {VBCM} 75 225.0 0 1 0.15 0.15 {}
+T {VBCM2} 75 225.0 0 1 0.15 0.15 {}
 B 5 97.5 247.5 102.5 252.5 {name=AVDD dir=inout}
 L 7 80 250.0 100 250.0 {}
 T {AVDD} 75 245.0 0 1 0.15 0.15 {}

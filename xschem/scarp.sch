@@ -20,6 +20,11 @@ C {lab_pin.sym} 100 870 0 1 {name=l5 lab=VBPC}
 C {lab_pin.sym} 100 890 0 1 {name=l6 lab=VBCM}
 C {lab_pin.sym} 100 910 0 1 {name=l7 lab=AVDD}
 C {lab_pin.sym} 100 930 0 1 {name=l8 lab=AVSS}
+C {lab_pin.sym} -100 950 0 0 {name=l236 lab=VBN2}
+C {lab_pin.sym} -100 970 0 0 {name=l237 lab=VBNC2}
+C {lab_pin.sym} -100 990 0 0 {name=l238 lab=VBP2}
+C {lab_pin.sym} 100 950 0 1 {name=l239 lab=VBPC2}
+C {lab_pin.sym} 100 970 0 1 {name=l240 lab=VBCM2}
 C {integ1.sym} 600 0 0 0 {name=xint1}
 C {lab_pin.sym} 500 -250 0 0 {name=l9 lab=VINP}
 C {lab_pin.sym} 500 -230 0 0 {name=l10 lab=VINN}
@@ -149,11 +154,11 @@ C {lab_pin.sym} 1900 70 0 1 {name=l129 lab=FPH}
 C {lab_pin.sym} 1900 90 0 1 {name=l130 lab=FPL}
 C {lab_pin.sym} 1900 110 0 1 {name=l131 lab=FNH}
 C {lab_pin.sym} 1900 130 0 1 {name=l132 lab=FNL}
-C {lab_pin.sym} 1900 150 0 1 {name=l133 lab=VBN}
-C {lab_pin.sym} 1900 170 0 1 {name=l134 lab=VBNC}
-C {lab_pin.sym} 1900 190 0 1 {name=l135 lab=VBP}
-C {lab_pin.sym} 1900 210 0 1 {name=l136 lab=VBPC}
-C {lab_pin.sym} 1900 230 0 1 {name=l137 lab=VBCM}
+C {lab_pin.sym} 1900 150 0 1 {name=l133 lab=VBN2}
+C {lab_pin.sym} 1900 170 0 1 {name=l134 lab=VBNC2}
+C {lab_pin.sym} 1900 190 0 1 {name=l135 lab=VBP2}
+C {lab_pin.sym} 1900 210 0 1 {name=l136 lab=VBPC2}
+C {lab_pin.sym} 1900 230 0 1 {name=l137 lab=VBCM2}
 C {lab_pin.sym} 1900 250 0 1 {name=l138 lab=AVDD}
 C {lab_pin.sym} 1900 270 0 1 {name=l139 lab=AVSS}
 C {strongarm.sym} 2400 0 0 0 {name=xcmp2}
