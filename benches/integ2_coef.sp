@@ -22,12 +22,12 @@ integ2_coef: second integrator, branch coefficients and leak over clocks of know
 * 0.26 mV of step a unit) do not count as residue: k_d and c are then the straight line through the
 * four code levels, and dac2_inl_mv the largest level off that line. The figures are printed only
 * if the fit reproduces every measured step within 2 mV (resid_mv). At ss_cold, without mismatch,
-* the fit leaves 0.3 mV of residue and sets a code level 0.9 mV off the line: Cs2a's sampling gate
-* (1.0/0.15 and 1.5/0.35 lvt) is weak at mid-rail there, and U1 recovered from the sampling kick
-* with about 7.6 ns (1.4 kohm and about 26 kohm into 280 fF), so the sampled u1 falls short by an
-* amount that depends on u1. The coefficients are then those of the best straight line and depend
-* on the settings: an earlier set, with u1 less tied to k, read k_s 0.4 % lower there. That
-* residue also hides the leak term at ss_cold.
+* the fit left 0.3 mV of residue and set a code level 0.9 mV off the line while Cs2a's sampling gate
+* was 1.0/0.15 and 1.5/0.35 lvt (commit 3728865): weak at mid-rail there, it let U1 recover from the
+* sampling kick with about 7.6 ns (1.4 kohm and about 26 kohm into 280 fF), so the sampled u1 fell
+* short by an amount that depended on u1, and the residue hid the leak term at ss_cold. With the
+* gate at 3/0.15 and 4.5/0.35 the fit leaves 0.042 mV and sets the code levels within 0.095 mV of
+* the line there, and prints the leak (commit 11453cf, OTA2 at a third of OTA1's current).
 * The steps are read as they come: if c carries u2 past 0.45 V (OTA2's linear range at ss_cold
 * is about 0.3 V a side), the run is repeated once with u1 shifted by -c/k_s from the first fit.
 *
@@ -39,8 +39,8 @@ integ2_coef: second integrator, branch coefficients and leak over clocks of know
 * u1 comes through 1.4 kohm a side, OTA1's output resistance in its hold phase, where Cs2a samples
 * it: 1/(beta*gm) with gm = 0.95 mS (input device at the operating point of the loop1 network, tt)
 * and beta = Ci1/(Ci1 + input gate) = 700/(700 + 230) fF, the gate estimated as 2/3 Cox W L.
-* Through it and the sampling gate U1 recovered from the sampling kick with about 1.4 ns at tt and
-* 7.6 ns at ss_cold (above), within the 45 ns of P1. u1 is read 1 ns before P1 falls. The codes
+* Through it and the earlier sampling gate U1 recovered from the sampling kick with about 1.4 ns at
+* tt and 7.6 ns at ss_cold (above), within the 45 ns of P1. u1 is read 1 ns before P1 falls. The codes
 * come through 1 kohm, about the comparators' output buffers, at AVDD level.
 
 .options reltol=1e-4

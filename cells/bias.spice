@@ -40,7 +40,14 @@ XCBCM VBCM AVSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 * them at a third of OTA1's current. Stage 2's errors reach the output shaped by (1 - z^-1)^2 and
 * divided by g = 4, and a gain or settling shortfall common to integ2's three branches is a gain of
 * the second integrator, which the 1-bit loop absorbs. What bounds the cut is integ2's settling at
-* ss_cold, which sets its coefficients as its own deck reads them (k_f within 5 % of 0.35).
+* ss_cold, which sets its coefficients as its own deck reads them (k_f within 5 % of 0.35). At a
+* third, integ2's largest step fell 1.01 % FS short 40 ns into P2 at ss_cold (settle2) and k_f read
+* 0.3417 there (integ2_coef), against 1.39 % FS with OTA2 at OTA1's current on the earlier Cs2a
+* switches (commit 3728865); with these lines at a quarter 1.69 % FS and 0.3400, at an eighth
+* 4.93 % FS and 0.3303, under the 0.3325 of stage2_feedback (`signoff sim signoff/scarp.toml
+* settle2` and `integ2_coef --corner ss_cold`, commit 11453cf and copies of it with XM6, XNC3, XCM4,
+* XRP2 and XRN2 scaled). OTA2 draws 91 uA against OTA1's 257 uA at tt (operating point of the
+* ota_gain deck, commit 11453cf); these lines add 25 uA to the bias (startup bench, ibias_ua).
 * The resistors are three times OTA1's, so that the sinks' and top sources' Vds are those of OTA1.
 XM5C VBN2 VBNC2 N5 AVSS sky130_fd_pr__nfet_01v8 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; OTA NMOS cascode unit
 XM5 N5 VBN2 AVSS AVSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; OTA tail unit at a third of the current

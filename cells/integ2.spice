@@ -22,10 +22,11 @@ XAp10 tpp ap sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
 XAp11 tpp ap sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
 XAp12 tpp ap sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
 XAp13 tpp ap sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
-* Cs2a's switches, sampling u1 in P1 (XSp) and to VCM in P2 (XZp): 5.4 kohm at mid-rail at ss_cold,
-* 1.5 ns into 280 fF against the budget of 2 ns (0.86 kohm at tt). At 1.0/0.15 and 1.5/0.35 they
-* read 16.8 kohm (4.7 ns) there, and Cs2a's bottom plates reached VCM in P2 with about 9 ns, so
-* integ2's output 40 ns into P2 read 1.4 % FS short at ss_cold (settle2 bench); widths 3x.
+* Cs2a's switches, sampling u1 in P1 (XSp) and to VCM in P2 (XZp): 5.4 kohm at mid-rail at ss_cold
+* (operating point of the gate alone, 1 mV across it at 0.9 V), 1.5 ns into 280 fF against the
+* budget of 2 ns; 0.86 kohm at tt. At 1.0/0.15 and 1.5/0.35 they read 16.8 kohm (4.7 ns), Cs2a's
+* bottom plates reached VCM in P2 with about 9 ns, and integ2's largest step read 1.39 % FS short
+* 40 ns into P2 at ss_cold (settle2 bench on the circuit of commit 3728865, OTA2 at OTA1's current).
 XSpn ap P1D INP AVSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; samples u1, 280 fF
 XSpp ap P1DB INP AVDD sky130_fd_pr__pfet_01v8_lvt w=4.5 l=0.35 ad=1.305 as=1.305 pd=9.58 ps=9.58
 XZpn ap P2D VCM AVSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
