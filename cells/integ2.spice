@@ -22,10 +22,15 @@ XAp10 tpp ap sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
 XAp11 tpp ap sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
 XAp12 tpp ap sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
 XAp13 tpp ap sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
-XSpn ap P1D INP AVSS sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; samples u1, 280 fF
-XSpp ap P1DB INP AVDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XZpn ap P2D VCM AVSS sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XZpp ap P2DB VCM AVDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* Cs2a's switches, sampling u1 in P1 (XSp) and to VCM in P2 (XZp): 5.4 kohm at mid-rail at ss_cold
+* (operating point of the gate alone, 1 mV across it at 0.9 V), 1.5 ns into 280 fF against the
+* budget of 2 ns; 0.86 kohm at tt. At 1.0/0.15 and 1.5/0.35 they read 16.8 kohm (4.7 ns), Cs2a's
+* bottom plates reached VCM in P2 with about 9 ns, and integ2's largest step read 1.39 % FS short
+* 40 ns into P2 at ss_cold (settle2 bench on the circuit of commit 3728865, OTA2 at OTA1's current).
+XSpn ap P1D INP AVSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; samples u1, 280 fF
+XSpp ap P1DB INP AVDD sky130_fd_pr__pfet_01v8_lvt w=4.5 l=0.35 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XZpn ap P2D VCM AVSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XZpp ap P2DB VCM AVDD sky130_fd_pr__pfet_01v8_lvt w=4.5 l=0.35 ad=1.305 as=1.305 pd=9.58 ps=9.58
 Cwpa ap AVSS 8f ; wire estimate, bottom plates
 
 * Cd2, first-stage DAC, positive side
@@ -102,10 +107,10 @@ XAn10 tpn an sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
 XAn11 tpn an sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
 XAn12 tpn an sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
 XAn13 tpn an sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
-XSnn an P1D INN AVSS sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; samples u1, 280 fF
-XSnp an P1DB INN AVDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XZnn an P2D VCM AVSS sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XZnp an P2DB VCM AVDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XSnn an P1D INN AVSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; samples u1, 280 fF
+XSnp an P1DB INN AVDD sky130_fd_pr__pfet_01v8_lvt w=4.5 l=0.35 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XZnn an P2D VCM AVSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XZnp an P2DB VCM AVDD sky130_fd_pr__pfet_01v8_lvt w=4.5 l=0.35 ad=1.305 as=1.305 pd=9.58 ps=9.58
 Cwna an AVSS 8f ; wire estimate, bottom plates
 
 * Cd2, first-stage DAC, negative side
@@ -194,7 +199,7 @@ Cwno OUTN AVSS 10f ; wire estimate, output to the comparator
 .subckt integ2 INP INN REFP REFN VCM OUTP OUTN P1 P1B P1D P1DB P2 P2B P2D P2DB RST RSTB
 + PH0 PH1 PH2 PH3 PH4 PH5 PH6 PL0 PL1 PL2 PL3 PL4 PL5 PL6
 + NH0 NH1 NH2 NH3 NH4 NH5 NH6 NL0 NL1 NL2 NL3 NL4 NL5 NL6
-+ FPH FPL FNH FNL VBN VBNC VBP VBPC VBCM AVDD AVSS
++ FPH FPL FNH FNL VBN2 VBNC2 VBP2 VBPC2 VBCM2 AVDD AVSS
 
 * the arrays on their own, so that the loop bench simulates the very same units
 Xarray INP INN REFP REFN VCM OUTP OUTN sum_p sum_n P1 P1B P1D P1DB P2 P2B P2D P2DB RST RSTB
@@ -202,7 +207,9 @@ Xarray INP INN REFP REFN VCM OUTP OUTN sum_p sum_n P1 P1B P1D P1DB P2 P2B P2D P2
 + NH0 NH1 NH2 NH3 NH4 NH5 NH6 NL0 NL1 NL2 NL3 NL4 NL5 NL6
 + FPH FPL FNH FNL AVDD AVSS integ2_array
 
-* amplifier and common-mode loop
-Xota sum_p sum_n OUTP OUTN vcmfb VBN VBNC VBP VBPC AVDD AVSS ota
-Xcmfb OUTP OUTN VCM VBCM P1 P1B P2 P2B RST RSTB vcmfb AVDD AVSS cmfb
+* amplifier and common-mode loop on OTA2's own bias lines: the ota cell of integ1 at a third of
+* its current (bias cell). Its sizes need not differ: at the lower current density the same devices
+* run nearer weak inversion, with more gm per current and more gain, and one drawn OTA serves both.
+Xota sum_p sum_n OUTP OUTN vcmfb VBN2 VBNC2 VBP2 VBPC2 AVDD AVSS ota
+Xcmfb OUTP OUTN VCM VBCM2 P1 P1B P2 P2B RST RSTB vcmfb AVDD AVSS cmfb
 .ends integ2
