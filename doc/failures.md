@@ -395,14 +395,53 @@ Found while writing the decks of the model's parameters (units, integ2_coef, off
 - nutmeg traps met on the way: `<` inside `let` is not a comparison (`lt` is); `vector(2)` is
   [0, 1]; vectors made after an analysis vanish with its plot.
 
-## integ2's sampling switches at ss_cold (open)
+## integ2's sampling switches at ss_cold
 The integ2_coef deck showed u1 recovering from the kick of Cs2a's sampling switches (XSpn 1.0/0.15,
-XSpp 1.5/0.35, lvt) with a time constant of about 7.6 ns at ss_cold (about 26 kohm into 280 fF),
-against 1.4 ns at tt and the plan's 2 ns budget for a switch's Ron C. The sampled u1 falls short by
-an amount that depends on u1: the coefficient k_s reads about 1 % low at ss_cold and its residue
-0.3 to 0.6 mV. Stage 2's errors are shaped and divided by g, so this costs little (the transistor
-sine read 61.87 dB at ss_cold, `make sine` at commit 999fdea), but the switches are not within the
-budget; wider switches, with their kick on u1 checked in the settle bench, are the fix. Not done yet.
+XSpp 1.5/0.35, lvt) with a time constant of about 7.6 ns at ss_cold, against 1.4 ns at tt and the
+plan's 2 ns budget for a switch's Ron C: the gate alone read 16.8 kohm at mid-rail there, 4.7 ns
+into 280 fF, and the switches that return Cs2a's bottom plates to VCM in P2 (XZ, the same size)
+left them about 9 ns from VCM. integ2's largest step fell 1.39 % FS short 40 ns into P2 (settle2
+bench), the integ2_coef fit left 0.30 mV of residue, a code level 0.89 mV off its line, and k_s
+read 2.7698 against 2.7911 at tt. Both pairs are now 3/0.15 and 4.5/0.35 (5.4 kohm, 1.5 ns into
+280 fF): at ss_cold the residue reads 0.042 mV, the level 0.095 mV, k_s 2.7719 and settle2 1.01 %
+FS with OTA2 at its own, lower current. The kick of the wider gates moves the settle bench's u1
+error by at most 0.0007 % FS (0.0266 / 0.0186 / 0.0324 % FS at tt / ss_cold / ff_hot). All from
+`signoff sim signoff/scarp.toml integ2_coef settle2 settle --corner C` at commits 3728865
+(before), bece32b (OTA2 cut, old switches) and 11453cf (after). Cf2's own P1 switches (0.42/0.15
+and 0.42/0.35) are 67 kohm into 37 fF, 2.5 ns at ss_cold, still over the budget; they are the
+stage-2 sign fault's context lines and are left for the drawing of integ2.
+
+## OTA2's cut bounded by integ2's settling at ss_cold
+OTA2 on its own bias lines keeps its gain and phase margins at far less current (at an eighth,
+gain rose and the loop margins held), but integ2's largest step falls short with it: at a quarter
+of OTA1's current settle2 read 1.69 % FS and k_f 0.3400 at ss_cold, at an eighth 4.93 % FS and
+0.3303, under stage2_feedback's 0.3325. OTA2 runs at a third (91 against 257 uA at tt), where
+settle2 reads 1.01 % FS and k_f 0.3417 at ss_cold, better than OTA2 at OTA1's current on the
+earlier switches (1.39 % FS); with the earlier switches the third read 0.40 mV of residue and k_f
+0.3384 there (integ2_coef and settle2 at ss_cold on copies of commit 11453cf with the bias mirrors
+of OTA2 scaled).
+
+## The deep-cut patch's first draft
+Mirrors of VBPK an eighth as wide (W = 0.83 um) cut OTA2 only 4.2 times (21.5 against 91 uA), and
+even W = 0.42 gave 15 uA: narrow PMOS mirrors do not scale with W. The planted cut makes the
+mirrors six times as long (L = 12), which gives 6.85 times (13.3 uA), and says so.
+
+## The stage-2 loss and a deeper cut of OTA2
+The model bench's loss of stage 2, the pooled peak SNDR with stage 2 ideal less that with its
+measured parameters, read -0.27, +0.36 and -0.22 dB at tt, ss_cold and ff_hot for the design
+(model bench without mismatch at commit 0e7b8ff): the 64 records of one amplitude read about 57.8
+to 63.8 dB each, so two pooled peaks differ by about 0.3 dB by chance, and with a near-design
+OTA2 (gain 68 dB, 1 % settling) the peak loss read 0.67 dB in a scratch run on the parameters of
+the CI run of ae7f986, against a 0.5 dB row. The row now reads the loss averaged over the sweep's
+ten amplitudes, each pooled (0.05 dB for that case, 0.41 dB with OTA2's gain at 40 dB), and the
+peak loss is printed beside it. OTA2's current cut about seven times below the design
+(tests/faults/ota2_deep_cut.patch) did not move the peak loss beyond its chance (-0.09, -0.24,
++0.67 dB): params.tcl takes integ2's coefficients with their settling shortfall divided out, since
+the model applies settle2 to every step, and a shortfall common to integ2's three branches is a
+gain of the second integrator, which its 1-bit quantiser absorbs; OTA2's gain rose to 71 dB with
+the cut. What the cut does move is integ2's feedback coefficient (k_f 0.2964 / 0.2559 / 0.3220
+against at least 0.3325) and its settling (17.4 / 25.5 / 12.5 % FS), so the planted fault is held to
+stage2_feedback. The model has no slewing term: a cut that slews would read in its settle2 alone.
 
 ## The logic bench's first build
 A task of the self-checking logic bench was named `release`, a SystemVerilog keyword, and iverilog
