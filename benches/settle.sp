@@ -5,6 +5,7 @@ settle: first integrator, largest step of normal conversion
 
 * The error is a few hundred microvolts of a 0.46 V step, so the tolerances are tight.
 .options reltol=1e-4
+.options klu
 
 * supplies and references
 VAVDD AVDD 0 {vdd}
@@ -40,19 +41,29 @@ VTB6 TB6 0 {dvdd}
 VV2 V2 0 {dvdd}
 VV2B V2B 0 0
 
-* A 1 us clock: RSTI falls at 0.1 us, the comparators are enabled at 0.5 us, the integrators are
-* released at 1.5 us and the integration phase that follows lasts about 0.5 us, so the output at
-* 40 ns into it is compared with its settled value at the end.
-VCLK clk_source 0 pulse(0 {dvdd} 0 1n 1n 499n 1u)
+* PD low from the start: the operating point has the bias running and VCM settled, for which the
+* deck of commit 3728865 released PD at 50 ns and waited 1.5 us on a 1 us clock (VCM comes 180 ns
+* after a release, from the ladder midpoint's 20 kohm and the 40 kohm filter into 3 pF). RSTI falls
+* at 20 ns while CLK is high, the comparators are enabled at the falling edge of 50 ns, and the
+* integrators are released at that of 600 ns. The sampling phase before the release keeps its
+* 0.5 us: in reset, OTA1's output common mode comes back from the switch to P1 in about 100 ns
+* (U1P read through that phase, this deck at tt), and with a 50 ns sampling phase the step at tt
+* read 0.4 % larger (step_fs 0.56019 against 0.55784). The integration phase that follows lasts
+* about 0.5 us, so the output at 40 ns into it is compared with its settled value at the end.
+* signoff sim signoff/scarp.toml settle --corner tt --samples 0: 0.030375 % FS, step_fs 0.55777,
+* 84 s of CPU with this deck; 0.030225 % FS, step_fs 0.55784, 175 s at commit 3728865, whose
+* run.sp with .options klu added read the same in 144 s.
+VCLK clk_source 0 pwl(0 {dvdd} 50n {dvdd} 51n 0 100n 0 101n {dvdd} 600n {dvdd} 601n 0
++ 1100n 0 1101n {dvdd})
 RCLK clk_source CLK 50
-VPD pd_source 0 pwl(0 {dvdd} 50n {dvdd} 51n 0)
+VPD pd_source 0 0
 RPD pd_source PD 50
-VRST rsti_source 0 pwl(0 {dvdd} 100n {dvdd} 101n 0)
+VRST rsti_source 0 pwl(0 {dvdd} 20n {dvdd} 21n 0)
 RRST rsti_source RSTI 50
 
 .control
 save v(U1P) v(U1N) v(P2) v(RST) v(DVDD)
-tran 0.1n 2.05u 0 0.2n
+tran 0.1n 1.15u 0 0.2n
 let u1 = v(U1P) - v(U1N)
 let half = 0.5*v(DVDD)[0]
 meas tran t_rst when v(RST)=$&half fall=1
