@@ -10,6 +10,14 @@ psrr: first integrator held in its integration phase, supply against reference p
 * took the reference tone (12.18 dB). With Gear, or reltol 1e-4 at twice the time, the same draw
 * reads 71.9 dB (74.1 dB).
 .options method=gear
+* KLU instead of Sparse 1.3: at ss_cold this deck read 61.690 dB in 84 s of CPU, against 61.817 dB
+* in 110 s with Sparse (signoff sim signoff/scarp.toml psrr --corner ss_cold --samples 0, commit
+* 3728865 and this deck). The pre-roll stays: with PD low from the start and RSTI at 20 ns, or with
+* CLK held high until RSTI falls (clkgen holds its clock while RSTI is high), the same ss_cold run
+* read 67.2 dB. At tt (commit 3728865) the supply tone at the output is 2.8 uV, 65.0 dB below the
+* reference tone's 4.9 mV, beside a drift of 18.6 uV over the period (ua to ub) that is removed as
+* a straight line, so small changes before the tones move the figure by several dB.
+.options klu
 
 * supplies; the analog supply carries the first test tone, two whole periods from tsup
 VAVDD avdd_dc 0 {vdd}
