@@ -10,6 +10,7 @@ window: the decision window, clkgen gating P1 on the comparators' flags
 
 * sub-mV decisions need tighter tolerances than the default 1e-3
 .options reltol=1e-4
+.options klu
 
 * differential u1 (s) and u2 (e) at decision m = 1..16, set by the control section
 .param s1=-0.4 s2=0 s3=0 s4=0 s5=0 s6=0 s7=0 s8=0 s9=0.4 s10=0 s11=0 s12=0 s13=0 s14=0 s15=0 s16=0
@@ -199,7 +200,13 @@ while iter < 6
   let mid = (lob + hib) / 2
   alterparam e4 = $&mid
   reset
-  tran 0.2n 1870n 0 0.5n
+  * the bisection reads only which way each comparator decided, 45 ns after CLK rises, so its
+  * steps are left to the truncation error at reltol 1e-4; the timed run below keeps 0.5 ns.
+  * signoff sim signoff/scarp.toml window --corner tt --samples 0 --at vdd=1.62 --at dvdd=1.98:
+  * every trip point as with 0.5 ns, margin 2.277 ns, 457 s of CPU with this deck; 2.276 ns,
+  * 599 s at commit 3728865. At ss_cold one trip point of the 16 moved by one step (0.25 mV) and
+  * the figures by 0.001 ns or less.
+  tran 0.2n 1870n 0 5n
   foreach k 0 1 2 3 4 5 6
     meas tran q find v(T$k) at=365n
     if q > vh
