@@ -73,28 +73,104 @@ let n = 0
 let tread = 0
 let iter = 0
 
-* bisection over half an LSB either side, all seven at once: decision k+1 tests comparator k
+* search over half an LSB either side, all seven at once: decision k+1 tests comparator k
+* The levels are those of a bisection of the window into 512 steps (9 halvings), and the result is
+* the same step, the one whose lower end decides low and whose upper end decides high. The search
+* tests the threshold first, then 32, 64 and 128 steps (7.1, 14.3 and 28.6 mV) out on the side the
+* first decision gave, and halves the bracket that remains. A trip point within 7.1 mV of its
+* threshold takes 7 transients instead of 9; one beyond 28.6 mV takes 11.
+* signoff sim signoff/scarp.toml offset --corner tt --samples 0: off0..off6 as with the bisection,
+* decision 1.6162 ns, 34 s of CPU in all with this deck; the same figures in 49 s at 3728865.
+* KLU saved little here and moved one trip point by one step at ff_hot and one at ss_cold, so it
+* is not set.
+let gstep = 0.1142858 / 512
+let nlo = vector(7) * 0
+let nhi = vector(7) * 0 + 512
+let nt = vector(7) * 0
+let busy = 7
+let a = 0
+let b = 0
+let t = 0
 alterparam d0 = -0.4
-while iter < 9
+while busy > 0
   foreach k 0 1 2 3 4 5 6
-    let mid = (lo[$k] + hi[$k]) / 2
+    let a = nlo[$k]
+    let b = nhi[$k]
+    let t = floor((a + b) / 2)
+    if b - a > 1
+      if a >= 256
+        if a < 384
+          if b > 384
+            let t = 384
+          end
+        end
+        if a < 320
+          if b > 320
+            let t = 320
+          end
+        end
+        if a < 288
+          if b > 288
+            let t = 288
+          end
+        end
+      end
+      if b <= 256
+        if b > 128
+          if a < 128
+            let t = 128
+          end
+        end
+        if b > 192
+          if a < 192
+            let t = 192
+          end
+        end
+        if b > 224
+          if a < 224
+            let t = 224
+          end
+        end
+      end
+      if a < 256
+        if b > 256
+          let t = 256
+        end
+      end
+    end
+    let nt[$k] = t
+    let mid = lo[$k] + t * gstep
+    if b - a <= 1
+      let mid = lo[$k] + (a + 0.5) * gstep
+    end
     let n = $k + 1
     alterparam d$&n = $&mid
   end
   reset
   tran 2n 800n
+  let busy = 0
   foreach k 0 1 2 3 4 5 6
-    let tread = 195n + 100n * $k
-    meas tran q find v(t$k) at=$&tread
-    let mid = (lo[$k] + hi[$k]) / 2
-    if q > vh
-      let hi[$k] = mid
-    else
-      let lo[$k] = mid
+    if nhi[$k] - nlo[$k] > 1
+      let tread = 195n + 100n * $k
+      meas tran q find v(t$k) at=$&tread
+      if q > vh
+        let nhi[$k] = nt[$k]
+      else
+        let nlo[$k] = nt[$k]
+      end
+    end
+    if nhi[$k] - nlo[$k] > 1
+      let busy = busy + 1
     end
   end
   let iter = iter + 1
+  if iter >= 12
+    let busy = 0
+  end
 end
+let hi = lo + nhi * gstep
+let lo = lo + nlo * gstep
+echo "search: $&iter transients"
 meas tran iref avg i(vrefp) from=100n to=800n
 let ladder = -iref * 1e6
 echo "ladder_ua = $&ladder"
