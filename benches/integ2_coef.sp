@@ -44,6 +44,12 @@ integ2_coef: second integrator, branch coefficients and leak over clocks of know
 * come through 1 kohm, about the comparators' output buffers, at AVDD level.
 
 .options reltol=1e-4
+* KLU instead of Sparse 1.3: signoff sim signoff/scarp.toml integ2_coef --corner tt --samples 0
+* read k_s 2.79095, k_d 1.39997, k_f 0.349721, resid_mv 0.0347 in 35 s of CPU with this deck, and
+* 2.79114, 1.40006, 0.349722, 0.0359 in 52 s at commit 3728865. Every clock from the third is
+* read, and OTA2's common mode is still settling through the first of them (below), so the run
+* keeps its clocks and its step limit.
+.options klu
 .param ucomp=0
 .csparam dvddc={dvdd}
 
