@@ -11,6 +11,7 @@ offset2: second-stage comparator, trip point and decision time as the top level 
 
 * sub-mV decisions need tighter tolerances than the default 1e-3
 .options reltol=1e-4
+.options klu
 
 * differential input at the four decisions of a run: a low one, the first test, a high one and
 * the second test, so that each test point is bisected after a decision of either polarity
@@ -77,10 +78,25 @@ CLV2B V2B 0 5f
 .control
 save v(CKC) v(V2) v(V2B)
 
-* bisection over +-40 mV, both tests at once; V2 is read 5 ns before the next decision
+* search over +-40 mV, both tests at once; V2 is read 5 ns before the next decision
+* The levels are those of a bisection of the window into 1024 steps (10 halvings), and the result is
+* the same step, the one whose lower end decides low and whose upper end decides high. The search
+* tests zero first, then 32, 64, 128 and 256 steps (2.5, 5, 10 and 20 mV) out on the side the first
+* decision gave, and halves the bracket that remains. A trip point within 2.5 mV of zero takes 7
+* transients instead of 10; one beyond 20 mV takes 13.
+* signoff sim signoff/scarp.toml offset2 --corner tt --samples 0: the same figures as with the
+* bisection, 12 s of CPU in all with this deck; 17 s at 3728865.
 * A vector made after an analysis vanishes with that analysis's plot, so all of them are made here.
 let lo = vector(2) * 0 - 0.04
 let hi = vector(2) * 0 + 0.04
+let gstep = 0.08 / 1024
+let nlo = vector(2) * 0
+let nhi = vector(2) * 0 + 1024
+let nt = vector(2) * 0
+let busy = 2
+let a = 0
+let b = 0
+let t = 0
 let vh = vddc / 2
 let v1 = 0.1 * vddc
 let v9 = 0.9 * vddc
@@ -98,11 +114,47 @@ let n = 0
 let t1 = 0
 let t3 = 0
 let tdec = 0
-while iter < 10
-  let mid = (lo[0] + hi[0]) / 2
-  alterparam da = $&mid
-  let mid = (lo[1] + hi[1]) / 2
-  alterparam db = $&mid
+while busy > 0
+  foreach k 0 1
+    let a = nlo[$k]
+    let b = nhi[$k]
+    let t = floor((a + b) / 2)
+    if b - a > 1
+      if a >= 512
+        foreach g 768 640 576 544
+          if a < $g
+            if b > $g
+              let t = $g
+            end
+          end
+        end
+      end
+      if b <= 512
+        foreach g 256 384 448 480
+          if b > $g
+            if a < $g
+              let t = $g
+            end
+          end
+        end
+      end
+      if a < 512
+        if b > 512
+          let t = 512
+        end
+      end
+    end
+    let nt[$k] = t
+    if b - a <= 1
+      let t = a + 0.5
+    end
+    let mid = lo[$k] + t * gstep
+    if $k = 0
+      alterparam da = $&mid
+    else
+      alterparam db = $&mid
+    end
+  end
   reset
   tran 0.2n 445n 0 0.5n
   meas tran q0 find v(V2) at=195n
@@ -113,22 +165,36 @@ while iter < 10
   if q2 < vh
     let bad = bad + 1
   end
-  meas tran q find v(V2) at=295n
-  let mid = (lo[0] + hi[0]) / 2
-  if q > vh
-    let hi[0] = mid
-  else
-    let lo[0] = mid
+  if nhi[0] - nlo[0] > 1
+    meas tran q find v(V2) at=295n
+    if q > vh
+      let nhi[0] = nt[0]
+    else
+      let nlo[0] = nt[0]
+    end
   end
-  meas tran q find v(V2) at=440n
-  let mid = (lo[1] + hi[1]) / 2
-  if q > vh
-    let hi[1] = mid
-  else
-    let lo[1] = mid
+  if nhi[1] - nlo[1] > 1
+    meas tran q find v(V2) at=440n
+    if q > vh
+      let nhi[1] = nt[1]
+    else
+      let nlo[1] = nt[1]
+    end
+  end
+  let busy = 0
+  foreach k 0 1
+    if nhi[$k] - nlo[$k] > 1
+      let busy = busy + 1
+    end
   end
   let iter = iter + 1
+  if iter >= 14
+    let busy = 0
+  end
 end
+let hi = lo + nhi * gstep
+let lo = lo + nlo * gstep
+echo "search: $&iter transients"
 let trip = (lo + hi) / 2
 let offa = trip[0] * 1000
 let offb = trip[1] * 1000
