@@ -114,7 +114,8 @@ proc ::params::prepare {root name listed} {
 # Runs the block decks side by side, one ngspice process each (one thread each, as the .spiceinit
 # sets), each from its own folder with its output in NAME.log there, and returns a dict of each
 # deck's figures. A deck that exits non-zero or whose log holds one of ngspice's error messages
-# fails the whole call. Side by side, the longest deck (settle, about 2 minutes) sets the time.
+# fails the whole call. Side by side, the longest deck sets the time (settle, about 84 s of one core
+# at tt alone; offset and integ2_coef about 35 s).
 proc ::params::run_all {root names listed} {
     variable pending
     variable text
