@@ -80,7 +80,8 @@ proc ::bench::xtrtol {} {
 # The whole modulator from power-down release, with the input dcin + amplitude*sin(2 pi frequency t)
 # of full scale: writes and runs the deck NAME.sp in the run folder and returns the record, the
 # codes of the count clocks from VALID on, the time window of those clocks and the release time.
-proc ::bench::whole {name dcin wake count {amplitude 0} {frequency 1e5}} {
+# extra holds deck lines of a start state (.ic at the operating point), empty for the usual one.
+proc ::bench::whole {name dcin wake count {amplitude 0} {frequency 1e5} {extra {}}} {
     set root [pwd]
     set dir [env DIR]
     set dvdd [env DVDD]
@@ -96,6 +97,9 @@ proc ::bench::whole {name dcin wake count {amplitude 0} {frequency 1e5}} {
     puts $fh [sources $root $dcin $release $wake $amplitude $frequency]
     puts $fh "Xdut AVDD AVSS DVDD DVSS VINP VINN REFP REFN CLK PD Y0 Y1 Y2 Y3 Y4 Y5 Y6 VALID\
         T0 T1 T2 T3 T4 T5 T6 V2 scarp"
+    if {$extra ne {}} {
+        puts $fh $extra
+    }
     set vectors {clk valid y0 y1 y2 y3 y4 y5 y6 t0 t1 t2 t3 t4 t5 t6 v2 xdut.ckc xdut.p1 xdut.p1d xdut.p2 xdut.p2d xdut.rst
         xdut.u1p xdut.u1n xdut.t0a xdut.t1a xdut.t2a xdut.t3a xdut.t4a xdut.t5a xdut.t6a xdut.v2a
         refp refn avdd dvdd i(vavdd) i(vdvdd) i(vrefp) i(vrefn)}
@@ -277,4 +281,18 @@ proc ::bench::decision_margin {record avdd dvdd t0 t1} {
         error "decision_margin: no latch output changed between $t0 and $t1 s"
     }
     return $worst
+}
+
+# A start state for the whole circuit: every comparator's output latch (the seven of the flash and
+# the stage-2 one) held at the operating point with Q at level (0 or 1), so that the codes held
+# through power-down and reset are all zeros or all ones. ngspice releases .ic nodes when the
+# transient starts; the latches keep those states until the comparators are enabled.
+proc ::bench::latch_preset {level avdd} {
+    set q [expr {$level ? $avdd : 0}]
+    set qb [expr {$level ? 0 : $avdd}]
+    set nodes {}
+    foreach latch {xflash.xq0 xflash.xq1 xflash.xq2 xflash.xq3 xflash.xq4 xflash.xq5 xflash.xq6 xcmp2} {
+        lappend nodes "v(xdut.$latch.qi)=$q" "v(xdut.$latch.qbi)=$qb"
+    }
+    return ".ic [join $nodes { }]"
 }

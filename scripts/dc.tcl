@@ -12,10 +12,19 @@ set dir     [bench::env DIR]
 set dvdd    [bench::env DVDD]
 set dcin    [bench::env DCIN]
 set wake    [expr {[info exists env(SIGNOFF_WAKE)] ? $env(SIGNOFF_WAKE) : 0}]
+set start   [expr {[info exists env(SIGNOFF_START)] ? $env(SIGNOFF_START) : 0}]
 set count   96
 
 # conversion record
-set run [bench::whole dc $dcin $wake $count]
+# With start = 1 the same conversion runs from two start states that differ only before the
+# release: every comparator latch held low at the operating point (this record, which the figures
+# below read), then every one held high (dc_high); the power manager reads the DC value, so both
+# must read the same (the plan's budget: within 0.1 % FS at 0 FS).
+if {$start} {
+    set run [bench::whole dc $dcin $wake $count 0 1e5 [bench::latch_preset 0 [bench::env VDD]]]
+} else {
+    set run [bench::whole dc $dcin $wake $count]
+}
 dict with run {}
 
 set time [dict get $record time]
@@ -93,6 +102,14 @@ puts [format "sample_lag_ns = %.3f" [expr {$sample_lag * 1e9}]]
 puts [format "dac_lag_ns = %.3f" [expr {$dac_lag * 1e9}]]
 puts [format "stage2_spread = %.3f" $spread]
 puts [format "end_run = %d" $end_run]
+
+if {$start} {
+    set high [bench::whole dc_high $dcin $wake $count 0 1e5 [bench::latch_preset 1 [bench::env VDD]]]
+    set high_mean [expr {[measure::triangular_mean [dict get $high codes]] / 28.0}]
+    puts [format "start_low_fs = %.5f" $mean]
+    puts [format "start_high_fs = %.5f" $high_mean]
+    puts [format "start_gap_pct = %.4f" [expr {100.0 * abs($high_mean - $mean)}]]
+}
 
 # The model at this corner and input. Its parameters come from the block decks run here with this
 # run's header (corner, seed) and netlist, and its reference is the one this run measured at the
