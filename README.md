@@ -178,6 +178,76 @@ the start, after the phases have stopped; same CI run):
 | REFN | 0.08 nA | 0.86 nA | 0.12 nA |
 | VINP, VINN | 0.05, 0.03 nA | 0.08, 0.22 nA | 0.06, 0.04 nA |
 
+### The second stage at its own current
+
+OTA2 runs on its own bias lines in `bias` (VBN2 to VBCM2, a copy of OTA1's lines fed from mirrors
+a third as wide), so the one `ota` cell draws 91 uA in integ2 against OTA1's 257 uA at tt
+(operating point of the ota_gain deck, commit 11453cf). Stage 2's errors reach the output shaped
+by (1 - z^-1)^2 and divided by g = 4, and a shortfall common to integ2's three branches is a gain
+of the second integrator that its 1-bit loop absorbs; what bounds the cut is integ2's settling at
+ss_cold, which sets its coefficients (at an eighth of the current k_f read 0.3303 there, under
+stage2_feedback's 0.3325). Cs2a's sampling switches and their return to VCM are three times wider
+(3/0.15 and 4.5/0.35 lvt, 5.4 kohm at mid-rail at ss_cold, 1.5 ns into 280 fF, within the plan's
+2 ns). Before (commit 3728865) and after (commit 11453cf), `signoff sim signoff/scarp.toml BENCH
+--corner C` on the schematic of these blocks:
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| loop2 differential / common-mode phase margin (at least 60 / 45 deg) | 90.99 / 80.51 -> 84.08 / 80.94 | 98.40 / 76.00 -> 97.60 / 78.45 | 87.07 / 81.97 -> 83.22 / 82.26 |
+| loop2 output common mode against VCM (at most 10 mV) | 2.06 -> 1.34 mV | 2.42 -> 1.56 mV | 1.33 -> 1.16 mV |
+| OTA2's DC gain (ota_gain, gain2_db; before, OTA1's) | 62.9 -> 68.6 dB | 62.7 -> 67.8 dB | 60.6 -> 68.1 dB |
+| integ2_coef k_s (drawn 2.8) | 2.7911 -> 2.7992 | 2.7698 -> 2.7719 | 2.7884 -> 2.8001 |
+| integ2_coef k_f (drawn 0.35, at least 0.3325) | 0.34972 -> 0.35038 | 0.34233 -> 0.34172 | 0.35614 -> 0.35684 |
+| integ2_coef fit residue, resid_mv | 0.0359 -> 0.0226 mV | 0.2978 -> 0.0418 mV | 0.0706 -> 0.0265 mV |
+| integ2_coef code level off its line, dac2_inl_mv | 0.0486 -> 0.0393 mV | 0.8926 -> 0.0949 mV | 0.0182 -> 0.0049 mV |
+| integ2's largest step 40 ns into P2, settle2 err_pct | 0.0198 -> 0.0155 % FS | 1.3886 -> 1.0076 % FS | 0.0336 -> 0.0005 % FS |
+| integ1's settling with integ2 on u1, settle err_pct (at most 0.1) | 0.0302 -> 0.0266 % FS | 0.0109 -> 0.0186 % FS | 0.0340 -> 0.0324 % FS |
+| bias within 2 % after release, startup settle_us (at most 2) | 0.139 -> 0.325 us | 0.245 -> 0.429 us | 0.132 -> 0.224 us |
+
+The wider switches alone (commit bece32b, OTA2 already cut, against 11453cf) took ss_cold's k_s
+from 2.7225 to 2.7719, its residue from 0.396 to 0.042 mV and settle2 from 3.87 to 1.01 % FS, and
+moved the settle bench's u1 error by at most 0.0007 % FS: their kick on u1 is small. Cf2's own
+P1 switches (0.42 um) are still 2.5 ns at ss_cold, over the budget (Design failures). The whole
+circuit at tt and +0.5 FS drew 0.9614 mW after the change (`signoff sim signoff/scarp.toml dc
+--corner tt --samples 0 --at dcin=0.5`, commit 0e7b8ff), against 1.215 mW.
+
+The model takes OTA2's gain (mu2, from ota_gain) and integ2's settling (settle2, from its own
+deck) on their own. The model bench runs each sweep of its runs without mismatch a second time
+with stage 2 ideal (integ2's drawn ratios, OTA2 of infinite gain and complete settling, no
+stage-2 comparator offset) and prints the loss; the own row stage2_loss holds it to at most
+0.5 dB at every corner. The row reads the loss averaged over the sweep's ten amplitudes: the
+difference of the two peaks alone carries about 0.3 dB of chance (the 64 records of one
+amplitude read about 57.8 to 63.8 dB each), and read -0.27, +0.36 and -0.22 dB at tt, ss_cold and
+ff_hot for this design (model bench at commit 0e7b8ff). OTA2's current cut about seven times
+further (tests/faults/ota2_deep_cut.patch, applied to a copy) moved that peak loss only within its
+chance (-0.09, -0.24, +0.67 dB), for the reason above: OTA2's gain rose to 71 dB, and its 12 to 26 %
+settling shortfall is common to integ2's branches. The cut moves integ2's feedback coefficient
+instead (k_f 0.2964 / 0.2559 / 0.3220), so the planted fault ota2_deep_cut is held to
+stage2_feedback; a cut of OTA2's gain does move the loss (0.41 dB averaged with OTA2 at 40 dB, in a
+scratch run of the model bench's sweeps on the parameters of the CI run of ae7f986).
+
+### The start state
+
+A mismatch sample's DC reading at zero input had moved with the operating point a run started
+from (sample 4 at tt: +0.128 against -0.434 % FS, at commit 38d7807; Design failures). At commit
+3728865, the present cells, sample 4 at 0 FS reads -0.3158 % FS from the decks' operating point,
+from two operating points found by transients alone (1 ns steps over 1 us, 100 ns steps over
+10 us), with every comparator latch preset low or high, and with the integrators' outputs pulled to
+0.74 or 1.5 V until 10 ns before the release; pulled to 1.5 V until 2.0 us into the reset it reads
+-0.3371 % FS, within the plan's 0.1 % FS (hand runs of that sample's deck from the CI run of
+ae7f986, with its run folder's .spiceinit). The codes held before VALID are the comparators' output
+latches as the operating point left them; the enable one clock before the integrators' release
+overwrites them. The one node that the reset does not set is the integrators' output common
+mode: RST ties the CMFB's control to VBCM, so the common-mode loop is open through reset, and the
+outputs sit where the currents leave them (0.742 V in sample 4 against VCM 0.9 V), which the
+common-mode loop corrects within about 0.7 us of the release. The own row dc_start_state runs the
+dc bench at zero input from two start states that differ only before the release (every
+comparator latch held low, then high, by .ic at the operating point) and holds their DC means
+within 0.1 % FS at tt; it runs without mismatch, since a row cannot pick one sample, and it read
+0 (both -0.00064 FS) at commit 28f7c7b. The cause of the earlier pair at commit 38d7807 was not
+found again: hand runs without the run folder's .spiceinit (which sets ngbehavior=hsa) simulate a
+different sample (OTA1's offset +1.0 against -1.9 mV, +0.085 % FS), which may be how it arose.
+
 ### The model
 
 model/scarp_model.sv holds both integrators, each on its own output u as

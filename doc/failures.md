@@ -233,10 +233,65 @@ With the 40/1 pair, mismatch sample 3 at 0 FS failed gmin and source stepping, a
 transient fallback (100 ns steps over 10 us) ran for over 40 minutes before it was stopped; the
 dc bench is allowed 60. The whole-circuit decks now set that fallback to 1 us in 1 ns steps
 (`optran 1 1 1 1n 1u 0`); with it the whole 136-clock run of that sample took 256 s. Where gmin or
-source stepping succeeds, nothing changes. Open: the start state moves the figure at zero input. Sample
-4, whose operating point also needed the fallback, read +0.128 % FS after the default fallback
-and -0.434 % FS after the short one (dc bench at 0 FS, same netlist and seed); its stage-1 codes
-before VALID were constant at -12 in one run and +12 in the other. Not analysed further.
+source stepping succeeds, nothing changes. Sample 4, whose operating point also needed the
+fallback, read +0.128 % FS after the default fallback and -0.434 % FS after the short one (dc bench
+at 0 FS, same netlist and seed, commit 38d7807); its stage-1 codes before VALID were constant at -12
+in one run and +12 in the other. At commit 3728865 that sample reads -0.3158 % FS from the decks'
+operating point, from operating points found by transients alone (1 ns steps over 1 us, 100 ns
+steps over 10 us) and with every comparator latch preset low or high (hand runs of the deck of the
+CI run of ae7f986): the held codes (3, 5, 4, 0 and 7 in those runs) are the output latches as the
+operating point left them, and the enable one clock before the integrators' release overwrites
+them. The cause of the earlier pair was not found again; the own row dc_start_state now holds
+two start states within 0.1 % FS (README, "The start state").
+
+## Hand runs of a whole-circuit deck without the run folder's .spiceinit
+A whole-circuit deck copied from a run folder and run by hand without the .spiceinit that signoff
+writes there (ngbehavior=hsa among its settings) simulated a different mismatch sample 4: OTA1's
+offset in reset read +1.0 mV instead of -1.9 mV, the integrators' output common mode sat at 1.5 V
+through the reset instead of 0.742 V, and the DC reading was +0.085 % FS against -0.316 %. With
+the .spiceinit copied beside the deck the hand runs repeat the CI run's figures exactly.
+
+## The integrators' common mode through reset (open)
+RST ties the CMFB's control node VCMFB to VBCM, so each integrator's common-mode loop is open for
+the 20 clocks of reset and the outputs sit where the OTA's currents leave them (0.742 V in
+mismatch sample 4 at tt, against VCM 0.9 V); the sense capacitors then hold that common mode
+against VBCM, not the balance charge that cells/cmfb.spice's comment gives. After the release the
+loop corrects it within about 0.7 us. At commit 3728865 it does not reach the DC reading: sample 4
+read -0.3158 % FS with the outputs pulled to 0.74 or 1.5 V until 10 ns before the release, and
+-0.3371 % FS pulled to 1.5 V until 2.0 us. A reset that ties the outputs to VCMFB's loop instead
+would give reset one DC state; it has not been simulated.
+
+## The psrr figure moves by several dB with the numerics
+The supply tone at integ1's output is about 2.8 uV at tt, beside 18.6 uV of drift over the period,
+which the bench removes as a straight line. Changing only the linear solver or the clock edges
+while clkgen stops moved one mismatch draw at ss_cold from 61.7 to 67.2 dB (KLU, a held CLK, PD low
+from the start, each alone or together). The bench keeps its pre-roll and takes KLU alone, which
+moved sample 2 at tt from 65.28 to 64.51 dB and the corners by at most 0.34 dB (`signoff sim
+signoff/scarp.toml psrr --corner C`, commits 3728865 and e3b00df). Every figure sits 16 dB or more
+above the 40 dB limit; a fit of the drift, or a run without the tone subtracted, would read the
+tone better.
+
+## KLU moved the flash's trip points by a grid step
+With KLU, the offset bench's bisection moved off0 at ff_hot from -1.004 to -0.781 mV and off3 at
+ss_cold from +0.112 to -0.112 mV: those trip points lie within the solver's noise of a grid level.
+The offset bench keeps the sparse solver; its bisection now searches the same grid from the
+threshold outward, which lands on the same steps in 7 transients instead of 9 (commit 791908d).
+
+## CI over its budget in core-minutes (open)
+A clean-clone `.ci/run` spent 668 minutes of CPU (commit ae7f986, beside two other jobs), against
+the plan's 300 at most. Measured alone on one core at tt without mismatch: the settle deck 155 s
+and psrr 80 s (95 % of it in the first 1.5 us, 14 clocks with every comparator deciding), offset
+45 s, integ2_coef 45 s, window 580 s a run, a whole-circuit dc run about 1.2 s a clock; the model
+bench repeats the six block decks in each of its 18 runs and the dc bench in its 6 runs at
++-0.5 FS; eight runs side by side each ran about 1.7 times longer in CPU than alone (the dc deck,
+95 against 56 s). The decks are now cheaper (settle 84 s, psrr 69 s, offset 34 s, integ2_coef 35 s,
+offset2 12 s, window 457 s a run at tt: PD low from the start where the state at the measured part
+is the same, searches that land on the same steps in fewer transients, the bisection's transients
+without the timed run's step limit, KLU), the model fault is held to integ2_coef, and the rows run
+in the order of their cost; the README gives each bench's core-minutes from the CI run it quotes.
+The budget is not met: the whole-circuit runs, psrr's 60 runs and the window's 6 stay the bulk.
+
+
 
 ## Flash trip points: kick-back gain error and mismatch spread
 Without mismatch, the flash trip points were off in proportion to the threshold: +5.9 mV at the
