@@ -358,8 +358,8 @@ reads the dc bench. `make model` runs the model bench at typical without mismatc
 decks, then the amplitude sweep. `make flow` takes the cancellation network through the kit's
 stock OpenROAD flow as the flow bench does, in build/flow.
 
-Run the tests of the measurement code, the model, the logic bench's script and the benches'
-ngspice runner:
+Run the tests of the measurement code, the model, the logic bench's script, the benches' ngspice
+runner, the crossings' limits against the sign-off's and CI's CPU monitor:
 
     make test
 
@@ -380,7 +380,7 @@ plots from a whole sign-off run and `make sine`, with a Python that has numpy an
 | model/ | the real-number model of both integrators and quantisers, scarp_model.sv, and its bench with the RTL, model_tb.sv |
 | flow/ | the OpenROAD flow's configuration and constraints of the cancellation network, and its slack report |
 | benches/ | ngspice decks of every bench (the model's block decks among them), the d_cosim wrapper of the logic, the bench sources, and the logic's self-checking and reset benches |
-| scripts/ | Tcl measurement code (measure.tcl), the command benches (dc, model, logic, flow) and their common parts (bench.tcl, params.tcl for the model's block runs, model.tcl) |
-| tests/ | tcltest cases of the measurement code, the model, the logic bench's script and the benches' ngspice runner; tests/cases holds their small inputs, stand-in processes and the deliberate test bugs of the model's tests; tests/faults the planted faults |
+| scripts/ | Tcl measurement code (measure.tcl), the command benches (dc, model, logic, flow) and their common parts (bench.tcl, params.tcl for the model's block runs, model.tcl), and CI's CPU monitor (cpu_monitor.tcl) |
+| tests/ | tcltest cases of the measurement code, the model, the logic bench's script, the benches' ngspice runner, the crossings' limits and the CPU monitor; tests/cases holds their small inputs, stand-in processes and the deliberate test bugs of the model's tests; tests/faults the planted faults |
 | signoff/ | the sign-off configuration, its copy of the locked limits, and the pending list |
 | doc/ | the datasheet and its plots (written by plots.py), the design review table, the notes on design failures, the crossings table and the layout picture |
