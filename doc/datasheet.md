@@ -25,7 +25,10 @@ commit ff2637b" is the same kind of run (in /tmp/ci_I, 2026-12-24) on the circui
 - **Stage 2** (integ2): samples u1 on Cs2a (14 units of 20 fF a side), subtracts the stage-1 DAC
   on Cd2 (7 units) and its own 1-bit DAC on Cf2 (35 fF); Cs2a G1 = Cd2 cancels the first
   integrator's state, so stage 2 digitises g(w1 - v1) = -g E1 with g = Cd2/Cf2 = 4 and
-  G2 = Cf2/Ci2 = 0.35. A StrongARM gives the bit v2.
+  G2 = Cf2/Ci2 = 0.35. A StrongARM gives the bit v2. OTA2 is OTA1's cell on its own bias lines
+  at a third of the current (91 against 257 uA at tt): stage 2's errors reach the output shaped by
+  (1 - z^-1)^2 and divided by g, and its settling at ss_cold bounds the cut. Cs2a's switches are
+  3/0.15 and 4.5/0.35 lvt, 1.5 ns of Ron C into 280 fF at ss_cold.
 - **Phases** (clkgen, sky130_fd_sc_hd): non-overlapping P1, P1D, P2, P2D; the comparators decide
   in the gap after P2 falls and before P1D rises, so Cs2a never loads u1 while the flash decides.
   The gap is a delay on DVDD (8.97 ns at ss_cold, 5.24 ns there with DVDD at 1.98 V: the window
@@ -46,7 +49,7 @@ commit ff2637b" is the same kind of run (in /tmp/ci_I, 2026-12-24) on the circui
   enabled on the next falling edge and decide at once on the zero state, the integrators one
   falling edge later; VALID rises on the 32nd rising CLK edge after PD falls.
 - **Bias**: a beta multiplier with a start-up circuit that PD cuts and re-arms, watching the bias
-  current whenever PD is low.
+  current whenever PD is low; OTA1's and OTA2's lines each from their own mirrors of the core.
 
 ## Pins
 
@@ -208,6 +211,7 @@ quantisation noise that sets the model's SNDR.
   (3.88 mV rms) against the own row's (2.5 mV)^2; the worst error, 12.39 mV, meets the
   specification's 15 mV. The input pairs hold 73.8 % of the variance and the latch NMOS 21.6 %;
   three attempts are recorded (Design failures, flash section), and the row is on the pending list.
-- **integ2's sampling switches** settle with a 7.6 ns time constant at ss_cold against the plan's
-  2 ns budget (Design failures).
+- **Cf2's switches in integ2** (0.42 um lvt) are 2.5 ns of Ron C at ss_cold against the plan's
+  2 ns; Cs2a's, once 4.7 ns, are within it (Design failures).
+- **CI's budget** of 300 core-minutes is not met (README, "Size and speed").
 - Only integ1 is drawn; the other blocks are schematics with estimated wire loads.
