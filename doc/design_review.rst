@@ -249,8 +249,15 @@ builds name that work; everything else names the run or test that shows it.
    * - E2
      - Gating OTA2's current cut on single sines rejects a good circuit and passes a lucky one.
      - medium
-     - The cut is judged by the model's pooled peak SNDR against ideal stage-2 parameters.
-     - not built yet: the package that sets OTA2's current
+     - The cut is judged by the model's pooled SNDR against ideal stage-2 parameters, by
+       integ2_coef's residues and by integ2's settling; OTA2 runs on its own bias lines at a third
+       of OTA1's current.
+     - model bench without mismatch at every corner (row stage2_loss, the loss averaged over the
+       sweep, at most 0.5 dB; the peak loss printed beside it); integ2_coef and settle2 before and
+       after (README, "The second stage at its own current"); the planted cut about seven times
+       deeper (fault ota2_deep_cut) moves integ2's feedback coefficient and is caught by
+       stage2_feedback, while the model's loss does not resolve it (Design failures, "The
+       stage-2 loss and a deeper cut of OTA2")
    * - E3
      - The stock flow would place clkgen and dacdrv as bare gates, losing the MIM-timed gap.
      - high
@@ -290,19 +297,19 @@ builds name that work; everything else names the run or test that shows it.
      - The ff_hot transistor sines read below the ideal loop while the model pools ff_hot above tt.
      - medium
      - More ff_hot records beside the model's at the same phases.
-     - not built yet: the package that sets OTA2's current
+     - `make sine` (long/sine.toml, rows sine_sndr and sine_sndr_phases): the three corners and
+       four more ff_hot start phases, beside `tclsh scripts/model_sine.tcl` at the same phases
+       (README, "Transistor sine")
    * - D11
      - CI cost 436 minutes of CPU, more than 2 cores finish in 120 minutes.
      - high
      - Faults aimed at short benches; the model's block decks only where a row reads them;
        core-minutes recorded.
-     - the dc bench runs the model's block decks only with equal supplies and no mismatch; the
-       stage-2 sign fault is held to integ2_coef's feedback coefficient instead of three dc runs;
-       the window bench runs at the two supply splits only; the logic's input gates are one
-       inverter a code and the test pins have no drivers of their own (the dc bench at tt cut to
-       50 clocks in scratch copies on a shared machine: 3.26 s a clock with two inverters a code
-       and buf_2 pin drivers, 2.95 s with one inverter, 2.79 s without the drivers, 2.31 s with
-       both changes, against 1.83 s at commit eaccbc1); the rest is the next package's
+     - the dc bench runs the model's block decks only with equal supplies and no mismatch at
+       +-0.5 FS; the stage-2 sign and OTA2 cut faults are held to integ2_coef's feedback
+       coefficient; the block decks made cheaper; CI's CPU monitor (scripts/cpu_monitor.tcl,
+       tests/cpu.test) gives each bench's core-minutes, in the README from the CI run it quotes;
+       the 300 core-minute budget is not met and stands on the pending list (ci_core_minutes)
    * - D12
      - `make dc` without PDK_ROOT in the environment stopped in Magic on a missing technology file.
      - low
