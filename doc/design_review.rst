@@ -244,8 +244,9 @@ builds name that work; everything else names the run or test that shows it.
        level shifter's short bench at every corner and on one dc run each way.
      - the lvlshift bench at every corner with each supply pair (rows lvlshift_delay,
        lvlshift_static; 0.58 to 1.57 ns and at most 0.00038 uA in the CI run of ae7f986); rows
-       dc_split_ss and dc_split_ff (0.0759 and 0.0911 % FS, same run); CI's core-minutes are the
-       next package's (OTA2 and CI), recorded in the README from the run it quotes
+       dc_split_ss and dc_split_ff (0.0759 and 0.0911 % FS, same run); CI's core-minutes a bench
+       from its CPU monitor in the README, from the run it quotes; the budget is not met
+       (pending ci_core_minutes)
    * - E2
      - Gating OTA2's current cut on single sines rejects a good circuit and passes a lucky one.
      - medium
