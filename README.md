@@ -336,6 +336,32 @@ check about 22 minutes, since signoff runs each fault's row with one job (the
 tracking fault's three dc runs set it). The two-core time has not been measured since commit
 3ff9d8f (91 minutes then, without the model).
 
+**CI in core-minutes.** The plan's budget is at most 300 core-minutes and 45 minutes on eight
+cores (200 as the aim); it is not met, and stands on the pending list (ci_core_minutes). `.ci/run`
+now polls /proc beside the sign-off (scripts/cpu_monitor.tcl, every 250 ms) and prints the
+core-minutes of each bench's runs, the sum of their processes' user and system time, with its own
+`times` at the end. One core alone, at tt without mismatch (`/usr/bin/time signoff sim
+signoff/scarp.toml BENCH --corner tt --samples 0`, commit 3728865 before and the decks of commit
+82cfb69 after; the model bench at commit 5c19806):
+
+| bench | runs in CI | CPU a run alone, before | after | what changed |
+|---|---|---|---|---|
+| dc (whole circuit, 136 clocks) | 18, and one for dc_start_state that converts twice; one in the faults | about 160 s (1.15 s a clock), plus the model's block decks in the 6 runs at +-0.5 FS | same | nothing: the whole circuit's clocks are the rows' |
+| model | 18 | 265 s of block decks and about 50 s of sweep | about 190 s of block decks, a second sweep without mismatch (385 s in all at tt beside other runs) | cheaper decks; settle2; the ideal sweep |
+| psrr | 60 | 82 s | 69 s | KLU; the ten clocks before the tones are 95 % of it |
+| window | 6 | 599 s | 457 s | the bisection's six transients without the timed run's 0.5 ns step limit; KLU |
+| settle | 3, and in 24 model and dc runs | 175 s | 84 s | PD low from the start and a 50 ns enable clock before the 0.5 us sampling phase; KLU |
+| offset | 23, and in 24 | 49 s | 34 s | the same grid searched from the threshold outward, 7 transients instead of 9 |
+| integ2_coef | 3, and in 24; 6 in the faults | 52 s | 35 s | KLU |
+| offset2 | in 24 | 16.5 s | 12.4 s | the same outward search, 7 transients instead of 10 |
+
+Eight such runs side by side each take about 1.7 times the CPU of one alone (the dc deck cut to 40
+clocks, 95 s against 56 s, eight copies at once on this machine), which is why the sum of a CI run
+lies far above the sum of the runs alone. The stage-2 sign fault no longer runs three model runs
+(it is held to integ2_coef), and the rows run in the order of their cost, the long whole-circuit
+and mismatch runs first. What is left is the bulk of the work itself: 21 whole-circuit conversions, psrr's
+60 runs, the window's 6 and the model's block decks in 24 runs.
+
 PD must be held high until AVDD and DVDD are both valid: the wake-up counter and the code
 pipeline are reset only by PD. The bias start-up watches the bias current whenever PD is low, so
 a supply dip during conversion restarts it by itself.
