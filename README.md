@@ -23,7 +23,11 @@ a 7-bit two's-complement code in -42..42. VALID rises on the 32nd rising CLK edg
 
 ## Results
 
-Unless a row says otherwise, the figures below come from one CI run (`.ci/run`) of commit ff2637b
+The rows marked "CI run of f1f5603" come from a clean-clone `.ci/run` of commit f1f5603, the present
+circuit with OTA2 at its own current (in /tmp/ci_P, empty HOME, started at 05:36 UTC on
+2026-12-25; seven whole-circuit sines of `make sine` ran beside it for its first 50 minutes, then
+at the lowest priority, so its times are not those of an idle machine); their figures are read
+from the run folders of the benches that had finished. Otherwise, the figures below come from one CI run (`.ci/run`) of commit ff2637b
 on a clean clone in /tmp/ci_I with an empty HOME, on eight cores, made on 2026-12-24
 (56 minutes); it printed `SIGNOFF PASS` for signoff/integ1.toml and `SIGNOFF OPEN` for
 signoff/scarp.toml, whose one failed row, flash_offset, was on the pending list. That run predates
@@ -54,19 +58,19 @@ and curve.
 
 | row of the specification | limit | result | where | from |
 |---|---|---|---|---|
-| peak in-band SNDR over an amplitude sweep, 5 mismatch samples | at least 54 dB (stretch 60) | 63.26 to 63.84 / 63.29 to 63.61 / 63.24 to 63.76 dB, all at full scale | tt / ss_cold / ff_hot | model, model bench; CI run of ae7f986 |
-| model minus transistors, weighted DC mean at -0.5 and +0.5 FS | at most 0.5 % FS | 0.070 / 0.024 / 0.191 % FS, worst of the two inputs | tt / ss_cold / ff_hot | model and extracted, dc bench; CI run of 47c9c0a (below) |
-| first-integrator settling in a 40 ns integration phase | at most 0.1 % FS | 0.034 % FS (0.011 % at ss_cold) | ff_hot | extracted integ1, settle bench; CI run of ae7f986 |
-| first-integrator supply rejection at 300 kHz, worst of 20 mismatch samples | at least 40 dB (stretch 50) | 56.4 / 56.9 / 60.0 dB | tt / ss_cold / ff_hot | extracted integ1, psrr bench (Gear); CI run of ae7f986 |
-| weighted DC mean at -0.5 and +0.5 FS | at most 1 % FS | 0.125 / 0.079 / 0.146 % FS, worst of the two inputs | tt / ss_cold / ff_hot | extracted, dc bench; CI run of 47c9c0a |
+| peak in-band SNDR over an amplitude sweep, 5 mismatch samples | at least 54 dB (stretch 60) | 63.54 to 63.80 / 63.32 to 63.77 / 63.38 to 63.91 dB | tt / ss_cold / ff_hot | model, model bench; CI run of f1f5603 |
+| model minus transistors, weighted DC mean at -0.5 and +0.5 FS | at most 0.5 % FS | 0.091 / 0.009 / 0.200 % FS, worst of the two inputs | tt / ss_cold / ff_hot | model and extracted, dc bench; CI run of f1f5603 |
+| first-integrator settling in a 40 ns integration phase | at most 0.1 % FS | 0.0324 % FS (0.0267 % at tt, 0.0185 % at ss_cold) | ff_hot | extracted integ1, settle bench; CI run of f1f5603 |
+| first-integrator supply rejection at 300 kHz, worst of 20 mismatch samples | at least 40 dB (stretch 50) | 59.3 / 58.0 / 56.7 dB | tt / ss_cold / ff_hot | extracted integ1, psrr bench (Gear, KLU); CI run of f1f5603 |
+| weighted DC mean at -0.5 and +0.5 FS | at most 1 % FS | 0.146 / 0.070 / 0.134 % FS, worst of the two inputs | tt / ss_cold / ff_hot | extracted, dc bench; CI run of f1f5603 |
 | weighted DC mean at -0.875, 0 and +0.875 FS | at most 1 % FS | 0.158 / 0.064 / 0.061 % FS | tt | same |
 | weighted DC mean at 0 FS, 5 fixed-seed mismatch samples | at most 1 % FS | +0.164, +0.085, +0.219, -0.316, -0.203 % FS | tt | extracted, dc bench with mismatch; CI run of ae7f986 |
-| power while converting | at most 4 mW | 1.215 mW | tt, 1.8 V, 27 C | dc bench at +0.5 FS; CI run of 47c9c0a |
+| power while converting | at most 4 mW | 0.961 mW (1.215 mW with OTA2 at OTA1's current); 0.640 mW at ss_cold, 1.453 mW at ff_hot | tt, 1.8 V, 27 C | dc bench at +0.5 FS; CI run of f1f5603 |
 | wake-up from overload, -0.97 to +0.97 FS (W2) | at most 1 % FS | 0.0855 % FS (wake_first_codes 0) | tt | dc bench with wake = 1; CI run of 47c9c0a |
 | power-down analog supply current, clock running | at most 5 uA | 0.0090 uA | ff_hot | pd bench; CI run of ae7f986 |
-| bias within 2 % after PD release | at most 2 us | 0.245 us | ss_cold | startup bench; CI run of ae7f986 |
+| bias within 2 % after PD release | at most 2 us | 0.429 us | ss_cold | startup bench; CI run of f1f5603 |
 | phase margin of OTA1, differential / common mode | at least 60 / 45 deg | 95.8 / 93.7 deg | ff_hot / ss_cold | loop1 bench |
-| phase margin of OTA2, differential / common mode | at least 60 / 45 deg | 87.1 / 76.0 deg | ff_hot / ss_cold | loop2 bench |
+| phase margin of OTA2, differential / common mode | at least 60 / 45 deg | 83.2 / 78.4 deg | ff_hot / ss_cold | loop2 bench; CI run of f1f5603 |
 | self-checking bench of the cancellation network around the model | no failed check | 0 of 73549 | | logic bench, Icarus |
 | reset test: output bits unknown after reset | none | 0 of 1979 | | logic bench, Icarus |
 | stock OpenROAD flow: violations, setup and hold slack at the slow and fast corners, 5 % derate | 0, at least 0, at least 0 ns | 0, 9.75 ns, 0.195 ns | sky130_fd_sc_hd ss_n40C_1v60 / ff_100C_1v95 | flow bench |
