@@ -63,8 +63,8 @@ and curve.
 | first-integrator settling in a 40 ns integration phase | at most 0.1 % FS | 0.0324 % FS (0.0267 % at tt, 0.0185 % at ss_cold) | ff_hot | extracted integ1, settle bench; CI run of f1f5603 |
 | first-integrator supply rejection at 300 kHz, worst of 20 mismatch samples | at least 40 dB (stretch 50) | 59.3 / 58.0 / 56.7 dB | tt / ss_cold / ff_hot | extracted integ1, psrr bench (Gear, KLU); CI run of f1f5603 |
 | weighted DC mean at -0.5 and +0.5 FS | at most 1 % FS | 0.146 / 0.070 / 0.134 % FS, worst of the two inputs | tt / ss_cold / ff_hot | extracted, dc bench; CI run of f1f5603 |
-| weighted DC mean at -0.875, 0 and +0.875 FS | at most 1 % FS | 0.158 / 0.064 / 0.061 % FS | tt | same |
-| weighted DC mean at 0 FS, 5 fixed-seed mismatch samples | at most 1 % FS | +0.164, +0.085, +0.219, -0.316, -0.203 % FS | tt | extracted, dc bench with mismatch; CI run of ae7f986 |
+| weighted DC mean at -0.875, 0 and +0.875 FS | at most 1 % FS | 0.137 / 0.043 / 0.073 % FS | tt | same |
+| weighted DC mean at 0 FS, 5 fixed-seed mismatch samples | at most 1 % FS | +0.301, -0.033, +0.043, +0.091, +0.155 % FS (OTA2's own bias lines reshuffled the fixed-seed draws) | tt | extracted, dc bench with mismatch; CI run of f1f5603 |
 | power while converting | at most 4 mW | 0.961 mW (1.215 mW with OTA2 at OTA1's current); 0.640 mW at ss_cold, 1.453 mW at ff_hot | tt, 1.8 V, 27 C | dc bench at +0.5 FS; CI run of f1f5603 |
 | wake-up from overload, -0.97 to +0.97 FS (W2) | at most 1 % FS | 0.0855 % FS (wake_first_codes 0) | tt | dc bench with wake = 1; CI run of 47c9c0a |
 | power-down analog supply current, clock running | at most 5 uA | 0.0090 uA | ff_hot | pd bench; CI run of ae7f986 |

@@ -80,17 +80,17 @@ commit ff2637b" is the same kind of run (in /tmp/ci_I, 2026-12-24) on the circui
 ## Pin currents
 
 Converting, at tt (1.8 V, 27 C), mean over the 96 clocks after VALID, positive into the macro
-(dc bench at +0.5 FS, extracted, CI run of commit ae7f986):
+(dc bench at +0.5 FS, extracted, CI run of commit f1f5603, OTA2 at its own current):
 
 | pin | current |
 |---|---|
-| AVDD | 639.4 uA |
-| DVDD (clkgen, dacdrv with the level shifters, which also drive the test pins, and the logic's eight input gates; the rest of the logic runs in Icarus and is not counted) | 30.0 uA |
-| REFP | 12.5 uA |
-| REFN | -12.5 uA |
-| power from every supply and reference pin | 1.215 mW |
+| AVDD | 498.3 uA |
+| DVDD (clkgen, dacdrv with the level shifters, which also drive the test pins, and the logic's eight input gates; the rest of the logic runs in Icarus and is not counted) | 30.3 uA |
+| power from every supply and reference pin | 0.961 mW |
 
-At ss_cold AVDD draws 460.2 uA and at ff_hot 896.4 uA (same run, +0.5 FS).
+At ss_cold AVDD draws 361.4 uA and at ff_hot 694.4 uA (same run, +0.5 FS); the power is 0.640 and
+1.453 mW there. With OTA2 at OTA1's current (CI run of commit ae7f986) AVDD drew 639.4 uA at tt
+and the power was 1.215 mW. REFP and REFN carried 12.5 and -12.5 uA in that run.
 
 In power-down with the clock running, at ff_hot (pd bench, extracted, 4 to 6 us after the start,
 CI run of commit ae7f986):
