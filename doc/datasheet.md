@@ -110,37 +110,37 @@ cells are 76 sc_hd cells, 31 of them flip-flops (flow bench).
 
 | figure | specification | result | corner | from | run |
 |---|---|---|---|---|---|
-| peak in-band SNDR over the amplitude sweep, 5 mismatch samples | at least 54 dB | 63.26 to 63.84 / 63.29 to 63.61 / 63.24 to 63.76 dB, all at full scale | tt / ss_cold / ff_hot | model | CI run of commit ae7f986 |
-| the same, without mismatch | at least 54 dB (own row) | 63.86 / 63.64 / 63.91 dB | tt / ss_cold / ff_hot | model | same |
+| peak in-band SNDR over the amplitude sweep, 5 mismatch samples | at least 54 dB | 63.54 to 63.80 / 63.32 to 63.77 / 63.38 to 63.91 dB | tt / ss_cold / ff_hot | model | CI run of commit f1f5603 |
+| the same, without mismatch | at least 54 dB (own row) | 63.86 / 63.64 / 63.91 dB | tt / ss_cold / ff_hot | model | CI run of commit ae7f986 |
 | SNDR of a 1024-clock 0.7 FS sine | (not a row) | 61.95 / 61.87 / 59.88 dB | tt / ss_cold / ff_hot | extracted | `make sine` at commit 999fdea (the circuit before the level shifters) |
-| model minus transistors, weighted DC mean at -0.5 and +0.5 FS | at most 0.5 % FS | 0.070 / 0.024 / 0.191 % FS, worst of the two inputs | tt / ss_cold / ff_hot | model and extracted | CI run of commit ae7f986 |
-| weighted DC mean minus input at -0.5 and +0.5 FS | at most 1 % FS | 0.125 / 0.079 / 0.146 % FS | tt / ss_cold / ff_hot | extracted | same |
-| the same at -0.875, 0 and +0.875 FS | at most 1 % FS | 0.158, 0.064, 0.061 % FS | tt | extracted | same |
-| the same at 0 FS, 5 mismatch samples | at most 1 % FS | worst 0.316 % FS (+0.164, +0.085, +0.219, -0.316, -0.203) | tt | extracted | same |
-| the same with AVDD 1.62 V and DVDD 1.98 V at -0.5 FS / AVDD 1.98 V and DVDD 1.62 V at +0.5 FS | at most 1 % FS (own rows) | 0.0759 / 0.0911 % FS | ss_cold / ff_hot | extracted | same |
-| wake-up from overload (-0.97 FS, power-down, +0.97 FS), weighted mean | at most 1 % FS | 0.0855 % FS | tt | extracted | same |
-| first codes after wake-up at the end code | at most 4 (own row) | 0 | tt | extracted | same |
-| second stage following the first stage's error, spread at +0.5 FS | at most 12 (own row) | 2.79 / 2.80 / 2.84 | tt / ss_cold / ff_hot | extracted | same |
-| first-integrator settling, 40 ns | at most 0.1 % FS | 0.034 % FS worst (0.011 at ss_cold) | ff_hot | extracted integ1 | same |
-| supply rejection at 300 kHz, 20 mismatch samples | at least 40 dB | 56.4 / 56.9 / 60.0 dB | tt / ss_cold / ff_hot | extracted integ1 | same |
-| power while converting | at most 4 mW | 1.215 mW | tt | extracted | same |
-| power-down AVDD current, clock running | at most 5 uA | 0.0090 uA (0.0091 uA with DVDD at 1.62 V) | ff_hot | extracted | same |
-| power-down DVDD current, clock running, logic's input gates included | at most 0.05 uA (own row) | 0.0154 uA (0.0175 uA with AVDD at 1.62 V and DVDD at 1.98 V) | ff_hot | extracted | same |
-| bias within 2 % after release | at most 2 us | 0.245 us | ss_cold | schematic | same |
-| OTA1 phase margin, differential / common mode | at least 60 / 45 deg | 95.8 / 93.7 deg | worst corner | schematic | same |
-| OTA2 phase margin, differential / common mode | at least 60 / 45 deg | 87.1 / 76.0 deg | worst corner | schematic | same |
-| flash trip-point error, 20 mismatch samples | at most 15 mV | 12.39 mV (3.24 to 12.39); met only because the decision flags reshuffled the fixed-seed draws (17.52 mV in the CI run of commit ff2637b), which counts as no fix | tt | schematic | same |
-| the same without mismatch | at most 5 mV (own row) | 3.24 / 2.79 / 2.79 mV | tt / ss_cold / ff_hot | schematic | same |
-| flash trip-point errors, mean square of the 140 draws | at most (2.5 mV)^2 (own row) | **open**: 15.06 mV^2, 3.88 mV rms, pending with three recorded attempts | tt | schematic | same |
-| comparator decision at 1 mV | at most 5 ns | 3.17 ns | ss_cold | schematic | same |
-| decision gap of the phase generator | at least 5 ns (own row) | 8.98 ns | ss_cold | schematic | same |
-| decision window margin, last latch change to P1D, 1 mV overdrive, DVDD 0.36 V above AVDD / AVDD 0.36 V above DVDD | at least 1 ns (own rows) | 2.28 / 2.61 / 1.91 ns; 4.90 / 7.91 / 3.38 ns | tt / ss_cold / ff_hot | schematic, window bench | same |
-| decision margin in the whole circuit, equal supplies / split supplies / wake-up with DVDD above AVDD | at least 1 ns (own rows) | 1.763 to 6.412 ns / 2.579 and 3.278 ns / 2.339 ns | every corner / ss_cold, ff_hot / ss_cold | extracted | same |
-| level shifter delay, AVDD and DVDD each at 1.62 and 1.98 V | at most 5 ns (own row) | 0.58 to 1.57 ns | every corner | schematic | same |
-| level shifter static current | at most 0.002 uA (own row) | 0.00038 uA worst | ff_hot, DVDD 1.98 V | schematic | same |
-| in-band thermal noise | at most -75 dBFS (own row, budget) | -78.8 / -81.1 / -77.1 dBFS, an estimate | tt / ss_cold / ff_hot | schematic, .noise | same |
-| logic: failed checks / unknown outputs after reset | 0 / 0 | 0 of 73549 / 0 of 1979 | | RTL, Icarus | same |
-| logic: flow violations, setup and hold slack (slow and fast, 5 % derate) | 0, at least 0, at least 0 ns | 0, 9.75 ns, 0.195 ns | sky130_fd_sc_hd ss_n40C_1v60, ff_100C_1v95 | routed sc_hd | same |
+| model minus transistors, weighted DC mean at -0.5 and +0.5 FS | at most 0.5 % FS | 0.091 / 0.009 / 0.200 % FS, worst of the two inputs | tt / ss_cold / ff_hot | model and extracted | CI run of commit f1f5603 |
+| weighted DC mean minus input at -0.5 and +0.5 FS | at most 1 % FS | 0.146 / 0.070 / 0.134 % FS | tt / ss_cold / ff_hot | extracted | CI run of commit f1f5603 |
+| the same at -0.875, 0 and +0.875 FS | at most 1 % FS | 0.137, 0.043, 0.073 % FS | tt | extracted | CI run of commit f1f5603 |
+| the same at 0 FS, 5 mismatch samples | at most 1 % FS | worst 0.301 % FS (+0.301, -0.033, +0.043, +0.091, +0.155) | tt | extracted | CI run of commit f1f5603 |
+| the same with AVDD 1.62 V and DVDD 1.98 V at -0.5 FS / AVDD 1.98 V and DVDD 1.62 V at +0.5 FS | at most 1 % FS (own rows) | 0.0759 / 0.0911 % FS | ss_cold / ff_hot | extracted | CI run of commit ae7f986 |
+| wake-up from overload (-0.97 FS, power-down, +0.97 FS), weighted mean | at most 1 % FS | 0.0855 % FS | tt | extracted | CI run of commit ae7f986 |
+| first codes after wake-up at the end code | at most 4 (own row) | 0 | tt | extracted | CI run of commit ae7f986 |
+| second stage following the first stage's error, spread at +0.5 FS | at most 12 (own row) | 2.79 / 2.80 / 2.84 | tt / ss_cold / ff_hot | extracted | CI run of commit ae7f986 |
+| first-integrator settling, 40 ns | at most 0.1 % FS | 0.0324 % FS worst (0.0185 at ss_cold) | ff_hot | extracted integ1 | CI run of commit f1f5603 |
+| supply rejection at 300 kHz, 20 mismatch samples | at least 40 dB | 59.3 / 58.0 / 56.7 dB | tt / ss_cold / ff_hot | extracted integ1 | CI run of commit f1f5603 |
+| power while converting | at most 4 mW | 0.961 mW (1.215 mW with OTA2 at OTA1's current, CI run of commit ae7f986) | tt | extracted | CI run of commit f1f5603 |
+| power-down AVDD current, clock running | at most 5 uA | 0.0090 uA (0.0091 uA with DVDD at 1.62 V) | ff_hot | extracted | CI run of commit ae7f986 |
+| power-down DVDD current, clock running, logic's input gates included | at most 0.05 uA (own row) | 0.0154 uA (0.0175 uA with AVDD at 1.62 V and DVDD at 1.98 V) | ff_hot | extracted | CI run of commit ae7f986 |
+| bias within 2 % after release | at most 2 us | 0.429 us | ss_cold | schematic | CI run of commit f1f5603 |
+| OTA1 phase margin, differential / common mode | at least 60 / 45 deg | 95.8 / 93.7 deg | worst corner | schematic | CI run of commit ae7f986 |
+| OTA2 phase margin, differential / common mode | at least 60 / 45 deg | 83.2 / 78.4 deg | worst corner | schematic | CI run of commit f1f5603 |
+| flash trip-point error, 20 mismatch samples | at most 15 mV | 12.39 mV (3.24 to 12.39); met only because the decision flags reshuffled the fixed-seed draws (17.52 mV in the CI run of commit ff2637b), which counts as no fix | tt | schematic | CI run of commit ae7f986 |
+| the same without mismatch | at most 5 mV (own row) | 3.24 / 2.79 / 2.79 mV | tt / ss_cold / ff_hot | schematic | CI run of commit ae7f986 |
+| flash trip-point errors, mean square of the 140 draws | at most (2.5 mV)^2 (own row) | **open**: 15.06 mV^2, 3.88 mV rms, pending with three recorded attempts | tt | schematic | CI run of commit ae7f986 |
+| comparator decision at 1 mV | at most 5 ns | 3.17 ns | ss_cold | schematic | CI run of commit ae7f986 |
+| decision gap of the phase generator | at least 5 ns (own row) | 8.98 ns | ss_cold | schematic | CI run of commit ae7f986 |
+| decision window margin, last latch change to P1D, 1 mV overdrive, DVDD 0.36 V above AVDD / AVDD 0.36 V above DVDD | at least 1 ns (own rows) | 2.28 / 2.61 / 1.91 ns; 4.90 / 7.91 / 3.38 ns | tt / ss_cold / ff_hot | schematic, window bench | CI run of commit ae7f986 |
+| decision margin in the whole circuit, equal supplies / split supplies / wake-up with DVDD above AVDD | at least 1 ns (own rows) | 1.763 to 6.412 ns / 2.579 and 3.278 ns / 2.339 ns | every corner / ss_cold, ff_hot / ss_cold | extracted | CI run of commit ae7f986 |
+| level shifter delay, AVDD and DVDD each at 1.62 and 1.98 V | at most 5 ns (own row) | 0.58 to 1.57 ns | every corner | schematic | CI run of commit ae7f986 |
+| level shifter static current | at most 0.002 uA (own row) | 0.00038 uA worst | ff_hot, DVDD 1.98 V | schematic | CI run of commit ae7f986 |
+| in-band thermal noise | at most -75 dBFS (own row, budget) | -78.8 / -81.1 / -77.1 dBFS, an estimate | tt / ss_cold / ff_hot | schematic, .noise | CI run of commit ae7f986 |
+| logic: failed checks / unknown outputs after reset | 0 / 0 | 0 of 73549 / 0 of 1979 | | RTL, Icarus | CI run of commit ae7f986 |
+| logic: flow violations, setup and hold slack (slow and fast, 5 % derate) | 0, at least 0, at least 0 ns | 0, 9.75 ns, 0.195 ns | sky130_fd_sc_hd ss_n40C_1v60, ff_100C_1v95 | routed sc_hd | CI run of commit ae7f986 |
 | integ1 area | | 17474 um2 | | layout | `signoff run signoff/integ1.toml`, same CI run |
 
 ## Curves
