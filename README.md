@@ -292,6 +292,28 @@ phases (the model's 64 records at tt span 57.07 to 64.60 dB), and the simulator'
 the transistor sine by about 1.3 dB (below), so these records show no mechanism that the model
 lacks to within about 2 dB (the datasheet, "The model beside the transistor sine").
 
+Both ff_hot records of that circuit read below an ideal loop (59.05 dB at 0.85 FS on bin 17,
+59.88 dB at 0.7 FS on bin 11), so `make sine` now also runs ff_hot at four more start phases of the
+same sine (72, 144, 216 and 288 degrees at t = 0; long/sine.toml, row sine_sndr_phases), seven runs
+side by side. The model's records at the same phases and amplitude, with the parameters that the
+dc bench wrote at +0.5 FS without mismatch in the CI run of f1f5603 (`tclsh
+scripts/model_sine.tcl build/signoff/scarp/spec/dc/CORNER_dcin_0.5/model.params 0.7 11 PHASE`):
+
+| corner, phase | model, the same record | model, 64 records pooled | model, range of single records |
+|---|---|---|---|
+| ff_hot, 0 deg | 63.00 dB | 60.89 dB | 57.28 to 66.01 dB |
+| ff_hot, 72 deg | 64.80 dB | 60.56 dB | 57.85 to 64.85 dB |
+| ff_hot, 144 deg | 59.28 dB | 59.02 dB | 56.72 to 62.11 dB |
+| ff_hot, 216 deg | 58.76 dB | 60.76 dB | 57.25 to 64.90 dB |
+| ff_hot, 288 deg | 62.76 dB | 62.26 dB | 60.44 to 64.02 dB |
+| tt, 0 deg | 63.01 dB | 59.58 dB | 55.01 to 63.38 dB |
+| ss_cold, 0 deg | 59.49 dB | 59.78 dB | 56.57 to 63.80 dB |
+
+The model's five ff_hot records at those phases average 61.72 dB. The seven transistor records of
+`make sine` at commit 565876e (OTA2 at its own current) are not in this table: their runs had not
+ended when it was written, so the transistors' ff_hot mean against the model's 61.72 dB, and with
+it D10, stays open.
+
 ### Accuracy of the simulator settings
 
 `make accuracy` runs the same decks with tighter settings. The settle deck at ss_cold with reltol
