@@ -300,7 +300,8 @@ builds name that work; everything else names the run or test that shows it.
      - More ff_hot records beside the model's at the same phases.
      - `make sine` (long/sine.toml, rows sine_sndr and sine_sndr_phases): the three corners and
        four more ff_hot start phases, beside `tclsh scripts/model_sine.tcl` at the same phases
-       (README, "Transistor sine")
+       (README, "Transistor sine"); the model's five records average 61.72 dB at ff_hot, and the
+       transistor records at commit 565876e are not recorded yet, so the case stays open
    * - D11
      - CI cost 436 minutes of CPU, more than 2 cores finish in 120 minutes.
      - high
