@@ -60,6 +60,8 @@ and curve.
 |---|---|---|---|---|
 | peak in-band SNDR over an amplitude sweep, 5 mismatch samples | at least 54 dB (stretch 60) | 63.54 to 63.80 / 63.32 to 63.77 / 63.38 to 63.91 dB | tt / ss_cold / ff_hot | model, model bench; CI run of f1f5603 |
 | model minus transistors, weighted DC mean at -0.5 and +0.5 FS | at most 0.5 % FS | 0.091 / 0.009 / 0.200 % FS, worst of the two inputs | tt / ss_cold / ff_hot | model and extracted, dc bench; CI run of f1f5603 |
+| stage 2's cost: pooled SNDR with stage 2 ideal less measured, mean over the sweep (own row) | at most 0.5 dB | -0.185 / -0.050 / +0.311 dB | tt / ss_cold / ff_hot | model, model bench without mismatch; CI run of f1f5603 |
+| Schreier figure of merit, peak SNDR without mismatch + 10 log10(band / power) | (not a row) | 148.7 / 150.2 / 148.1 dB (63.56 / 63.26 / 64.77 dB; 0.961 / 0.640 / 1.453 mW) | tt / ss_cold / ff_hot | model bench and dc bench at +0.5 FS; CI run of f1f5603 |
 | first-integrator settling in a 40 ns integration phase | at most 0.1 % FS | 0.0324 % FS (0.0267 % at tt, 0.0185 % at ss_cold) | ff_hot | extracted integ1, settle bench; CI run of f1f5603 |
 | first-integrator supply rejection at 300 kHz, worst of 20 mismatch samples | at least 40 dB (stretch 50) | 59.3 / 58.0 / 56.7 dB | tt / ss_cold / ff_hot | extracted integ1, psrr bench (Gear, KLU); CI run of f1f5603 |
 | weighted DC mean at -0.5 and +0.5 FS | at most 1 % FS | 0.146 / 0.070 / 0.134 % FS, worst of the two inputs | tt / ss_cold / ff_hot | extracted, dc bench; CI run of f1f5603 |
@@ -229,6 +231,12 @@ settling shortfall is common to integ2's branches. The cut moves integ2's feedba
 instead (k_f 0.2964 / 0.2559 / 0.3220), so the planted fault ota2_deep_cut is held to
 stage2_feedback; a cut of OTA2's gain does move the loss (0.41 dB averaged with OTA2 at 40 dB, in a
 scratch run of the model bench's sweeps on the parameters of the CI run of ae7f986).
+
+In the CI run of f1f5603 the loss row read -0.185 / -0.050 / +0.311 dB at tt / ss_cold / ff_hot
+(the peak loss -0.161 / +0.179 / -0.212 dB), the model's peak SNDR without mismatch 63.56 / 63.26 /
+64.77 dB and the power at +0.5 FS 0.961 / 0.640 / 1.453 mW, so the Schreier figure of merit,
+peak SNDR + 10 log10(312.5 kHz / power), is 148.7 / 150.2 / 148.1 dB (with OTA2 at OTA1's current,
+CI run of ae7f986: 63.86 dB and 1.215 mW at tt, 148.0 dB).
 
 ### The start state
 

@@ -124,6 +124,8 @@ cells are 76 sc_hd cells, 31 of them flip-flops (flow bench).
 | first-integrator settling, 40 ns | at most 0.1 % FS | 0.0324 % FS worst (0.0185 at ss_cold) | ff_hot | extracted integ1 | CI run of commit f1f5603 |
 | supply rejection at 300 kHz, 20 mismatch samples | at least 40 dB | 59.3 / 58.0 / 56.7 dB | tt / ss_cold / ff_hot | extracted integ1 | CI run of commit f1f5603 |
 | power while converting | at most 4 mW | 0.961 mW (1.215 mW with OTA2 at OTA1's current, CI run of commit ae7f986) | tt | extracted | CI run of commit f1f5603 |
+| Schreier figure of merit, peak SNDR without mismatch + 10 log10(312.5 kHz / power) | (not a row) | 148.7 / 150.2 / 148.1 dB | tt / ss_cold / ff_hot | model and extracted | CI run of commit f1f5603 |
+| stage 2's cost, pooled SNDR with stage 2 ideal less measured, mean over the sweep | at most 0.5 dB (own row) | -0.185 / -0.050 / +0.311 dB | tt / ss_cold / ff_hot | model | CI run of commit f1f5603 |
 | power-down AVDD current, clock running | at most 5 uA | 0.0090 uA (0.0091 uA with DVDD at 1.62 V) | ff_hot | extracted | CI run of commit ae7f986 |
 | power-down DVDD current, clock running, logic's input gates included | at most 0.05 uA (own row) | 0.0154 uA (0.0175 uA with AVDD at 1.62 V and DVDD at 1.98 V) | ff_hot | extracted | CI run of commit ae7f986 |
 | bias within 2 % after release | at most 2 us | 0.429 us | ss_cold | schematic | CI run of commit f1f5603 |
