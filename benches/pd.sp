@@ -3,7 +3,7 @@ pd: whole macro in power-down with the clock running, current of every pin
 .include ../cells/flash.spice
 .include scarp_cancel_cosim.spice
 .include ../build/xschem/scarp.spice
-.param dcin=0.5 release=1 wake=0 amp=0 fin=1e5
+.param dcin=0.5 release=1 wake=0 amp=0 fin=1e5 phase=0
 .include sources.spice
 
 Xdut AVDD AVSS DVDD DVSS VINP VINN REFP REFN CLK PD Y0 Y1 Y2 Y3 Y4 Y5 Y6 VALID

@@ -625,3 +625,9 @@ raised decision_margin from 0 to 1 ns, the limit of window_margin, but long/cros
 0 ns, so the crossings table judged the margin more loosely than sign-off. `make crossings` at
 commit ae7f986 read 2.604 ns at the worst crossing, so nothing was missed; the crossing limit is
 now 1 ns, and the table was written again from the same logs.
+
+## The power-down bench without the sine's phase
+The sine's phase became a parameter of benches/sources.spice, and the pd bench, which sets that
+file's parameters itself, did not set it: every pd run stopped on "Undefined parameter [phase]"
+and its six rows gave no value (clean-clone CI run of commit f1f5603). The pd bench now sets
+phase = 0 with the file's other parameters.
