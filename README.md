@@ -26,8 +26,13 @@ a 7-bit two's-complement code in -42..42. VALID rises on the 32nd rising CLK edg
 The rows marked "CI run of f1f5603" come from a clean-clone `.ci/run` of commit f1f5603, the present
 circuit with OTA2 at its own current (in /tmp/ci_P, empty HOME, started at 05:36 UTC on
 2026-12-25; seven whole-circuit sines of `make sine` ran beside it for its first 50 minutes, then
-at the lowest priority, so its times are not those of an idle machine); their figures are read
-from the run folders of the benches that had finished. Otherwise, the figures below come from one CI run (`.ci/run`) of commit ff2637b
+at the lowest priority, so its times are not those of an idle machine). That run failed: every
+run of the pd bench stopped on the bench sources' new phase parameter, which the pd deck did not
+set (Design failures, "The power-down bench without the sine's phase"); with it set (commit
+489ff60) the pd bench at ff_hot met its rows alone (0.0091 uA on AVDD, 0.0154 uA on DVDD, 0.34 and
+0.09 nA on REFP and REFN; `signoff sim signoff/scarp.toml pd --corner ff_hot`), and the whole CI
+has not been run again on it. Every other row of that run was met but flash_spread, which is
+pending. Otherwise, the figures below come from one CI run (`.ci/run`) of commit ff2637b
 on a clean clone in /tmp/ci_I with an empty HOME, on eight cores, made on 2026-12-24
 (56 minutes); it printed `SIGNOFF PASS` for signoff/integ1.toml and `SIGNOFF OPEN` for
 signoff/scarp.toml, whose one failed row, flash_offset, was on the pending list. That run predates
