@@ -394,6 +394,22 @@ signoff/scarp.toml BENCH --corner tt --samples 0`, commit 3728865 before and the
 | integ2_coef | 3, and in 24; 6 in the faults | 52 s | 35 s | KLU |
 | offset2 | in 24 | 16.5 s | 12.4 s | the same outward search, 7 transients instead of 10 |
 
+The clean-clone CI run of commit f1f5603 (in /tmp/ci_P, empty HOME, seven whole-circuit sines of
+`make sine` beside it for its first 50 minutes, then at the lowest priority; it failed on the pd
+bench, see Results) took 106.8 minutes and 610 minutes of CPU (user and system) on eight cores; its
+monitor counted 605.4 core-minutes in the sign-off's processes:
+
+| bench | processes | core-minutes |
+|---|---|---|
+| dc (18 runs and dc_start_state's two conversions, the model's block decks in 6) | 81 | 269.95 |
+| model (18 runs, 7 block decks and 10 or 20 sweeps each) | 354 | 129.72 |
+| psrr (60 runs) | 60 | 101.28 |
+| window (6 runs) | 6 | 55.58 |
+| offset (23 runs) | 23 | 14.47 |
+| settle, integ1's configuration and scarp's (3 + 3 runs) | 6 | 11.54 |
+| faults: enables_exchanged (one wake-up dc run), ota2_deep_cut and stage2_sign_coef (3 integ2_coef runs each), bias_startup, logic_stage2_sign | 16 | 17.00 |
+| integ2_coef, flow, clkgen, noise, startup, loop1, loop2, lvlshift, pd, logic and the cells' extractions | about 430 | 5.9 |
+
 Eight such runs side by side each take about 1.7 times the CPU of one alone (the dc deck cut to 40
 clocks, 95 s against 56 s, eight copies at once on this machine), which is why the sum of a CI run
 lies far above the sum of the runs alone. The stage-2 sign fault no longer runs three model runs
