@@ -7,7 +7,7 @@
 set root [pwd]
 source [file join $root scripts measure.tcl]
 source [file join $root scripts bench.tcl]
-if {[info commands ::params::collect] eq {}} { source [file join $root scripts params.tcl] }
+source [file join $root scripts params.tcl]
 source [file join $root scripts model.tcl]
 
 set dir [bench::env DIR]
