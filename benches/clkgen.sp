@@ -69,5 +69,9 @@ let trst_ns = trst*1e9
 echo "p1_first_fall_ns = $&p1_first_ns"
 echo "ckc_first_rise_ns = $&tck"
 echo "rst_fall_ns = $&trst_ns"
+* the integrators are released one CLK period after the comparators' first clock, so the first
+* integration uses codes decided after the release, not those held through reset (D4)
+let lead_ns = (trst - tckc)*1e9
+echo "enable_lead_ns = $&lead_ns"
 .endc
 .end

@@ -53,6 +53,10 @@ VV2B V2B 0 0
 * signoff sim signoff/scarp.toml settle --corner tt --samples 0: 0.030375 % FS, step_fs 0.55777,
 * 84 s of CPU with this deck; 0.030225 % FS, step_fs 0.55784, 175 s at commit 3728865, whose
 * run.sp with .options klu added read the same in 144 s.
+* Steps of at most 1 ns, at reltol 1e-4: at commit c8e36d2 the error read 0.026775 / 0.01785 /
+* 0.032275 % FS at tt / ss_cold / ff_hot against 0.026675 / 0.0185 / 0.03235 with at most 0.2 ns,
+* in 36 to 47 s of CPU against 96 to 100 s (signoff sim ... settle --corner C --samples 0, beside
+* seven other simulations); at most 2 ns read 0.025775 at tt.
 VCLK clk_source 0 pwl(0 {dvdd} 50n {dvdd} 51n 0 100n 0 101n {dvdd} 600n {dvdd} 601n 0
 + 1100n 0 1101n {dvdd})
 RCLK clk_source CLK 50
@@ -63,7 +67,7 @@ RRST rsti_source RSTI 50
 
 .control
 save v(U1P) v(U1N) v(P2) v(RST) v(DVDD)
-tran 0.1n 1.15u 0 0.2n
+tran 0.1n 1.15u 0 1n
 let u1 = v(U1P) - v(U1N)
 let half = 0.5*v(DVDD)[0]
 meas tran t_rst when v(RST)=$&half fall=1

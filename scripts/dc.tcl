@@ -12,14 +12,17 @@ set dir     [bench::env DIR]
 set dvdd    [bench::env DVDD]
 set dcin    [bench::env DCIN]
 set wake    [expr {[info exists env(SIGNOFF_WAKE)] ? $env(SIGNOFF_WAKE) : 0}]
-set start   [expr {[info exists env(SIGNOFF_START)] ? $env(SIGNOFF_START) : 0}]
 set count   96
 
 # conversion record
-# With start = 1 the same conversion runs from two start states that differ only before the
-# release: every comparator latch held low at the operating point (this record, which the figures
-# below read), then every one held high (dc_high); the power manager reads the DC value, so both
-# must read the same (the plan's budget: within 0.1 % FS at 0 FS).
+# At zero input without mismatch, with the supplies equal and no wake-up, the same conversion runs
+# from two start states that differ only before the release: every comparator latch held low at
+# the operating point (this record, which the figures below read), then every one held high
+# (dc_high); the power manager reads the DC value, so both must read the same (the plan's budget:
+# within 0.1 % FS at 0 FS). The typical corner's transfer row runs there, so its run serves both
+# rows and no run of its own repeats the low start.
+set start [expr {$dcin == 0 && !$wake && ![params::mismatch [bench::env HEADER]]
+    && [bench::env VDD] == $dvdd}]
 if {$start} {
     set run [bench::whole dc $dcin $wake $count 0 1e5 0 [bench::latch_preset 0 [bench::env VDD]]]
 } else {
@@ -115,8 +118,9 @@ if {$start} {
 # run's header (corner, seed) and netlist, and its reference is the one this run measured at the
 # pins (R5). The model has no wake-up sequence of its own, so a wake-up run prints no gap; a run
 # with mismatch or with the supplies apart prints none either, because no row reads it there and
-# the block runs, side by side, would add about two minutes to each run; nor does a run at another
-# input than plus or minus half of full scale, where the specification compares the two.
+# the block runs, one after another, would add about two minutes of one core to each run; nor does
+# a run at another input than plus or minus half of full scale, where the specification compares
+# the two.
 set half_scale [expr {abs(abs($dcin) - 0.5) < 1e-9}]
 if {$half_scale && !$wake && ![params::mismatch [bench::env HEADER]] && [bench::env VDD] == $dvdd} {
     lassign [params::collect $root [params::listed [bench::env NETLIST]]] fields figures

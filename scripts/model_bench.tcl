@@ -30,8 +30,8 @@ set amplitudes {0.25 0.5 0.63 0.7 0.79 0.84 0.89 0.94 0.97 1.0}
 set vvp [model::compile $root $dir]
 
 # The sweeps, each at every amplitude: the pooled SNDR at each amplitude into sweepTAG.txt, and
-# for each tag the peak as {amplitude sndr s_max} and the list of SNDR at the amplitudes. The sweeps
-# of one amplitude run side by side.
+# for each tag the peak as {amplitude sndr s_max} and the list of SNDR at the amplitudes. The runs go
+# one after another, so that the run folder keeps to one core.
 proc sweeps {vvp dir tags files amplitudes records length} {
     set peaks {}
     set curves {}
@@ -49,7 +49,10 @@ proc sweeps {vvp dir tags files amplitudes records length} {
         foreach tag $tags file $files {
             lappend jobs [list $file [file join $dir codes${tag}_$amp.txt] [expr {$records * $length}] 0 $amp]
         }
-        set runs [model::run_all $vvp $jobs]
+        set runs {}
+        foreach job $jobs {
+            lappend runs [lindex [model::run_all $vvp [list $job]] 0]
+        }
         foreach tag $tags run $runs {
             set sndr [measure::sndr_pooled [dict get $run codes] $length]
             dict lappend curves $tag $sndr
@@ -63,7 +66,7 @@ proc sweeps {vvp dir tags files amplitudes records length} {
                 file delete [file join $dir codes${tag}_$amp.txt]
             }
         }
-        # clocks a second of one run (the runs side by side each have a core of their own)
+        # clocks a second of one run
         incr clocks [expr {$records * $length}]
         set seconds [expr {$seconds + [dict get [lindex $runs 0] seconds]}]
     }

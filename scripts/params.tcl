@@ -111,67 +111,21 @@ proc ::params::prepare {root name listed} {
     return $deck
 }
 
-# Runs the block decks side by side, one ngspice process each (one thread each, as the .spiceinit
-# sets), each from its own folder with its output in NAME.log there, and returns a dict of each
-# deck's figures. A deck that exits non-zero or whose log holds one of ngspice's error messages
-# fails the whole call. Side by side, the longest deck sets the time (settle, about 84 s of one core
-# at tt alone; offset and integ2_coef about 35 s).
+# Runs the block decks one after another, one ngspice process with one thread (as the .spiceinit
+# sets), so that a run folder keeps to one core; each runs from its own folder with its output in
+# NAME.log there (bench::ngspice), and the call fails on the first deck that exits non-zero or
+# whose log holds one of ngspice's error messages. Returns a dict of each deck's figures. At tt
+# the decks take about two minutes of one core together (settle and offset about 35 s each,
+# integ2_coef 35 s, settle2 20 s, offset2 12 s).
 proc ::params::run_all {root names listed} {
-    variable pending
-    variable text
-    variable status
-    set pending 0
-    set channels {}
+    set result {}
     foreach name $names {
         set deck [prepare $root $name $listed]
-        set here [pwd]
-        cd [file dirname $deck]
-        set failed [catch {open "|ngspice -b [list $deck] 2>@1" r} chan]
-        cd $here
-        if {$failed} {
-            error "could not start ngspice on $deck: $chan"
-        }
-        fconfigure $chan -blocking 0
-        set text($name) {}
-        set status($name) {}
-        incr pending
-        fileevent $chan readable [list ::params::Collect $name $chan]
-        dict set channels $name $deck
-    }
-    while {$pending > 0} {
-        vwait ::params::pending
-    }
-    set result {}
-    dict for {name deck} $channels {
         set log [file join [file dirname $deck] $name.log]
-        set fh [open $log w]
-        puts -nonewline $fh $text($name)
-        close $fh
-        if {$status($name) ne {}} {
-            error "ngspice failed on $deck (see $log): [string range $status($name) 0 200]"
-        }
-        foreach pattern [bench::error_patterns] {
-            if {[string first $pattern $text($name)] >= 0} {
-                error "ngspice reported '$pattern' on $deck (see $log)"
-            }
-        }
+        bench::ngspice $deck $log
         dict set result $name [figures $log]
     }
     return $result
-}
-
-proc ::params::Collect {name chan} {
-    variable pending
-    variable text
-    variable status
-    append text($name) [read $chan]
-    if {[eof $chan]} {
-        fconfigure $chan -blocking 1
-        if {[catch {close $chan} message]} {
-            set status($name) "exit: $message"
-        }
-        incr pending -1
-    }
 }
 
 # The .spiceinit that signoff writes for its deck runs, in the folder spice/ of the signoff run
