@@ -83,7 +83,7 @@ accuracy: all
 	  echo "exit = $$?" > build/accuracy/blocks.exit
 	tclsh scripts/accuracy.tcl build/accuracy/blocks/spec/settle/ss_cold build/accuracy/settle \
 	  '.options reltol=1e-4' '.options reltol=1e-5' \
-	  'tran 0.1n 1.15u 0 1n' 'tran 0.05n 1.15u 0 0.05n' > build/accuracy/settle.txt
+	  'tran 0.1n 1.15u 0 0.5n' 'tran 0.05n 1.15u 0 0.05n' > build/accuracy/settle.txt
 	tclsh scripts/accuracy.tcl build/accuracy/blocks/spec/loop1/ss_cold build/accuracy/loop1 \
 	  '.control' '.options reltol=1e-5 abstol=1e-14 vntol=1e-7\n.control' \
 	  'ac dec 40 1k 10G' 'ac dec 200 1k 10G' > build/accuracy/loop1.txt

@@ -53,10 +53,12 @@ VV2B V2B 0 0
 * signoff sim signoff/scarp.toml settle --corner tt --samples 0: 0.030375 % FS, step_fs 0.55777,
 * 84 s of CPU with this deck; 0.030225 % FS, step_fs 0.55784, 175 s at commit 3728865, whose
 * run.sp with .options klu added read the same in 144 s.
-* Steps of at most 1 ns, at reltol 1e-4: at commit c8e36d2 the error read 0.026775 / 0.01785 /
-* 0.032275 % FS at tt / ss_cold / ff_hot against 0.026675 / 0.0185 / 0.03235 with at most 0.2 ns,
-* in 36 to 47 s of CPU against 96 to 100 s (signoff sim ... settle --corner C --samples 0, beside
-* seven other simulations); at most 2 ns read 0.025775 at tt.
+* Steps of at most 0.5 ns, at reltol 1e-4: the error read 0.02665 / 0.0183 / 0.032325 % FS at
+* tt / ss_cold / ff_hot (commit e6bbae9) against 0.026675 / 0.0185 / 0.03235 with at most 0.2 ns
+* (commit c8e36d2, the same cells),
+* in 48 to 55 s of CPU against 96 to 100 s, and 0.0185 at ss_cold with reltol 1e-5 and 0.05 ns
+* (signoff sim ... settle --corner C --samples 0, beside seven other simulations); at most 1 ns
+* read 0.026775 / 0.01785 / 0.032275 in 36 to 47 s, 3.5 % low at ss_cold.
 VCLK clk_source 0 pwl(0 {dvdd} 50n {dvdd} 51n 0 100n 0 101n {dvdd} 600n {dvdd} 601n 0
 + 1100n 0 1101n {dvdd})
 RCLK clk_source CLK 50
@@ -67,7 +69,7 @@ RRST rsti_source RSTI 50
 
 .control
 save v(U1P) v(U1N) v(P2) v(RST) v(DVDD)
-tran 0.1n 1.15u 0 1n
+tran 0.1n 1.15u 0 0.5n
 let u1 = v(U1P) - v(U1N)
 let half = 0.5*v(DVDD)[0]
 meas tran t_rst when v(RST)=$&half fall=1
