@@ -79,8 +79,11 @@ Cwp6 dp6 AVSS 1.5f
 
 * Cf2, second-stage DAC, positive side
 XEp tpp ep sky130_fd_pr__cap_mim_m3_1 w=4.03 l=4.03 ; 35 fF, Cd2/4
-XWpn ep P1D VCM AVSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XWpp ep P1DB VCM AVDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Cf2's bottom plate to VCM in P1: at 0.6 um wide 44.0 kohm at mid-rail at ss_cold (operating point
+* of the gate alone, 1 mV across it at 0.9 V), 1.6 ns into 37 fF against the budget of 2 ns; 67.4
+* kohm, 2.5 ns, at 0.42 um
+XWpn ep P1D VCM AVSS sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XWpp ep P1DB VCM AVDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=0.35 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XHpf ep FPH REFP AVDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XLpf ep FPL REFN AVSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Cwpe ep AVSS 2f ; wire estimate
@@ -159,8 +162,8 @@ Cwn6 dn6 AVSS 1.5f
 
 * Cf2, second-stage DAC, negative side
 XEn tpn en sky130_fd_pr__cap_mim_m3_1 w=4.03 l=4.03 ; 35 fF, Cd2/4
-XWnn en P1D VCM AVSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XWnp en P1DB VCM AVDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XWnn en P1D VCM AVSS sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XWnp en P1DB VCM AVDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=0.35 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XHnf en FNH REFP AVDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XLnf en FNL REFN AVSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Cwne en AVSS 2f ; wire estimate

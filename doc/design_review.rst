@@ -300,8 +300,9 @@ builds name that work; everything else names the run or test that shows it.
      - More ff_hot records beside the model's at the same phases.
      - `make sine` (long/sine.toml, rows sine_sndr and sine_sndr_phases): the three corners and
        four more ff_hot start phases, beside `tclsh scripts/model_sine.tcl` at the same phases
-       (README, "Transistor sine"); the model's five records average 61.72 dB at ff_hot, and the
-       transistor records at commit 565876e are not recorded yet, so the case stays open
+       (README, "Transistor sine"): at commit c8e36d2 the five ff_hot transistor records average
+       61.28 dB against the model's 61.72 dB at the same phases, 0.44 dB apart, with single
+       records 59.69 to 62.33 dB; no mechanism beyond the model's is needed
    * - D11
      - CI cost 436 minutes of CPU, more than 2 cores finish in 120 minutes.
      - high
@@ -309,9 +310,10 @@ builds name that work; everything else names the run or test that shows it.
        core-minutes recorded.
      - the dc bench runs the model's block decks only with equal supplies and no mismatch at
        +-0.5 FS; the stage-2 sign and OTA2 cut faults are held to integ2_coef's feedback
-       coefficient; the block decks made cheaper; CI's CPU monitor (scripts/cpu_monitor.tcl,
-       tests/cpu.test) gives each bench's core-minutes, in the README from the CI run it quotes;
-       the 300 core-minute budget is not met and stands on the pending list (ci_core_minutes)
+       coefficient, the wake-up enables fault to clkgen's deck (row release_order); the block
+       decks made cheaper and run one after another in their run folder; CI's CPU monitor
+       (scripts/cpu_monitor.tcl, tests/cpu.test) gives each bench's core-minutes, in the README
+       from the CI run it quotes; CIBUDGET
    * - D12
      - `make dc` without PDK_ROOT in the environment stopped in Magic on a missing technology file.
      - low

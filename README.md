@@ -218,7 +218,11 @@ stage2_feedback's 0.3325). Cs2a's sampling switches and their return to VCM are 
 The wider switches alone (commit bece32b, OTA2 already cut, against 11453cf) took ss_cold's k_s
 from 2.7225 to 2.7719, its residue from 0.396 to 0.042 mV and settle2 from 3.87 to 1.01 % FS, and
 moved the settle bench's u1 error by at most 0.0007 % FS: their kick on u1 is small. Cf2's own
-P1 switches (0.42 um) are still 2.5 ns at ss_cold, over the budget (Design failures). The whole
+P1 switches, 67.4 kohm into 37 fF (2.5 ns) at ss_cold at 0.42 um, are now 0.6 um wide, 44.0 kohm
+and 1.6 ns; at ss_cold k_f read 0.341715 against 0.341717, integ2_coef's residue 0.029 against
+0.042 mV, and settle2 1.0128 % FS against 1.0076 (`signoff sim signoff/scarp.toml integ2_coef
+settle2 --corner ss_cold --samples 0` on commit 718e125 with the wider switches in place, against the CI run of
+f1f5603 and commit c8e36d2). The whole
 circuit at tt and +0.5 FS drew 0.9614 mW after the change (`signoff sim signoff/scarp.toml dc
 --corner tt --samples 0 --at dcin=0.5`, commit 0e7b8ff), against 1.215 mW.
 
@@ -330,10 +334,26 @@ scripts/model_sine.tcl build/signoff/scarp/spec/dc/CORNER_dcin_0.5/model.params 
 | tt, 0 deg | 63.01 dB | 59.58 dB | 55.01 to 63.38 dB |
 | ss_cold, 0 deg | 59.49 dB | 59.78 dB | 56.57 to 63.80 dB |
 
-The model's five ff_hot records at those phases average 61.72 dB. The seven transistor records of
-`make sine` at commit 565876e (OTA2 at its own current) are not in this table: their runs had not
-ended when it was written, so the transistors' ff_hot mean against the model's 61.72 dB, and with
-it D10, stays open.
+The model's five ff_hot records at those phases average 61.72 dB. The transistors' records of
+`make sine` at commit c8e36d2 (OTA2 at its own current, the cells of f1f5603; in /tmp/sine_B,
+seven runs side by side on eight cores, started at 08:54 UTC on 2026-12-25):
+
+| corner, phase | transistors | time | model, the same record |
+|---|---|---|---|
+| ff_hot, 0 deg | 61.64 dB | 5.70 s a clock | 63.00 dB |
+| ff_hot, 72 deg | 59.69 dB | 5.72 s a clock | 64.80 dB |
+| ff_hot, 144 deg | 62.33 dB | 5.68 s a clock | 59.28 dB |
+| ff_hot, 216 deg | 60.70 dB | 5.46 s a clock | 58.76 dB |
+| ff_hot, 288 deg | 62.04 dB | 5.72 s a clock | 62.76 dB |
+| tt, 0 deg | 61.92 dB | 5.94 s a clock | 63.01 dB |
+| ss_cold, 0 deg | SSCOLD | SSTIME | 59.49 dB |
+
+At ff_hot the transistors' five records average 61.28 dB against the model's 61.72 dB at the
+same phases and amplitude, 0.44 dB apart, within the 1 dB that would call for a mechanism the
+model lacks; record by record they differ by up to 5.1 dB either way (72 and 144 degrees), the
+scatter of single 1024-clock records. The earlier pair at ff_hot (59.05 and 59.88 dB, earlier
+circuits with OTA2 at OTA1's current) reads as two such records on the low side; D10 is closed by
+these runs.
 
 ### Accuracy of the simulator settings
 

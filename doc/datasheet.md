@@ -213,7 +213,5 @@ quantisation noise that sets the model's SNDR.
   (3.88 mV rms) against the own row's (2.5 mV)^2; the worst error, 12.39 mV, meets the
   specification's 15 mV. The input pairs hold 73.8 % of the variance and the latch NMOS 21.6 %;
   three attempts are recorded (Design failures, flash section), and the row is on the pending list.
-- **Cf2's switches in integ2** (0.42 um lvt) are 2.5 ns of Ron C at ss_cold against the plan's
-  2 ns; Cs2a's, once 4.7 ns, are within it (Design failures).
 - **CI's budget** of 300 core-minutes is not met (README, "Size and speed").
 - Only integ1 is drawn; the other blocks are schematics with estimated wire loads.

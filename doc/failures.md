@@ -463,8 +463,9 @@ FS with OTA2 at its own, lower current. The kick of the wider gates moves the se
 error by at most 0.0007 % FS (0.0266 / 0.0186 / 0.0324 % FS at tt / ss_cold / ff_hot). All from
 `signoff sim signoff/scarp.toml integ2_coef settle2 settle --corner C` at commits 3728865
 (before), bece32b (OTA2 cut, old switches) and 11453cf (after). Cf2's own P1 switches (0.42/0.15
-and 0.42/0.35) are 67 kohm into 37 fF, 2.5 ns at ss_cold, still over the budget; they are the
-stage-2 sign fault's context lines and are left for the drawing of integ2.
+and 0.42/0.35) were 67 kohm into 37 fF, 2.5 ns at ss_cold; at 0.6 um they are 44.0 kohm and
+1.6 ns (k_f at ss_cold 0.341715 against 0.341717), and the stage-2 sign fault's patch, whose context
+lines they are, was written again from the new cell.
 
 ## OTA2's cut bounded by integ2's settling at ss_cold
 OTA2 on its own bias lines keeps its gain and phase margins at far less current (at an eighth,
