@@ -313,7 +313,9 @@ builds name that work; everything else names the run or test that shows it.
        coefficient, the wake-up enables fault to clkgen's deck (row release_order); the block
        decks made cheaper and run one after another in their run folder; CI's CPU monitor
        (scripts/cpu_monitor.tcl, tests/cpu.test) gives each bench's core-minutes, in the README
-       from the CI run it quotes; CIBUDGET
+       from the CI run it quotes (445.1 core-minutes and 61.0 minutes in the CI run
+       of 485c9a0, 605.4 in that of f1f5603); the 300 core-minute budget is not met and stands on
+       the pending list (ci_core_minutes)
    * - D12
      - `make dc` without PDK_ROOT in the environment stopped in Magic on a missing technology file.
      - low

@@ -23,16 +23,18 @@ a 7-bit two's-complement code in -42..42. VALID rises on the 32nd rising CLK edg
 
 ## Results
 
-The rows marked "CI run of f1f5603" come from a clean-clone `.ci/run` of commit f1f5603, the present
-circuit with OTA2 at its own current (in /tmp/ci_P, empty HOME, started at 05:36 UTC on
-2026-12-25; seven whole-circuit sines of `make sine` ran beside it for its first 50 minutes, then
-at the lowest priority, so its times are not those of an idle machine). That run failed: every
-run of the pd bench stopped on the bench sources' new phase parameter, which the pd deck did not
-set (Design failures, "The power-down bench without the sine's phase"); with it set (commit
-489ff60) the pd bench at ff_hot met its rows alone (0.0091 uA on AVDD, 0.0154 uA on DVDD, 0.34 and
-0.09 nA on REFP and REFN; `signoff sim signoff/scarp.toml pd --corner ff_hot`), and the whole CI
-has not been run again on it. Every other row of that run was met but flash_spread, which is
-pending. Otherwise, the figures below come from one CI run (`.ci/run`) of commit ff2637b
+The rows marked "CI run of 485c9a0" come from a clean-clone `.ci/run` of commit 485c9a0, the present
+circuit (in /tmp/ci_R, empty HOME, started at 10:53 UTC on 2026-12-25; the last 30 minutes of one
+`make sine` run shared the machine with its first half hour, at the lowest priority). It exited 0
+after 61.0 minutes and 448 minutes of CPU on eight cores: `SIGNOFF PASS` for signoff/integ1.toml
+and `SIGNOFF OPEN` for signoff/scarp.toml, whose one failed row, flash_spread, is on the pending
+list; the faults check caught all five planted faults. Its circuit differs from that of the
+earlier run of f1f5603 (in /tmp/ci_P, which failed on the pd bench's sources, Design failures,
+"The power-down bench without the sine's phase") only in Cf2's wider P1 switches in integ2, and
+its settle deck steps at most 0.5 ns instead of 0.2 ns. The DC means at -0.5, +0.5, -0.875, 0 and
++0.875 FS, the model gaps, the mismatch samples' DC readings and the power (to 0.1 uW) read the same in both;
+the model's SNDR moved by up to 0.23 dB with its block parameters, and the psrr, split-supply and
+decision-margin figures moved with their fixed-seed draws and the codes' patterns. Otherwise, the figures below come from one CI run (`.ci/run`) of commit ff2637b
 on a clean clone in /tmp/ci_I with an empty HOME, on eight cores, made on 2026-12-24
 (56 minutes); it printed `SIGNOFF PASS` for signoff/integ1.toml and `SIGNOFF OPEN` for
 signoff/scarp.toml, whose one failed row, flash_offset, was on the pending list. That run predates
@@ -63,21 +65,21 @@ and curve.
 
 | row of the specification | limit | result | where | from |
 |---|---|---|---|---|
-| peak in-band SNDR over an amplitude sweep, 5 mismatch samples | at least 54 dB (stretch 60) | 63.54 to 63.80 / 63.32 to 63.77 / 63.38 to 63.91 dB | tt / ss_cold / ff_hot | model, model bench; CI run of f1f5603 |
-| model minus transistors, weighted DC mean at -0.5 and +0.5 FS | at most 0.5 % FS | 0.091 / 0.009 / 0.200 % FS, worst of the two inputs | tt / ss_cold / ff_hot | model and extracted, dc bench; CI run of f1f5603 |
-| stage 2's cost: pooled SNDR with stage 2 ideal less measured, mean over the sweep (own row) | at most 0.5 dB | -0.185 / -0.050 / +0.311 dB | tt / ss_cold / ff_hot | model, model bench without mismatch; CI run of f1f5603 |
-| Schreier figure of merit, peak SNDR without mismatch + 10 log10(band / power) | (not a row) | 148.7 / 150.2 / 148.1 dB (63.56 / 63.26 / 64.77 dB; 0.961 / 0.640 / 1.453 mW) | tt / ss_cold / ff_hot | model bench and dc bench at +0.5 FS; CI run of f1f5603 |
-| first-integrator settling in a 40 ns integration phase | at most 0.1 % FS | 0.0324 % FS (0.0267 % at tt, 0.0185 % at ss_cold) | ff_hot | extracted integ1, settle bench; CI run of f1f5603 |
-| first-integrator supply rejection at 300 kHz, worst of 20 mismatch samples | at least 40 dB (stretch 50) | 59.3 / 58.0 / 56.7 dB | tt / ss_cold / ff_hot | extracted integ1, psrr bench (Gear, KLU); CI run of f1f5603 |
-| weighted DC mean at -0.5 and +0.5 FS | at most 1 % FS | 0.146 / 0.070 / 0.134 % FS, worst of the two inputs | tt / ss_cold / ff_hot | extracted, dc bench; CI run of f1f5603 |
+| peak in-band SNDR over an amplitude sweep, 5 mismatch samples | at least 54 dB (stretch 60) | 63.55 to 63.84 / 63.52 to 63.87 / 63.61 to 63.96 dB | tt / ss_cold / ff_hot | model, model bench; CI run of 485c9a0 |
+| model minus transistors, weighted DC mean at -0.5 and +0.5 FS | at most 0.5 % FS | 0.091 / 0.009 / 0.200 % FS, worst of the two inputs | tt / ss_cold / ff_hot | model and extracted, dc bench; CI run of 485c9a0 |
+| stage 2's cost: pooled SNDR with stage 2 ideal less measured, mean over the sweep (own row) | at most 0.5 dB | -0.112 / -0.023 / +0.166 dB | tt / ss_cold / ff_hot | model, model bench without mismatch; CI run of 485c9a0 |
+| Schreier figure of merit, peak SNDR without mismatch + 10 log10(band / power) | (not a row) | 148.5 / 150.1 / 148.1 dB (63.40 / 63.21 / 64.74 dB; 0.962 / 0.640 / 1.453 mW) | tt / ss_cold / ff_hot | model bench and dc bench at +0.5 FS; CI run of 485c9a0 |
+| first-integrator settling in a 40 ns integration phase | at most 0.1 % FS | 0.0324 % FS (0.0267 % at tt, 0.0183 % at ss_cold) | ff_hot | extracted integ1, settle bench (steps of at most 0.5 ns); CI run of 485c9a0 |
+| first-integrator supply rejection at 300 kHz, worst of 20 mismatch samples | at least 40 dB (stretch 50) | 59.3 / 58.8 / 61.3 dB (59.3 / 58.0 / 56.7 dB in the CI run of f1f5603, before Cf2's wider switches moved the fixed-seed draws) | tt / ss_cold / ff_hot | extracted integ1, psrr bench (Gear, KLU); CI run of 485c9a0 |
+| weighted DC mean at -0.5 and +0.5 FS | at most 1 % FS | 0.146 / 0.070 / 0.134 % FS, worst of the two inputs | tt / ss_cold / ff_hot | extracted, dc bench; CI run of 485c9a0 |
 | weighted DC mean at -0.875, 0 and +0.875 FS | at most 1 % FS | 0.137 / 0.043 / 0.073 % FS | tt | same |
-| weighted DC mean at 0 FS, 5 fixed-seed mismatch samples | at most 1 % FS | +0.301, -0.033, +0.043, +0.091, +0.155 % FS (OTA2's own bias lines reshuffled the fixed-seed draws) | tt | extracted, dc bench with mismatch; CI run of f1f5603 |
-| power while converting | at most 4 mW | 0.961 mW (1.215 mW with OTA2 at OTA1's current); 0.640 mW at ss_cold, 1.453 mW at ff_hot | tt, 1.8 V, 27 C | dc bench at +0.5 FS; CI run of f1f5603 |
-| wake-up from overload, -0.97 to +0.97 FS (W2) | at most 1 % FS | 0.0855 % FS (wake_first_codes 0) | tt | dc bench with wake = 1; CI run of 47c9c0a |
-| power-down analog supply current, clock running | at most 5 uA | 0.0090 uA | ff_hot | pd bench; CI run of ae7f986 |
-| bias within 2 % after PD release | at most 2 us | 0.429 us | ss_cold | startup bench; CI run of f1f5603 |
-| phase margin of OTA1, differential / common mode | at least 60 / 45 deg | 95.8 / 93.7 deg | ff_hot / ss_cold | loop1 bench |
-| phase margin of OTA2, differential / common mode | at least 60 / 45 deg | 83.2 / 78.4 deg | ff_hot / ss_cold | loop2 bench; CI run of f1f5603 |
+| weighted DC mean at 0 FS, 5 fixed-seed mismatch samples | at most 1 % FS | +0.301, -0.033, +0.043, +0.091, +0.155 % FS (OTA2's own bias lines reshuffled the fixed-seed draws) | tt | extracted, dc bench with mismatch; CI run of 485c9a0 |
+| power while converting | at most 4 mW | 0.962 mW (1.215 mW with OTA2 at OTA1's current); 0.640 mW at ss_cold, 1.453 mW at ff_hot | tt, 1.8 V, 27 C | dc bench at +0.5 FS; CI run of 485c9a0 |
+| wake-up from overload, -0.97 to +0.97 FS (W2) | at most 1 % FS | 0.0977 % FS (wake_first_codes 0) | tt | dc bench with wake = 1; CI run of 485c9a0 |
+| power-down analog supply current, clock running | at most 5 uA | 0.0091 uA | ff_hot | pd bench; CI run of 485c9a0 |
+| bias within 2 % after PD release | at most 2 us | 0.429 us | ss_cold | startup bench; CI run of 485c9a0 |
+| phase margin of OTA1, differential / common mode | at least 60 / 45 deg | 95.8 / 93.7 deg | ff_hot / ss_cold | loop1 bench; CI run of 485c9a0 |
+| phase margin of OTA2, differential / common mode | at least 60 / 45 deg | 83.2 / 78.4 deg | ff_hot / ss_cold | loop2 bench; CI run of 485c9a0 |
 | self-checking bench of the cancellation network around the model | no failed check | 0 of 73549 | | logic bench, Icarus |
 | reset test: output bits unknown after reset | none | 0 of 1979 | | logic bench, Icarus |
 | stock OpenROAD flow: violations, setup and hold slack at the slow and fast corners, 5 % derate | 0, at least 0, at least 0 ns | 0, 9.75 ns, 0.195 ns | sky130_fd_sc_hd ss_n40C_1v60 / ff_100C_1v95 | flow bench |
@@ -95,7 +97,10 @@ second stage follows the first stage's error (stage2_tracking, the spread of the
 g (w1 - v1) - v2 over the 96 clocks after valid: 2.5 to 2.7 at +0.5 FS, at most 12; 94 to 96 with
 the stage-2 sign reversed), and the first codes after wake-up leave the end code at once
 (wake_first_codes: 0 codes at the end code from VALID on, at most 4; 25 with the integrators
-released before the comparators). The in-band thermal noise, an estimate from .noise, is
+released before the comparators). That order is held on clkgen's own deck too (release_order: the
+comparators' first clock 99.6 to 99.9 ns before the integrators' release at every corner, at least
+50 ns, in the CI run of 485c9a0; -100.1 to -100.0 ns with the two enables exchanged, the planted
+fault enables_exchanged, which the faults check now runs there). The in-band thermal noise, an estimate from .noise, is
 -78.8 / -81.1 / -77.1 dBFS at tt / ss_cold / ff_hot (at most -75, the plan's budget).
 
 The decision window has its own short bench (benches/window.sp): clkgen, the flash and the
@@ -155,23 +160,26 @@ apart the whole circuit meets the DC rows and holds its decision margin:
 |---|---|---|---|
 | level shifter delay, every corner, AVDD and DVDD each at 1.62 and 1.98 V | at most 5 ns | 0.58 to 1.57 ns | lvlshift bench, `signoff sim signoff/scarp.toml lvlshift`, commit 47c9c0a |
 | level shifter static current with its test-pin load, same 12 runs | at most 0.002 uA | 0.0004 uA at worst (ff_hot, DVDD 1.98 V, AVDD 1.62 V) | same run |
-| weighted DC mean, ss_cold, AVDD 1.62 V, DVDD 1.98 V, -0.5 FS | at most 1 % FS | 0.0759 % FS | dc bench, CI run of 47c9c0a |
+| weighted DC mean, ss_cold, AVDD 1.62 V, DVDD 1.98 V, -0.5 FS | at most 1 % FS | 0.0941 % FS (0.0759 in the CI run of 47c9c0a) | dc bench, CI run of 485c9a0 |
 | weighted DC mean, ff_hot, AVDD 1.98 V, DVDD 1.62 V, +0.5 FS | at most 1 % FS | 0.0911 % FS | same |
-| decision margin, those two runs | at least 1 ns | 2.579 / 3.278 ns | same |
-| decision margin, wake-up sequence at ss_cold with DVDD 1.98 V | at least 1 ns | 2.339 ns (0.0117 % FS) | same |
+| decision margin, those two runs | at least 1 ns | 1.654 / 3.269 ns (2.579 / 3.278 in the CI run of 47c9c0a) | same |
+| decision margin, wake-up sequence at ss_cold with DVDD 1.98 V | at least 1 ns | 2.860 ns (0.0005 % FS) | same |
 | DVDD in power-down at ff_hot, AVDD 1.62 V, DVDD 1.98 V, with the logic's input gates as transistors | at most 0.05 uA | 0.0175 uA | pd bench, commit 0d6ef1c |
 
-The wake-up run at ss_cold with DVDD at 1.98 V read 6 on wake_first_codes (CI run of 47c9c0a), a row held at tt (at
-most 4; 0 there in the CI run of ff2637b): at +0.97 FS the first codes after VALID sat at the end
-code for six clocks. That row is not judged at that corner, and the run's weighted mean is
-0.0117 % FS; it is recorded here as seen.
+The wake-up run at ss_cold with DVDD at 1.98 V read 6 on wake_first_codes (CI runs of 47c9c0a
+and 485c9a0), a row held at tt (at most 4; 0 there in the CI run of 485c9a0): at +0.97 FS the first
+codes after VALID sat at the end code for six clocks. That row is not judged at that corner, and
+the run's weighted mean is 0.0005 % FS (0.0117 in the CI run of 47c9c0a); it is recorded here as
+seen.
 
 Every planted fault is caught in the same run: the start-up injector on the wrong node
 (bias_startup), the stage-2 DAC's controls exchanged between the sides of integ2 (stage2_sign:
 the model's SNDR without mismatch, and integ2's feedback coefficient k_f on its own deck, row
 stage2_feedback, -0.3498 against at least 0.3325 at tt; it also moved stage2_tracking from 2.5 to
 94 in the CI run of ff2637b), the integrators' reset and the comparator
-clock's enable on each other's flop (enables_exchanged: wake_first_codes), the cancellation's
+clock's enable on each other's flop (enables_exchanged: wake_first_codes in the CI runs up to
+f1f5603, release_order on clkgen's deck since), OTA2's current cut about seven times deeper
+(ota2_deep_cut: stage2_feedback), the cancellation's
 second-stage difference with the wrong sign (logic_stage2_sign: the logic bench), and, in
 signoff/integ1.toml, the last Ci unit of each row left off its nets in the layout (LVS).
 
@@ -241,10 +249,11 @@ instead (k_f 0.2964 / 0.2559 / 0.3220), so the planted fault ota2_deep_cut is he
 stage2_feedback; a cut of OTA2's gain does move the loss (0.41 dB averaged with OTA2 at 40 dB, in a
 scratch run of the model bench's sweeps on the parameters of the CI run of ae7f986).
 
-In the CI run of f1f5603 the loss row read -0.185 / -0.050 / +0.311 dB at tt / ss_cold / ff_hot
-(the peak loss -0.161 / +0.179 / -0.212 dB), the model's peak SNDR without mismatch 63.56 / 63.26 /
-64.77 dB and the power at +0.5 FS 0.961 / 0.640 / 1.453 mW, so the Schreier figure of merit,
-peak SNDR + 10 log10(312.5 kHz / power), is 148.7 / 150.2 / 148.1 dB (with OTA2 at OTA1's current,
+In the CI run of 485c9a0 the loss row read -0.112 / -0.023 / +0.166 dB at tt / ss_cold / ff_hot
+(the peak loss -0.001 / +0.179 / -0.182 dB), the model's peak SNDR without mismatch 63.40 / 63.21 /
+64.74 dB and the power at +0.5 FS 0.9615 / 0.6400 / 1.4527 mW, so the Schreier figure of merit,
+peak SNDR + 10 log10(312.5 kHz / power), is 148.5 / 150.1 / 148.1 dB (148.7 / 150.2 / 148.1 dB in
+the CI run of f1f5603, with the loss -0.185 / -0.050 / +0.311 dB; with OTA2 at OTA1's current,
 CI run of ae7f986: 63.86 dB and 1.215 mW at tt, 148.0 dB).
 
 ### The start state
@@ -346,14 +355,17 @@ seven runs side by side on eight cores, started at 08:54 UTC on 2026-12-25):
 | ff_hot, 216 deg | 60.70 dB | 5.46 s a clock | 58.76 dB |
 | ff_hot, 288 deg | 62.04 dB | 5.72 s a clock | 62.76 dB |
 | tt, 0 deg | 61.92 dB | 5.94 s a clock | 63.01 dB |
-| ss_cold, 0 deg | SSCOLD | SSTIME | 59.49 dB |
+| ss_cold, 0 deg | 59.01 dB | 7.57 s a clock | 59.49 dB |
 
 At ff_hot the transistors' five records average 61.28 dB against the model's 61.72 dB at the
 same phases and amplitude, 0.44 dB apart, within the 1 dB that would call for a mechanism the
 model lacks; record by record they differ by up to 5.1 dB either way (72 and 144 degrees), the
 scatter of single 1024-clock records. The earlier pair at ff_hot (59.05 and 59.88 dB, earlier
 circuits with OTA2 at OTA1's current) reads as two such records on the low side; D10 is closed by
-these runs.
+these runs. Every record meets the specification's 54 dB (`make sine`, build/sine/table.md of that
+run: worst 59.01 dB at ss_cold, 59.69 dB among the ff_hot phases); at tt and ss_cold the transistor
+record lies 1.09 and 0.48 dB below the model's same record. The times are those of seven runs side
+by side on eight cores; ss_cold's last 45 minutes ran beside CI runs, at a lower priority.
 
 ### Accuracy of the simulator settings
 
@@ -405,45 +417,52 @@ tracking fault's three dc runs set it). The two-core time has not been measured 
 
 **CI in core-minutes.** The plan's budget is at most 300 core-minutes and 45 minutes on eight
 cores (200 as the aim); it is not met, and stands on the pending list (ci_core_minutes). `.ci/run`
-now polls /proc beside the sign-off (scripts/cpu_monitor.tcl, every 250 ms) and prints the
+polls /proc beside the sign-off (scripts/cpu_monitor.tcl, every 250 ms) and prints the
 core-minutes of each bench's runs, the sum of their processes' user and system time, with its own
-`times` at the end. One core alone, at tt without mismatch (`/usr/bin/time signoff sim
-signoff/scarp.toml BENCH --corner tt --samples 0`, commit 3728865 before and the decks of commit
-82cfb69 after; the model bench at commit 5c19806):
+`times` at the end. The clean-clone CI run of commit 485c9a0 (Results) took 61.0 minutes and 448
+minutes of CPU (user and system) on eight cores; its monitor counted 445.1 core-minutes in the
+sign-off's processes, against 605.4 in the CI run of f1f5603 (106.8 minutes, seven sines beside it
+for its first 50 minutes):
+
+| bench | runs | core-minutes, 485c9a0 | f1f5603 |
+|---|---|---|---|
+| dc (18 runs, the one at tt and 0 FS converting from two start states; the model's block decks in the 6 at +-0.5 FS) | 18 | 207.82 | 269.95 (19 runs) |
+| psrr | 60 | 78.79 | 101.28 |
+| model (7 block decks and 10 or 20 sweeps a run) | 18 | 69.71 | 129.72 |
+| window | 6 | 53.77 | 55.58 |
+| offset | 23 | 14.33 | 14.47 |
+| settle, integ1's configuration and scarp's | 3 + 3 | 4.59 | 11.54 |
+| faults: enables_exchanged (clkgen, was a wake-up dc run), ota2_deep_cut and stage2_sign_coef (integ2_coef), bias_startup, logic_stage2_sign | 15 | 6.12 | 17.00 |
+| integ2_coef, flow, clkgen, pd, noise, startup, loop1, loop2, lvlshift, logic, integ1's fault and DRC, and the cells' extractions | about 340 | 9.99 | 5.9 |
+
+What changed between the two: the model's block decks and its two sweeps of an amplitude ran side
+by side, seven and two processes in each run folder, so that eight jobs put up to about fifty
+simulators on eight cores; they now run one after another (the model's sweep ran 10791 clocks a
+second in the CI run of f1f5603, 20633 at tt one at a time beside seven other simulations, commit
+e6bbae9). The settle deck steps at most 0.5 ns instead of 0.2 ns (within 1 % of the finer steps at
+every corner, benches/settle.sp); the wake-up enables fault runs on clkgen's deck instead of a
+wake-up conversion; the start-state row reads the typical run at 0 FS instead of a run of its
+own; and no sines ran beside it. What is left is the whole-circuit conversions: 20 of them (the
+wake-up runs 176 clocks), 4.0 to 5.4 s a clock in this run, against 2.64 s a clock alone on the
+idle machine (the run at tt and +0.5 FS of that CI run, 359 s of CPU for 136 clocks against
+552 s in CI), so that they alone hold about 120 core-minutes even one at a time; psrr's 60 runs,
+73 % of each in the 14 clocks before the tones (the psrr deck of the CI run of f1f5603 at tt,
+sample 1: 71 s of CPU to the end of the clocks against 97 s in all, beside seven other
+simulations); and the window bench's 6 runs of seven transients each.
+One core alone, at tt without mismatch, before and after the cheaper decks of an earlier landing
+(`/usr/bin/time signoff sim signoff/scarp.toml BENCH --corner tt --samples 0`, commit 3728865
+before and the decks of commit 82cfb69 after; the model bench at commit 5c19806):
 
 | bench | runs in CI | CPU a run alone, before | after | what changed |
 |---|---|---|---|---|
-| dc (whole circuit, 136 clocks) | 18, and one for dc_start_state that converts twice; one in the faults | about 160 s (1.15 s a clock), plus the model's block decks in the 6 runs at +-0.5 FS | same | nothing: the whole circuit's clocks are the rows' |
-| model | 18 | 265 s of block decks and about 50 s of sweep | about 190 s of block decks, a second sweep without mismatch (385 s in all at tt beside other runs) | cheaper decks; settle2; the ideal sweep |
+| dc (whole circuit, 136 clocks) | 18, one of which converts twice | about 160 s, plus the model's block decks in the 6 runs at +-0.5 FS | same | nothing: the whole circuit's clocks are the rows' |
+| model | 18 | 265 s of block decks and about 50 s of sweep | about 190 s of block decks, a second sweep without mismatch | cheaper decks; settle2; the ideal sweep |
 | psrr | 60 | 82 s | 69 s | KLU; the ten clocks before the tones are 95 % of it |
 | window | 6 | 599 s | 457 s | the bisection's six transients without the timed run's 0.5 ns step limit; KLU |
 | settle | 3, and in 24 model and dc runs | 175 s | 84 s | PD low from the start and a 50 ns enable clock before the 0.5 us sampling phase; KLU |
 | offset | 23, and in 24 | 49 s | 34 s | the same grid searched from the threshold outward, 7 transients instead of 9 |
 | integ2_coef | 3, and in 24; 6 in the faults | 52 s | 35 s | KLU |
 | offset2 | in 24 | 16.5 s | 12.4 s | the same outward search, 7 transients instead of 10 |
-
-The clean-clone CI run of commit f1f5603 (in /tmp/ci_P, empty HOME, seven whole-circuit sines of
-`make sine` beside it for its first 50 minutes, then at the lowest priority; it failed on the pd
-bench, see Results) took 106.8 minutes and 610 minutes of CPU (user and system) on eight cores; its
-monitor counted 605.4 core-minutes in the sign-off's processes:
-
-| bench | processes | core-minutes |
-|---|---|---|
-| dc (18 runs and dc_start_state's two conversions, the model's block decks in 6) | 81 | 269.95 |
-| model (18 runs, 7 block decks and 10 or 20 sweeps each) | 354 | 129.72 |
-| psrr (60 runs) | 60 | 101.28 |
-| window (6 runs) | 6 | 55.58 |
-| offset (23 runs) | 23 | 14.47 |
-| settle, integ1's configuration and scarp's (3 + 3 runs) | 6 | 11.54 |
-| faults: enables_exchanged (one wake-up dc run), ota2_deep_cut and stage2_sign_coef (3 integ2_coef runs each), bias_startup, logic_stage2_sign | 16 | 17.00 |
-| integ2_coef, flow, clkgen, noise, startup, loop1, loop2, lvlshift, pd, logic and the cells' extractions | about 430 | 5.9 |
-
-Eight such runs side by side each take about 1.7 times the CPU of one alone (the dc deck cut to 40
-clocks, 95 s against 56 s, eight copies at once on this machine), which is why the sum of a CI run
-lies far above the sum of the runs alone. The stage-2 sign fault no longer runs three model runs
-(it is held to integ2_coef), and the rows run in the order of their cost, the long whole-circuit
-and mismatch runs first. What is left is the bulk of the work itself: 21 whole-circuit conversions, psrr's
-60 runs, the window's 6 and the model's block decks in 24 runs.
 
 PD must be held high until AVDD and DVDD are both valid: the wake-up counter and the code
 pipeline are reset only by PD. The bias start-up watches the bias current whenever PD is low, so
@@ -473,7 +492,7 @@ runner, the crossings' limits against the sign-off's and CI's CPU monitor:
     make test
 
 `make signoff` runs the whole sign-off, as CI does after building from source (`.ci/run`).
-Outside CI, `make sine` (about 70 minutes on three cores), `make crossings` and `make accuracy`
+Outside CI, `make sine` (seven runs of 100 to 135 minutes each, side by side on eight cores), `make crossings` and `make accuracy`
 (several hours) make the long runs of the Results; `make plots PYTHON=...` redraws the datasheet's
 plots from a whole sign-off run and `make sine`, with a Python that has numpy and matplotlib.
 

@@ -7,7 +7,10 @@ full scale 0.8 V differential.
 Every figure below says where it comes from: **model** (the real-number model with block
 parameters from this corner's runs on the extracted integ1), **extracted** (transistors, with integ1
 as extracted from its layout, capacitance only, and the other blocks as schematics with estimated
-wire loads) or **schematic**, and names the run that made it. "CI run of commit ae7f986" is the run of
+wire loads) or **schematic**, and names the run that made it. "CI run of commit 485c9a0" is the run
+of `.ci/run` on a clean clone with an empty HOME, on eight cores (in /tmp/ci_R, 2026-12-25, exit 0),
+on the present circuit: OTA2 at its own current and integ2's switches within their budget. "CI run
+of commit ae7f986" is the run of
 `.ci/run` on a clean clone with an empty HOME, on eight cores (in /tmp/ci_N, 2026-12-24, exit 0),
 on the present circuit: level shifters, decision flags and clkgen's wait for them. "CI run of
 commit ff2637b" is the same kind of run (in /tmp/ci_I, 2026-12-24) on the circuit before them.
@@ -80,24 +83,24 @@ commit ff2637b" is the same kind of run (in /tmp/ci_I, 2026-12-24) on the circui
 ## Pin currents
 
 Converting, at tt (1.8 V, 27 C), mean over the 96 clocks after VALID, positive into the macro
-(dc bench at +0.5 FS, extracted, CI run of commit f1f5603, OTA2 at its own current):
+(dc bench at +0.5 FS, extracted, CI run of commit 485c9a0, OTA2 at its own current):
 
 | pin | current |
 |---|---|
 | AVDD | 498.3 uA |
 | DVDD (clkgen, dacdrv with the level shifters, which also drive the test pins, and the logic's eight input gates; the rest of the logic runs in Icarus and is not counted) | 30.3 uA |
-| power from every supply and reference pin | 0.961 mW |
+| power from every supply and reference pin | 0.9615 mW |
 
 At ss_cold AVDD draws 361.4 uA and at ff_hot 694.4 uA (same run, +0.5 FS); the power is 0.640 and
 1.453 mW there. With OTA2 at OTA1's current (CI run of commit ae7f986) AVDD drew 639.4 uA at tt
 and the power was 1.215 mW. REFP and REFN carried 12.5 and -12.5 uA in that run.
 
 In power-down with the clock running, at ff_hot (pd bench, extracted, 4 to 6 us after the start,
-CI run of commit ae7f986):
+CI run of commit 485c9a0):
 
 | pin | equal supplies | DVDD 1.62 V, AVDD 1.98 V | AVDD 1.62 V, DVDD 1.98 V |
 |---|---|---|---|
-| AVDD | 0.0090 uA | 0.0091 uA | 0.0080 uA |
+| AVDD | 0.0091 uA | 0.0092 uA | 0.0081 uA |
 | DVDD (as above, logic's input gates included) | 0.0154 uA | 0.0101 uA | 0.0175 uA |
 | REFP | 0.34 nA | 0.97 nA | 0.32 nA |
 | REFN | 0.08 nA | 0.86 nA | 0.12 nA |
@@ -110,39 +113,40 @@ cells are 76 sc_hd cells, 31 of them flip-flops (flow bench).
 
 | figure | specification | result | corner | from | run |
 |---|---|---|---|---|---|
-| peak in-band SNDR over the amplitude sweep, 5 mismatch samples | at least 54 dB | 63.54 to 63.80 / 63.32 to 63.77 / 63.38 to 63.91 dB | tt / ss_cold / ff_hot | model | CI run of commit f1f5603 |
-| the same, without mismatch | at least 54 dB (own row) | 63.86 / 63.64 / 63.91 dB | tt / ss_cold / ff_hot | model | CI run of commit ae7f986 |
-| SNDR of a 1024-clock 0.7 FS sine | (not a row) | 61.95 / 61.87 / 59.88 dB | tt / ss_cold / ff_hot | extracted | `make sine` at commit 999fdea (the circuit before the level shifters) |
-| model minus transistors, weighted DC mean at -0.5 and +0.5 FS | at most 0.5 % FS | 0.091 / 0.009 / 0.200 % FS, worst of the two inputs | tt / ss_cold / ff_hot | model and extracted | CI run of commit f1f5603 |
-| weighted DC mean minus input at -0.5 and +0.5 FS | at most 1 % FS | 0.146 / 0.070 / 0.134 % FS | tt / ss_cold / ff_hot | extracted | CI run of commit f1f5603 |
-| the same at -0.875, 0 and +0.875 FS | at most 1 % FS | 0.137, 0.043, 0.073 % FS | tt | extracted | CI run of commit f1f5603 |
-| the same at 0 FS, 5 mismatch samples | at most 1 % FS | worst 0.301 % FS (+0.301, -0.033, +0.043, +0.091, +0.155) | tt | extracted | CI run of commit f1f5603 |
-| the same with AVDD 1.62 V and DVDD 1.98 V at -0.5 FS / AVDD 1.98 V and DVDD 1.62 V at +0.5 FS | at most 1 % FS (own rows) | 0.0759 / 0.0911 % FS | ss_cold / ff_hot | extracted | CI run of commit ae7f986 |
-| wake-up from overload (-0.97 FS, power-down, +0.97 FS), weighted mean | at most 1 % FS | 0.0855 % FS | tt | extracted | CI run of commit ae7f986 |
-| first codes after wake-up at the end code | at most 4 (own row) | 0 | tt | extracted | CI run of commit ae7f986 |
-| second stage following the first stage's error, spread at +0.5 FS | at most 12 (own row) | 2.79 / 2.80 / 2.84 | tt / ss_cold / ff_hot | extracted | CI run of commit ae7f986 |
-| first-integrator settling, 40 ns | at most 0.1 % FS | 0.0324 % FS worst (0.0185 at ss_cold) | ff_hot | extracted integ1 | CI run of commit f1f5603 |
-| supply rejection at 300 kHz, 20 mismatch samples | at least 40 dB | 59.3 / 58.0 / 56.7 dB | tt / ss_cold / ff_hot | extracted integ1 | CI run of commit f1f5603 |
-| power while converting | at most 4 mW | 0.961 mW (1.215 mW with OTA2 at OTA1's current, CI run of commit ae7f986) | tt | extracted | CI run of commit f1f5603 |
-| Schreier figure of merit, peak SNDR without mismatch + 10 log10(312.5 kHz / power) | (not a row) | 148.7 / 150.2 / 148.1 dB | tt / ss_cold / ff_hot | model and extracted | CI run of commit f1f5603 |
-| stage 2's cost, pooled SNDR with stage 2 ideal less measured, mean over the sweep | at most 0.5 dB (own row) | -0.185 / -0.050 / +0.311 dB | tt / ss_cold / ff_hot | model | CI run of commit f1f5603 |
-| power-down AVDD current, clock running | at most 5 uA | 0.0090 uA (0.0091 uA with DVDD at 1.62 V) | ff_hot | extracted | CI run of commit ae7f986 |
-| power-down DVDD current, clock running, logic's input gates included | at most 0.05 uA (own row) | 0.0154 uA (0.0175 uA with AVDD at 1.62 V and DVDD at 1.98 V) | ff_hot | extracted | CI run of commit ae7f986 |
-| bias within 2 % after release | at most 2 us | 0.429 us | ss_cold | schematic | CI run of commit f1f5603 |
-| OTA1 phase margin, differential / common mode | at least 60 / 45 deg | 95.8 / 93.7 deg | worst corner | schematic | CI run of commit ae7f986 |
-| OTA2 phase margin, differential / common mode | at least 60 / 45 deg | 83.2 / 78.4 deg | worst corner | schematic | CI run of commit f1f5603 |
-| flash trip-point error, 20 mismatch samples | at most 15 mV | 12.39 mV (3.24 to 12.39); met only because the decision flags reshuffled the fixed-seed draws (17.52 mV in the CI run of commit ff2637b), which counts as no fix | tt | schematic | CI run of commit ae7f986 |
-| the same without mismatch | at most 5 mV (own row) | 3.24 / 2.79 / 2.79 mV | tt / ss_cold / ff_hot | schematic | CI run of commit ae7f986 |
-| flash trip-point errors, mean square of the 140 draws | at most (2.5 mV)^2 (own row) | **open**: 15.06 mV^2, 3.88 mV rms, pending with three recorded attempts | tt | schematic | CI run of commit ae7f986 |
-| comparator decision at 1 mV | at most 5 ns | 3.17 ns | ss_cold | schematic | CI run of commit ae7f986 |
-| decision gap of the phase generator | at least 5 ns (own row) | 8.98 ns | ss_cold | schematic | CI run of commit ae7f986 |
-| decision window margin, last latch change to P1D, 1 mV overdrive, DVDD 0.36 V above AVDD / AVDD 0.36 V above DVDD | at least 1 ns (own rows) | 2.28 / 2.61 / 1.91 ns; 4.90 / 7.91 / 3.38 ns | tt / ss_cold / ff_hot | schematic, window bench | CI run of commit ae7f986 |
-| decision margin in the whole circuit, equal supplies / split supplies / wake-up with DVDD above AVDD | at least 1 ns (own rows) | 1.763 to 6.412 ns / 2.579 and 3.278 ns / 2.339 ns | every corner / ss_cold, ff_hot / ss_cold | extracted | CI run of commit ae7f986 |
-| level shifter delay, AVDD and DVDD each at 1.62 and 1.98 V | at most 5 ns (own row) | 0.58 to 1.57 ns | every corner | schematic | CI run of commit ae7f986 |
-| level shifter static current | at most 0.002 uA (own row) | 0.00038 uA worst | ff_hot, DVDD 1.98 V | schematic | CI run of commit ae7f986 |
-| in-band thermal noise | at most -75 dBFS (own row, budget) | -78.8 / -81.1 / -77.1 dBFS, an estimate | tt / ss_cold / ff_hot | schematic, .noise | CI run of commit ae7f986 |
-| logic: failed checks / unknown outputs after reset | 0 / 0 | 0 of 73549 / 0 of 1979 | | RTL, Icarus | CI run of commit ae7f986 |
-| logic: flow violations, setup and hold slack (slow and fast, 5 % derate) | 0, at least 0, at least 0 ns | 0, 9.75 ns, 0.195 ns | sky130_fd_sc_hd ss_n40C_1v60, ff_100C_1v95 | routed sc_hd | CI run of commit ae7f986 |
+| peak in-band SNDR over the amplitude sweep, 5 mismatch samples | at least 54 dB | 63.55 to 63.84 / 63.52 to 63.87 / 63.61 to 63.96 dB | tt / ss_cold / ff_hot | model | CI run of commit 485c9a0 |
+| the same, without mismatch | at least 54 dB (own row) | 63.40 / 63.21 / 64.74 dB | tt / ss_cold / ff_hot | model | CI run of commit 485c9a0 |
+| SNDR of a 1024-clock 0.7 FS sine | (not a row) | 61.92 / 59.01 / 61.64 dB; at ff_hot 59.69 to 62.33 dB over five start phases, mean 61.28 dB | tt / ss_cold / ff_hot | extracted | `make sine` at commit c8e36d2 (the cells of f1f5603) |
+| model minus transistors, weighted DC mean at -0.5 and +0.5 FS | at most 0.5 % FS | 0.091 / 0.009 / 0.200 % FS, worst of the two inputs | tt / ss_cold / ff_hot | model and extracted | CI run of commit 485c9a0 |
+| weighted DC mean minus input at -0.5 and +0.5 FS | at most 1 % FS | 0.146 / 0.070 / 0.134 % FS | tt / ss_cold / ff_hot | extracted | CI run of commit 485c9a0 |
+| the same at -0.875, 0 and +0.875 FS | at most 1 % FS | 0.137, 0.043, 0.073 % FS | tt | extracted | CI run of commit 485c9a0 |
+| the same at 0 FS, 5 mismatch samples | at most 1 % FS | worst 0.301 % FS (+0.301, -0.033, +0.043, +0.091, +0.155) | tt | extracted | CI run of commit 485c9a0 |
+| the same with AVDD 1.62 V and DVDD 1.98 V at -0.5 FS / AVDD 1.98 V and DVDD 1.62 V at +0.5 FS | at most 1 % FS (own rows) | 0.0941 / 0.0911 % FS | ss_cold / ff_hot | extracted | CI run of commit 485c9a0 |
+| wake-up from overload (-0.97 FS, power-down, +0.97 FS), weighted mean | at most 1 % FS | 0.0977 % FS | tt | extracted | CI run of commit 485c9a0 |
+| first codes after wake-up at the end code | at most 4 (own row) | 0 | tt | extracted | CI run of commit 485c9a0 |
+| the same order on the phase generator: comparators' first clock before the integrators' release | at least 50 ns (own row) | 99.82 / 99.64 / 99.87 ns | tt / ss_cold / ff_hot | schematic | CI run of commit 485c9a0 |
+| second stage following the first stage's error, spread at +0.5 FS | at most 12 (own row) | 2.73 / 2.94 / 2.71 | tt / ss_cold / ff_hot | extracted | CI run of commit 485c9a0 |
+| first-integrator settling, 40 ns | at most 0.1 % FS | 0.0324 % FS worst (0.0183 at ss_cold) | ff_hot | extracted integ1 | CI run of commit 485c9a0 |
+| supply rejection at 300 kHz, 20 mismatch samples | at least 40 dB | 59.3 / 58.8 / 61.3 dB | tt / ss_cold / ff_hot | extracted integ1 | CI run of commit 485c9a0 |
+| power while converting | at most 4 mW | 0.9615 mW (1.215 mW with OTA2 at OTA1's current, CI run of commit ae7f986) | tt | extracted | CI run of commit 485c9a0 |
+| Schreier figure of merit, peak SNDR without mismatch + 10 log10(312.5 kHz / power) | (not a row) | 148.5 / 150.1 / 148.1 dB | tt / ss_cold / ff_hot | model and extracted | CI run of commit 485c9a0 |
+| stage 2's cost, pooled SNDR with stage 2 ideal less measured, mean over the sweep | at most 0.5 dB (own row) | -0.112 / -0.023 / +0.166 dB | tt / ss_cold / ff_hot | model | CI run of commit 485c9a0 |
+| power-down AVDD current, clock running | at most 5 uA | 0.0091 uA (0.0092 uA with DVDD at 1.62 V) | ff_hot | extracted | CI run of commit 485c9a0 |
+| power-down DVDD current, clock running, logic's input gates included | at most 0.05 uA (own row) | 0.0154 uA (0.0175 uA with AVDD at 1.62 V and DVDD at 1.98 V) | ff_hot | extracted | CI run of commit 485c9a0 |
+| bias within 2 % after release | at most 2 us | 0.429 us | ss_cold | schematic | CI run of commit 485c9a0 |
+| OTA1 phase margin, differential / common mode | at least 60 / 45 deg | 95.8 / 93.7 deg | worst corner | schematic | CI run of commit 485c9a0 |
+| OTA2 phase margin, differential / common mode | at least 60 / 45 deg | 83.2 / 78.4 deg | worst corner | schematic | CI run of commit 485c9a0 |
+| flash trip-point error, 20 mismatch samples | at most 15 mV | 12.39 mV (3.24 to 12.39); met only because the decision flags reshuffled the fixed-seed draws (17.52 mV in the CI run of commit ff2637b), which counts as no fix | tt | schematic | CI run of commit 485c9a0 |
+| the same without mismatch | at most 5 mV (own row) | 3.24 / 2.79 / 2.79 mV | tt / ss_cold / ff_hot | schematic | CI run of commit 485c9a0 |
+| flash trip-point errors, mean square of the 140 draws | at most (2.5 mV)^2 (own row) | **open**: 15.06 mV^2, 3.88 mV rms, pending with three recorded attempts | tt | schematic | CI run of commit 485c9a0 |
+| comparator decision at 1 mV | at most 5 ns | 3.17 ns | ss_cold | schematic | CI run of commit 485c9a0 |
+| decision gap of the phase generator | at least 5 ns (own row) | 8.98 ns | ss_cold | schematic | CI run of commit 485c9a0 |
+| decision window margin, last latch change to P1D, 1 mV overdrive, DVDD 0.36 V above AVDD / AVDD 0.36 V above DVDD | at least 1 ns (own rows) | 2.28 / 2.61 / 1.91 ns; 4.90 / 7.91 / 3.38 ns | tt / ss_cold / ff_hot | schematic, window bench | CI run of commit 485c9a0 |
+| decision margin in the whole circuit, equal supplies / split supplies / wake-up with DVDD above AVDD | at least 1 ns (own rows) | 2.197 to 6.477 ns / 1.654 and 3.269 ns / 2.860 ns | every corner / ss_cold, ff_hot / ss_cold | extracted | CI run of commit 485c9a0 |
+| level shifter delay, AVDD and DVDD each at 1.62 and 1.98 V | at most 5 ns (own row) | 0.58 to 1.57 ns | every corner | schematic | CI run of commit 485c9a0 |
+| level shifter static current | at most 0.002 uA (own row) | 0.00038 uA worst | ff_hot, DVDD 1.98 V | schematic | CI run of commit 485c9a0 |
+| in-band thermal noise | at most -75 dBFS (own row, budget) | -78.8 / -81.1 / -77.1 dBFS, an estimate | tt / ss_cold / ff_hot | schematic, .noise | CI run of commit 485c9a0 |
+| logic: failed checks / unknown outputs after reset | 0 / 0 | 0 of 73549 / 0 of 1979 | | RTL, Icarus | CI run of commit 485c9a0 |
+| logic: flow violations, setup and hold slack (slow and fast, 5 % derate) | 0, at least 0, at least 0 ns | 0, 9.75 ns, 0.195 ns | sky130_fd_sc_hd ss_n40C_1v60, ff_100C_1v95 | routed sc_hd | CI run of commit 485c9a0 |
 | integ1 area | | 17474 um2 | | layout | `signoff run signoff/integ1.toml`, same CI run |
 
 ## Curves
@@ -168,22 +172,31 @@ The plots are written by doc/plots.py (`make plots`) from the CI run of commit f
 ## The model beside the transistor sine
 
 The transistor sine of `make sine` (1024 clocks of a 0.7 FS sine at 107.4 kHz after VALID, whole
-circuit with the extracted integ1, no mismatch, commit 999fdea, whose circuits are those of
-commit ff2637b) against the model at the same corner, input and amplitude, with the parameters that the dc
-bench's block runs gave at that corner without mismatch (CI run of commit ff2637b, dc at +0.5 FS), run by
-`tclsh scripts/model_sine.tcl build/signoff/scarp/spec/dc/CORNER_dcin_0.5/model.params`:
+circuit with the extracted integ1, no mismatch, commit c8e36d2, whose cells are those of commit
+f1f5603; at ff_hot at five start phases) against the model at the same corner, input, amplitude
+and phase, with the parameters that the dc bench's block runs gave at that corner without mismatch
+(CI run of commit f1f5603, dc at +0.5 FS), run by
+`tclsh scripts/model_sine.tcl build/signoff/scarp/spec/dc/CORNER_dcin_0.5/model.params 0.7 11 PHASE`:
 
-| corner | transistors, one record | model, the same record | model, 64 records pooled | model, range of single records |
+| corner, phase | transistors, one record | model, the same record | model, 64 records pooled | model, range of single records |
 |---|---|---|---|---|
-| tt | 61.95 dB | 62.43 dB | 59.71 dB | 57.07 to 64.60 dB | |
-| ss_cold | 61.87 dB | 65.11 dB | 60.17 dB | 56.77 to 65.11 dB | |
-| ff_hot | 59.88 dB | 60.90 dB | 61.26 dB | 57.92 to 63.97 dB | |
+| tt, 0 deg | 61.92 dB | 63.01 dB | 59.58 dB | 55.01 to 63.38 dB |
+| ss_cold, 0 deg | 59.01 dB | 59.49 dB | 59.78 dB | 56.57 to 63.80 dB |
+| ff_hot, 0 deg | 61.64 dB | 63.00 dB | 60.89 dB | 57.28 to 66.01 dB |
+| ff_hot, 72 deg | 59.69 dB | 64.80 dB | 60.56 dB | 57.85 to 64.85 dB |
+| ff_hot, 144 deg | 62.33 dB | 59.28 dB | 59.02 dB | 56.72 to 62.11 dB |
+| ff_hot, 216 deg | 60.70 dB | 58.76 dB | 60.76 dB | 57.25 to 64.90 dB |
+| ff_hot, 288 deg | 62.04 dB | 62.76 dB | 62.26 dB | 60.44 to 64.02 dB |
 
+At ff_hot the five transistor records average 61.28 dB and the model's five 61.72 dB, 0.44 dB
+apart; record by record the two differ by up to 5.1 dB either way, the scatter of single records.
 Single 1024-clock records of the same loop scatter by several dB over start phases (the model's
-64 records at tt span the range in the last column), and the simulator's settings alone move the
-transistor sine by about 1.3 dB (`make accuracy`, README). Every transistor figure lies inside the
-model's range of single records and within 2.3 dB of its pooled figure, so these runs show no
-mechanism that the model lacks; they cannot resolve one smaller than about 2 dB. Mechanisms the
+64 records at each phase span the range in the last column), and the simulator's settings alone
+move the transistor sine by about 1.3 dB (`make accuracy`, README). Every transistor record but
+one lies inside the model's range of single records at its phase; ff_hot at 144 degrees reads
+62.33 dB, 0.22 dB above the model's best record there and 3.31 dB above its pooled figure, on the
+good side. So these runs show no mechanism that the model lacks; they cannot resolve one smaller
+than about 1 dB in the mean of five records. Mechanisms the
 model leaves out, each estimated small: the thermal noise (below), OTA1's slewing and nonlinear
 settling (settling is one linear fraction of each step), the DAC unit errors of integ2 (shaped by
 the second stage and divided by g), and the input-dependent shortfall of integ2's sampling at
