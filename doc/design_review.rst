@@ -224,7 +224,7 @@ Review of the plan beyond the specification, and of the third landing
 
 The plan for the drawn macro (packages 4 to 7) was read against the specification, the earlier
 findings and the project's cells and results (E1 to E5), and the landing that completed the
-specification was reviewed with runs the benches do not make (D9 to D12). Parts that later work
+specification was reviewed with runs the benches do not make (D9 to D14). Parts that later work
 builds name that work; everything else names the run or test that shows it.
 
 .. list-table::
@@ -321,3 +321,24 @@ builds name that work; everything else names the run or test that shows it.
      - low
      - The Makefile exports its default PDK_ROOT.
      - a clean clone with PDK_ROOT unset: `make layout` exited 2 before the fix and 0 after it
+   * - D13
+     - integ2's switches were over the plan's 2 ns for a switch's Ron C at ss_cold: Cs2a's
+       16.8 kohm into 280 fF (4.7 ns), Cf2's P1 switches 67.4 kohm into 37 fF (2.5 ns).
+     - medium
+     - Cs2a's switches 3/0.15 and 4.5/0.35 lvt (5.4 kohm, 1.5 ns), Cf2's P1 switches 0.6 um wide
+       (44.0 kohm, 1.6 ns), both at mid-rail at ss_cold.
+     - integ2_coef and settle2 at ss_cold before and after (README, "The second stage at its own
+       current": with OTA2 cut, k_s 2.7225 to 2.7719, the residue 0.396 to 0.042 mV and then
+       0.029 mV with Cf2's switches, settle2 3.87 to 1.01 % FS); the settle bench's u1 moved by at
+       most 0.0007 % FS; stage2_feedback 0.3417 at ss_cold in the CI run of 485c9a0
+   * - D14
+     - A mismatch sample's DC reading at zero input moved with the operating point a run started
+       from (+0.128 against -0.434 % FS).
+     - medium
+     - Not reproduced on the present cells from seven start states; the node the reset leaves
+       open is the integrators' output common mode, which does not reach the reading. The DC
+       reading is held against the start state by an own row.
+     - row dc_start_state: the typical run at 0 FS converts from every comparator latch preset
+       low and then high, gap 0 % FS in the CI run of 485c9a0 (at most 0.1); with the planted
+       enables fault the gap also read 0 (README, "The start state"), so the row has not been
+       shown to fail on a cause

@@ -258,33 +258,33 @@ CI run of ae7f986: 63.86 dB and 1.215 mW at tt, 148.0 dB).
 
 ### The start state
 
-A mismatch sample's DC reading at zero input had moved with the operating point a run started
-from (sample 4 at tt: +0.128 against -0.434 % FS, at commit 38d7807; Design failures). At commit
-3728865, the present cells, sample 4 at 0 FS reads -0.3158 % FS from the decks' operating point,
-from two operating points found by transients alone (1 ns steps over 1 us, 100 ns steps over
-10 us), with every comparator latch preset low or high, and with the integrators' outputs pulled to
-0.74 or 1.5 V until 10 ns before the release; pulled to 1.5 V until 2.0 us into the reset it reads
--0.3371 % FS, within the plan's 0.1 % FS (hand runs of that sample's deck from the CI run of
-ae7f986, with its run folder's .spiceinit). The codes held before VALID are the comparators' output
-latches as the operating point left them; the enable one clock before the integrators' release
-overwrites them. The one node that the reset does not set is the integrators' output common
-mode: RST ties the CMFB's control to VBCM, so the common-mode loop is open through reset, and the
-outputs sit where the currents leave them (0.742 V in sample 4 against VCM 0.9 V), which the
-common-mode loop corrects within about 0.7 us of the release. The own row dc_start_state holds
-the DC means of two start states that differ only before the release (every comparator latch held
-low, then high, by .ic at the operating point) within 0.1 % FS at tt and zero input: the dc run
-there without mismatch, which the transfer row dc_transfer_tt reads too, converts from both (the
-low one is its record). It runs without mismatch, since a row cannot pick one sample, and it read
-0 (both -0.00064 FS) at commit 28f7c7b. The row has not been shown to fail on a cause, since none
-was reproduced. One candidate does not move it: with the integrators released one CLK period
-before the comparators are enabled (the planted fault enables_exchanged, whose first integration
-uses the codes held from before the release), both start states read -0.00043 FS, a gap of 0
-(`signoff sim signoff/scarp.toml dc --corner tt --samples 0 --at dcin=0.0` on a patched copy of
-commit e6bbae9), so those first integrations do not reach the weighted mean after VALID. That
-fault is held to clkgen's own deck (row release_order). The cause of the earlier pair at commit
-38d7807 was not found again: hand runs without the run folder's .spiceinit (which sets
-ngbehavior=hsa) simulate a different sample (OTA1's offset +1.0 against -1.9 mV, +0.085 % FS),
-which may be how it arose.
+A mismatch sample's DC reading at zero input had moved with the operating point a run started from
+(sample 4 at tt: +0.128 against -0.434 % FS, at commit 38d7807; Design failures). At commit 3728865,
+the present cells, sample 4 at 0 FS reads -0.3158 % FS from the decks' operating point, from two
+operating points found by transients alone (1 ns steps over 1 us, 100 ns steps over 10 us), with
+every comparator latch preset low or high, and with the integrators' outputs pulled to 0.74 or 1.5 V
+until 10 ns before the release; pulled to 1.5 V until 2.0 us into the reset it reads -0.3371 % FS,
+within the plan's 0.1 % FS (hand runs of that sample's deck from the CI run of ae7f986, with its run
+folder's .spiceinit). The codes held before VALID are the comparators' output latches as the
+operating point left them; the enable one clock before the integrators' release overwrites them. The
+one node that the reset does not set is the integrators' output common mode: RST ties the CMFB's
+control to VBCM, so the common-mode loop is open through reset, and the outputs sit where the
+currents leave them (0.742 V in sample 4 against VCM 0.9 V), which the common-mode loop corrects
+within about 0.7 us of the release. The own row dc_start_state holds the DC means of two start
+states that differ only before the release (every comparator latch held low, then high, by .ic at
+the operating point) within 0.1 % FS at tt and zero input: the dc run there without mismatch, which
+the transfer row dc_transfer_tt reads too, converts from both (the low one is its record). It runs
+without mismatch, since a row cannot pick one sample, and it read 0 (both -0.00064 FS) at commit
+28f7c7b and 0 (both -0.00043 FS) in the CI run of 485c9a0. The row has not been shown to fail on a
+cause, since none was reproduced. One candidate does not move it: with the integrators released one
+CLK period before the comparators are enabled (the planted fault enables_exchanged, whose first
+integration uses the codes held from before the release), both start states read -0.00043 FS, a gap
+of 0 (`signoff sim signoff/scarp.toml dc --corner tt --samples 0 --at dcin=0.0` on a patched copy of
+commit e6bbae9), so those first integrations do not reach the weighted mean after VALID. That fault
+is held to clkgen's own deck (row release_order). The cause of the earlier pair at commit 38d7807
+was not found again: hand runs without the run folder's .spiceinit (which sets ngbehavior=hsa)
+simulate a different sample (OTA1's offset +1.0 against -1.9 mV, +0.085 % FS), which may be how it
+arose.
 
 ### The model
 

@@ -291,24 +291,24 @@ without the timed run's step limit, KLU), the model fault is held to integ2_coef
 in the order of their cost; the README gives each bench's core-minutes from the CI run it quotes.
 The budget is not met: the whole-circuit runs, psrr's 60 runs and the window's 6 stay the bulk.
 
-The CI run of f1f5603 then counted 605.4 core-minutes (106.8 minutes, with seven sines beside it
-for its first 50). Its model bench ran the seven block decks of a run side by side, and its two
-sweeps of an amplitude too, as did the dc runs at +-0.5 FS: eight jobs put up to about fifty
-simulators on eight cores, and the model's sweep ran 10791 clocks a second against 20633 one at
-a time (model bench at tt, commit e6bbae9, beside seven other simulations). The decks and sweeps
-now run one after another in their run folder; the settle deck steps at most 0.5 ns (within 1 % of
-0.2 ns at every corner, in half the CPU); the wake-up enables fault runs on clkgen's deck (row
-release_order) instead of a wake-up conversion; and the start-state row reads the typical run at
-0 FS. The CI run of 485c9a0 counted 445.1 core-minutes in 61.0 minutes (README, "Size and speed"):
-dc 207.8, psrr 78.8, model 69.7, window 53.8, offset 14.3, the rest 20.7. Still over: the 20
-whole-circuit conversions ran 4.0 to 5.4 s a clock in CI against 2.64 s alone on the idle
-machine (tt, +0.5 FS, 359 s of CPU for 136 clocks), so they hold about 120 core-minutes even one at
-a time, and about 210 on eight cores. What would meet the budget is fewer whole-circuit clocks
-(each dc row's run is the specification's or an own row's, and none may be dropped), a cheaper
-clock of the whole circuit (over a thousand MOSFETs, about 217 time points a clock, 110 of them in the 8 ns
-after the rising CLK edge and 90 after the falling one, dc run at tt and +0.5 FS of the CI run of
-f1f5603), or the psrr bench without its 14 clocks before the tones (its figure moves by several
-dB with them, "The psrr figure moves by several dB with the numerics").
+The CI run of f1f5603 then counted 605.4 core-minutes (106.8 minutes, with seven sines beside it for
+its first 50). Its model bench ran the seven block decks of a run side by side, and its two sweeps
+of an amplitude too, as did the dc runs at +-0.5 FS: eight jobs put up to about fifty simulators on
+eight cores, and the model's sweep ran 10791 clocks a second against 20633 one at a time (model
+bench at tt, commit e6bbae9, beside seven other simulations). The decks and sweeps now run one after
+another in their run folder; the settle deck steps at most 0.5 ns (within 1 % of 0.2 ns at every
+corner, in half the CPU); the wake-up enables fault runs on clkgen's deck (row release_order)
+instead of a wake-up conversion; and the start-state row reads the typical run at 0 FS. The CI run
+of 485c9a0 counted 445.1 core-minutes in 61.0 minutes (README, "Size and speed"): dc 207.8, psrr
+78.8, model 69.7, window 53.8, offset 14.3, the rest 20.7. Still over: the 20 whole-circuit
+conversions ran 4.0 to 5.4 s a clock in CI against 2.64 s alone on the idle machine (tt, +0.5 FS,
+359 s of CPU for 136 clocks), so they hold about 120 core-minutes even one at a time, and about 210
+on eight cores. What would meet the budget is fewer whole-circuit clocks (each dc row's run is the
+specification's or an own row's, and none may be dropped), a cheaper clock of the whole circuit
+(over a thousand MOSFETs, about 217 time points a clock, 110 of them in the 8 ns after the rising
+CLK edge and 90 after the falling one, dc run at tt and +0.5 FS of the CI run of f1f5603), or the
+psrr bench without its 14 clocks before the tones (its figure moves by several dB with them, "The
+psrr figure moves by several dB with the numerics").
 
 
 
