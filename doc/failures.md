@@ -308,7 +308,11 @@ specification's or an own row's, and none may be dropped), a cheaper clock of th
 (over a thousand MOSFETs, about 217 time points a clock, 110 of them in the 8 ns after the rising
 CLK edge and 90 after the falling one, dc run at tt and +0.5 FS of the CI run of f1f5603), or the
 psrr bench without its 14 clocks before the tones (its figure moves by several dB with them, "The
-psrr figure moves by several dB with the numerics").
+psrr figure moves by several dB with the numerics"). With seven clocks before the tones instead of
+fourteen (CLK low from 0.7 us, a scratch copy of commit cb1a9f4, `signoff sim signoff/scarp.toml
+psrr --corner tt --samples 3`, the two side by side), the bench took 158 s of CPU against 236 s, and read 59.39, 83.07 and
+74.89 dB against 59.27, 64.40 and 67.78 dB: the figure still depends on the state the clocks leave,
+so the pre-roll is not cut until the measurement stops doing so.
 
 
 
