@@ -24,8 +24,8 @@ a 7-bit two's-complement code in -42..42. VALID rises on the 32nd rising CLK edg
 ## Results
 
 The rows marked "CI run of 485c9a0" come from a clean-clone `.ci/run` of commit 485c9a0, the present
-circuit (in /tmp/ci_R, empty HOME, started at 10:53 UTC on 2026-12-25; the last 30 minutes of one
-`make sine` run shared the machine with its first half hour, at the lowest priority). It exited 0
+circuit (in /tmp/ci_R, empty HOME, started at 10:53 UTC on 2026-12-25; the last 15 minutes of one
+`make sine` run shared the machine with its first 15 minutes, at a lower priority). It exited 0
 after 61.0 minutes and 448 minutes of CPU on eight cores: `SIGNOFF PASS` for signoff/integ1.toml
 and `SIGNOFF OPEN` for signoff/scarp.toml, whose one failed row, flash_spread, is on the pending
 list; the faults check caught all five planted faults. Its circuit differs from that of the
@@ -365,7 +365,7 @@ circuits with OTA2 at OTA1's current) reads as two such records on the low side;
 these runs. Every record meets the specification's 54 dB (`make sine`, build/sine/table.md of that
 run: worst 59.01 dB at ss_cold, 59.69 dB among the ff_hot phases); at tt and ss_cold the transistor
 record lies 1.09 and 0.48 dB below the model's same record. The times are those of seven runs side
-by side on eight cores; ss_cold's last 45 minutes ran beside CI runs, at a lower priority.
+by side on eight cores; ss_cold's last 28 minutes ran beside CI runs, at a lower priority.
 
 ### Accuracy of the simulator settings
 
