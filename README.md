@@ -34,7 +34,8 @@ earlier run of f1f5603 (in /tmp/ci_P, which failed on the pd bench's sources, De
 its settle deck steps at most 0.5 ns instead of 0.2 ns. The DC means at -0.5, +0.5, -0.875, 0 and
 +0.875 FS, the model gaps, the mismatch samples' DC readings and the power (to 0.1 uW) read the same in both;
 the model's SNDR moved by up to 0.23 dB with its block parameters, and the psrr, split-supply and
-decision-margin figures moved with their fixed-seed draws and the codes' patterns. Otherwise, the figures below come from one CI run (`.ci/run`) of commit ff2637b
+decision-margin figures moved with Cf2's switches, by how much each sample and each pattern of codes
+was not traced. Otherwise, the figures below come from one CI run (`.ci/run`) of commit ff2637b
 on a clean clone in /tmp/ci_I with an empty HOME, on eight cores, made on 2026-12-24
 (56 minutes); it printed `SIGNOFF PASS` for signoff/integ1.toml and `SIGNOFF OPEN` for
 signoff/scarp.toml, whose one failed row, flash_offset, was on the pending list. That run predates
@@ -70,7 +71,7 @@ and curve.
 | stage 2's cost: pooled SNDR with stage 2 ideal less measured, mean over the sweep (own row) | at most 0.5 dB | -0.112 / -0.023 / +0.166 dB | tt / ss_cold / ff_hot | model, model bench without mismatch; CI run of 485c9a0 |
 | Schreier figure of merit, peak SNDR without mismatch + 10 log10(band / power) | (not a row) | 148.5 / 150.1 / 148.1 dB (63.40 / 63.21 / 64.74 dB; 0.962 / 0.640 / 1.453 mW) | tt / ss_cold / ff_hot | model bench and dc bench at +0.5 FS; CI run of 485c9a0 |
 | first-integrator settling in a 40 ns integration phase | at most 0.1 % FS | 0.0324 % FS (0.0267 % at tt, 0.0183 % at ss_cold) | ff_hot | extracted integ1, settle bench (steps of at most 0.5 ns); CI run of 485c9a0 |
-| first-integrator supply rejection at 300 kHz, worst of 20 mismatch samples | at least 40 dB (stretch 50) | 59.3 / 58.8 / 61.3 dB (59.3 / 58.0 / 56.7 dB in the CI run of f1f5603, before Cf2's wider switches moved the fixed-seed draws) | tt / ss_cold / ff_hot | extracted integ1, psrr bench (Gear, KLU); CI run of 485c9a0 |
+| first-integrator supply rejection at 300 kHz, worst of 20 mismatch samples | at least 40 dB (stretch 50) | 59.3 / 58.8 / 61.3 dB (59.3 / 58.0 / 56.7 dB in the CI run of f1f5603; Cf2's wider switches in integ2, a load in the bench, are the only change to its circuit since) | tt / ss_cold / ff_hot | extracted integ1, psrr bench (Gear, KLU); CI run of 485c9a0 |
 | weighted DC mean at -0.5 and +0.5 FS | at most 1 % FS | 0.146 / 0.070 / 0.134 % FS, worst of the two inputs | tt / ss_cold / ff_hot | extracted, dc bench; CI run of 485c9a0 |
 | weighted DC mean at -0.875, 0 and +0.875 FS | at most 1 % FS | 0.137 / 0.043 / 0.073 % FS | tt | same |
 | weighted DC mean at 0 FS, 5 fixed-seed mismatch samples | at most 1 % FS | +0.301, -0.033, +0.043, +0.091, +0.155 % FS (OTA2's own bias lines reshuffled the fixed-seed draws) | tt | extracted, dc bench with mismatch; CI run of 485c9a0 |
