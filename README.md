@@ -34,8 +34,8 @@ earlier run of f1f5603 (in /tmp/ci_P, which failed on the pd bench's sources, De
 its settle deck steps at most 0.5 ns instead of 0.2 ns. The DC means at -0.5, +0.5, -0.875, 0 and
 +0.875 FS, the model gaps, the mismatch samples' DC readings and the power (to 0.1 uW) read the same in both;
 the model's SNDR moved by up to 0.23 dB with its block parameters, and the psrr, split-supply and
-decision-margin figures moved with Cf2's switches, by how much each sample and each pattern of codes
-was not traced. Otherwise, the figures below come from one CI run (`.ci/run`) of commit ff2637b
+decision-margin figures moved with Cf2's switches; how they moved each sample and each pattern of
+codes was not traced. Otherwise, the figures below come from one CI run (`.ci/run`) of commit ff2637b
 on a clean clone in /tmp/ci_I with an empty HOME, on eight cores, made on 2026-12-24
 (56 minutes); it printed `SIGNOFF PASS` for signoff/integ1.toml and `SIGNOFF OPEN` for
 signoff/scarp.toml, whose one failed row, flash_offset, was on the pending list. That run predates
