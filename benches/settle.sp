@@ -55,8 +55,8 @@ VV2B V2B 0 0
 * run.sp with .options klu added read the same in 144 s.
 * Steps of at most 0.5 ns, at reltol 1e-4: the error read 0.02665 / 0.0183 / 0.032325 % FS at
 * tt / ss_cold / ff_hot (commit e6bbae9) against 0.026675 / 0.0185 / 0.03235 with at most 0.2 ns
-* (commit c8e36d2, the same cells),
-* in 48 to 55 s of CPU against 96 to 100 s, and 0.0185 at ss_cold with reltol 1e-5 and 0.05 ns
+* (commit c8e36d2, the same cells), in 48 to 55 s of CPU against 96 to 100 s, and 0.0185 at
+* ss_cold with reltol 1e-5 and 0.05 ns
 * (signoff sim ... settle --corner C --samples 0, beside seven other simulations); at most 1 ns
 * read 0.026775 / 0.01785 / 0.032275 in 36 to 47 s, 3.5 % low at ss_cold.
 VCLK clk_source 0 pwl(0 {dvdd} 50n {dvdd} 51n 0 100n 0 101n {dvdd} 600n {dvdd} 601n 0

@@ -15,14 +15,14 @@ set wake    [expr {[info exists env(SIGNOFF_WAKE)] ? $env(SIGNOFF_WAKE) : 0}]
 set count   96
 
 # conversion record
-# At zero input without mismatch, with the supplies equal and no wake-up, the same conversion runs
-# from two start states that differ only before the release: every comparator latch held low at
-# the operating point (this record, which the figures below read), then every one held high
+# A nominal run has no mismatch, equal supplies and no wake-up. At zero input a nominal run converts
+# twice, from two start states that differ only before the release: every comparator latch held low
+# at the operating point (this record, which the figures below read), then every one held high
 # (dc_high); the power manager reads the DC value, so both must read the same (the plan's budget:
 # within 0.1 % FS at 0 FS). The typical corner's transfer row runs there, so its run serves both
 # rows and no run of its own repeats the low start.
-set start [expr {$dcin == 0 && !$wake && ![params::mismatch [bench::env HEADER]]
-    && [bench::env VDD] == $dvdd}]
+set nominal [expr {!$wake && ![params::mismatch [bench::env HEADER]] && [bench::env VDD] == $dvdd}]
+set start [expr {$dcin == 0 && $nominal}]
 if {$start} {
     set run [bench::whole dc $dcin $wake $count 0 1e5 0 [bench::latch_preset 0 [bench::env VDD]]]
 } else {
@@ -122,7 +122,7 @@ if {$start} {
 # a run at another input than plus or minus half of full scale, where the specification compares
 # the two.
 set half_scale [expr {abs(abs($dcin) - 0.5) < 1e-9}]
-if {$half_scale && !$wake && ![params::mismatch [bench::env HEADER]] && [bench::env VDD] == $dvdd} {
+if {$half_scale && $nominal} {
     lassign [params::collect $root [params::listed [bench::env NETLIST]]] fields figures
     dict set fields vref $vref
     set params [file join $dir model.params]

@@ -17,68 +17,17 @@ proc ::model::compile {root dir} {
 # time (ns of each falling edge), codes (y in units of FS/28), ones (stage-1 ones), v2, u1, u2
 # (lists), s_max, seconds.
 proc ::model::run {vvp params out count dc amp {cycles 11} {phase 0}} {
-    return [lindex [run_all $vvp [list [list $params $out $count $dc $amp $cycles $phase]]] 0]
-}
-
-# Runs the model once for each job {params out count dc amp ?cycles? ?phase?}, all side by side, and
-# returns their results in the order of the jobs, each as model::run returns it. Any run that
-# fails fails the call.
-proc ::model::run_all {vvp jobs} {
-    variable pending
-    variable text
-    variable status
-    set pending 0
+    set command [list vvp -n $vvp +params=$params +out=$out +clocks=$count +dc=$dc +amp=$amp \
+        +cycles=$cycles +phase=$phase]
     set started [clock milliseconds]
-    set n 0
-    foreach job $jobs {
-        lassign $job params out count dc amp cycles phase
-        if {$cycles eq {}} { set cycles 11 }
-        if {$phase eq {}} { set phase 0 }
-        set command [list vvp -n $vvp +params=$params +out=$out +clocks=$count +dc=$dc +amp=$amp \
-            +cycles=$cycles +phase=$phase]
-        if {[catch {open "|$command 2>@1" r} chan]} {
-            error "the model failed to start: $chan"
-        }
-        fconfigure $chan -blocking 0
-        set text($n) {}
-        set status($n) {}
-        incr pending
-        fileevent $chan readable [list ::model::Collect $n $chan]
-        incr n
-    }
-    while {$pending > 0} {
-        vwait ::model::pending
+    if {[catch {exec {*}$command 2>@1} text]} {
+        error "the model failed: $text"
     }
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
-    set results {}
-    set n 0
-    foreach job $jobs {
-        lassign $job params out count
-        if {$status($n) ne {}} {
-            error "the model failed: $text($n) $status($n)"
-        }
-        lappend results [read_codes $out $count $text($n) $seconds]
-        incr n
-    }
-    return $results
+    return [read_codes $out $count $text $seconds]
 }
 
-proc ::model::Collect {n chan} {
-    variable pending
-    variable text
-    variable status
-    append text($n) [read $chan]
-    if {[eof $chan]} {
-        fconfigure $chan -blocking 1
-        if {[catch {close $chan} message]} {
-            set status($n) "exit: $message"
-        }
-        incr pending -1
-    }
-}
-
-# A run's written codes and printed s_max as a dict (see model::run); seconds is the wall time of
-# the runs that went side by side with it
+# A run's written codes and printed s_max as a dict (see model::run); seconds is the run's wall time
 proc ::model::read_codes {out count text seconds} {
     if {![regexp {s_max = (\S+)} $text -> s_max] || ![string is double -strict $s_max]} {
         error "the model printed no s_max: $text"

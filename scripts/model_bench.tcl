@@ -45,13 +45,10 @@ proc sweeps {vvp dir tags files amplitudes records length} {
     set clocks 0
     set seconds 0.0
     foreach amp $amplitudes {
-        set jobs {}
-        foreach tag $tags file $files {
-            lappend jobs [list $file [file join $dir codes${tag}_$amp.txt] [expr {$records * $length}] 0 $amp]
-        }
         set runs {}
-        foreach job $jobs {
-            lappend runs [lindex [model::run_all $vvp [list $job]] 0]
+        foreach tag $tags file $files {
+            lappend runs [model::run $vvp $file [file join $dir codes${tag}_$amp.txt] \
+                [expr {$records * $length}] 0 $amp]
         }
         foreach tag $tags run $runs {
             set sndr [measure::sndr_pooled [dict get $run codes] $length]

@@ -114,9 +114,9 @@ proc ::params::prepare {root name listed} {
 # Runs the block decks one after another, one ngspice process with one thread (as the .spiceinit
 # sets), so that a run folder keeps to one core; each runs from its own folder with its output in
 # NAME.log there (bench::ngspice), and the call fails on the first deck that exits non-zero or
-# whose log holds one of ngspice's error messages. Returns a dict of each deck's figures. At tt
-# the decks take about two minutes of one core together (settle and offset about 35 s each,
-# integ2_coef 35 s, settle2 20 s, offset2 12 s).
+# whose log holds one of ngspice's error messages. Returns a dict of each deck's figures. At tt,
+# beside seven other simulations, settle took about 50 s of CPU and settle2 about 23 s; alone at
+# an earlier commit offset and integ2_coef took about 35 s each and offset2 12 s.
 proc ::params::run_all {root names listed} {
     set result {}
     foreach name $names {
