@@ -70,7 +70,7 @@ and curve.
 | model minus transistors, weighted DC mean at -0.5 and +0.5 FS | at most 0.5 % FS | 0.091 / 0.009 / 0.200 % FS, worst of the two inputs | tt / ss_cold / ff_hot | model and extracted, dc bench; CI run of 485c9a0 |
 | stage 2's cost: pooled SNDR with stage 2 ideal less measured, mean over the sweep (own row) | at most 0.5 dB | -0.112 / -0.023 / +0.166 dB | tt / ss_cold / ff_hot | model, model bench without mismatch; CI run of 485c9a0 |
 | Schreier figure of merit, peak SNDR without mismatch + 10 log10(band / power) | (not a row) | 148.5 / 150.1 / 148.1 dB (63.40 / 63.21 / 64.74 dB; 0.962 / 0.640 / 1.453 mW) | tt / ss_cold / ff_hot | model bench and dc bench at +0.5 FS; CI run of 485c9a0 |
-| first-integrator settling in a 40 ns integration phase | at most 0.1 % FS | 0.0324 % FS (0.0267 % at tt, 0.0183 % at ss_cold) | ff_hot | extracted integ1, settle bench (steps of at most 0.5 ns); CI run of 485c9a0 |
+| first-integrator settling in a 40 ns integration phase, largest step of in-band conversion (input 3/7 FS against code 3), input-referred | at most 0.1 % FS | 0.0324 % FS (0.0267 % at tt, 0.0183 % at ss_cold) | ff_hot | extracted integ1, settle bench (steps of at most 0.5 ns); CI run of 485c9a0 |
 | first-integrator supply rejection at 300 kHz, worst of 20 mismatch samples | at least 40 dB (stretch 50) | 59.3 / 58.8 / 61.3 dB (59.3 / 58.0 / 56.7 dB in the CI run of f1f5603; Cf2's wider switches in integ2, a load in the bench, are the only change to its circuit since) | tt / ss_cold / ff_hot | extracted integ1, psrr bench (Gear, KLU); CI run of 485c9a0 |
 | weighted DC mean at -0.5 and +0.5 FS | at most 1 % FS | 0.146 / 0.070 / 0.134 % FS, worst of the two inputs | tt / ss_cold / ff_hot | extracted, dc bench; CI run of 485c9a0 |
 | weighted DC mean at -0.875, 0 and +0.875 FS | at most 1 % FS | 0.137 / 0.043 / 0.073 % FS | tt | same |
@@ -79,13 +79,16 @@ and curve.
 | wake-up from overload, -0.97 to +0.97 FS (W2) | at most 1 % FS | 0.0977 % FS (wake_first_codes 0) | tt | dc bench with wake = 1; CI run of 485c9a0 |
 | power-down analog supply current, clock running | at most 5 uA | 0.0091 uA | ff_hot | pd bench; CI run of 485c9a0 |
 | bias within 2 % after PD release | at most 2 us | 0.429 us | ss_cold | startup bench; CI run of 485c9a0 |
-| phase margin of OTA1, differential / common mode | at least 60 / 45 deg | 95.8 / 93.7 deg | ff_hot / ss_cold | loop1 bench; CI run of 485c9a0 |
-| phase margin of OTA2, differential / common mode | at least 60 / 45 deg | 83.2 / 78.4 deg | ff_hot / ss_cold | loop2 bench; CI run of 485c9a0 |
+| phase margin of OTA1 in the integration phase, differential / common mode | at least 60 / 45 deg | 95.8 / 93.7 deg | ff_hot / ss_cold | loop1 bench; CI run of 485c9a0 |
+| phase margin of OTA2 in the integration phase, differential / common mode | at least 60 / 45 deg | 83.2 / 78.4 deg | ff_hot / ss_cold | loop2 bench; CI run of 485c9a0 |
 | self-checking bench of the cancellation network around the model | no failed check | 0 of 73549 | | logic bench, Icarus |
 | reset test: output bits unknown after reset | none | 0 of 1979 | | logic bench, Icarus |
 | stock OpenROAD flow: violations, setup and hold slack at the slow and fast corners, 5 % derate | 0, at least 0, at least 0 ns | 0, 9.75 ns, 0.195 ns | sky130_fd_sc_hd ss_n40C_1v60 / ff_100C_1v95 | flow bench |
 | worst flash trip-point error, 20 mismatch samples | at most 15 mV | 12.39 mV, the samples 3.24 to 12.39 mV, without mismatch 3.24 mV; met only because the decision flags reshuffled the fixed-seed draws (17.52 mV before), which counts as no fix | tt | offset bench, `signoff sim signoff/scarp.toml offset --corner tt --samples 20` at commit 0ba7a77, the comparator of today |
 | spread of the flash's 140 trip-point errors, rms over 20 samples | at most 2.5 mV ((2.5 mV)^2) | missed: 3.88 mV (15.06 mV^2; 3.85 mV as a standard deviation), pending with three recorded attempts | tt | same run |
+
+OTA2's margin in the sampling phase, where Ci2 alone closes its loop, is lower and is not measured
+by the loop bench.
 
 Own rows on the whole circuit hold the sequencing and the switch order at every corner: no
 integrator reset after the release, the release within 1.23 ns of a falling CLK edge, the input

@@ -22,7 +22,9 @@ commit ff2637b" is the same kind of run (in /tmp/ci_I, 2026-12-24) on the circui
   bottom-plate sampling, lvt transmission-gate switches. OTA1 is a fully differential folded
   cascode with an NMOS lvt input pair (40/1 a side, drawn as eight fingers in common centroid)
   and switched-capacitor common-mode feedback. integ1 is the drawn core (17474 um2, layout
-  below).
+  below). Its settling row under Results is taken on the largest step of in-band conversion.
+  An input that jumps across most of its range between two samples is outside this row, and the
+  integration that follows such a jump fails 0.1 % FS at ss_cold.
 - **Flash** (3 bits): seven StrongARM comparators with an SR latch each, on an 80 kohm
   res_high_po ladder from REFP to REFN whose midpoint is VCM; kick-back dummies at the inputs.
 - **Stage 2** (integ2): samples u1 on Cs2a (14 units of 20 fF a side), subtracts the stage-1 DAC
@@ -125,7 +127,7 @@ cells are 76 sc_hd cells, 31 of them flip-flops (flow bench).
 | first codes after wake-up at the end code | at most 4 (own row) | 0 | tt | extracted | CI run of commit 485c9a0 |
 | the same order on the phase generator: comparators' first clock before the integrators' release | at least 50 ns (own row) | 99.82 / 99.64 / 99.87 ns | tt / ss_cold / ff_hot | schematic | CI run of commit 485c9a0 |
 | second stage following the first stage's error, spread at +0.5 FS | at most 12 (own row) | 2.73 / 2.94 / 2.71 | tt / ss_cold / ff_hot | extracted | CI run of commit 485c9a0 |
-| first-integrator settling, 40 ns | at most 0.1 % FS | 0.0324 % FS worst (0.0183 at ss_cold) | ff_hot | extracted integ1 | CI run of commit 485c9a0 |
+| first-integrator settling, 40 ns, largest step of in-band conversion (input 3/7 FS against code 3), input-referred | at most 0.1 % FS | 0.0324 % FS worst (0.0183 at ss_cold) | ff_hot | extracted integ1 | CI run of commit 485c9a0 |
 | supply rejection at 300 kHz, 20 mismatch samples | at least 40 dB | 59.3 / 58.8 / 61.3 dB | tt / ss_cold / ff_hot | extracted integ1 | CI run of commit 485c9a0 |
 | power while converting | at most 4 mW | 0.9615 mW (1.215 mW with OTA2 at OTA1's current, CI run of commit ae7f986) | tt | extracted | CI run of commit 485c9a0 |
 | Schreier figure of merit, peak SNDR without mismatch + 10 log10(312.5 kHz / power) | (not a row) | 148.5 / 150.1 / 148.1 dB | tt / ss_cold / ff_hot | model and extracted | CI run of commit 485c9a0 |
@@ -133,8 +135,8 @@ cells are 76 sc_hd cells, 31 of them flip-flops (flow bench).
 | power-down AVDD current, clock running | at most 5 uA | 0.0091 uA (0.0092 uA with DVDD at 1.62 V) | ff_hot | extracted | CI run of commit 485c9a0 |
 | power-down DVDD current, clock running, logic's input gates included | at most 0.05 uA (own row) | 0.0154 uA (0.0175 uA with AVDD at 1.62 V and DVDD at 1.98 V) | ff_hot | extracted | CI run of commit 485c9a0 |
 | bias within 2 % after release | at most 2 us | 0.429 us | ss_cold | schematic | CI run of commit 485c9a0 |
-| OTA1 phase margin, differential / common mode | at least 60 / 45 deg | 95.8 / 93.7 deg | worst corner | schematic | CI run of commit 485c9a0 |
-| OTA2 phase margin, differential / common mode | at least 60 / 45 deg | 83.2 / 78.4 deg | worst corner | schematic | CI run of commit 485c9a0 |
+| OTA1 phase margin in the integration phase, differential / common mode | at least 60 / 45 deg | 95.8 / 93.7 deg | worst corner | schematic | CI run of commit 485c9a0 |
+| OTA2 phase margin in the integration phase, differential / common mode | at least 60 / 45 deg | 83.2 / 78.4 deg | worst corner | schematic | CI run of commit 485c9a0 |
 | flash trip-point error, 20 mismatch samples | at most 15 mV | 12.39 mV (3.24 to 12.39); met only because the decision flags reshuffled the fixed-seed draws (17.52 mV in the CI run of commit ff2637b), which counts as no fix | tt | schematic | CI run of commit 485c9a0 |
 | the same without mismatch | at most 5 mV (own row) | 3.24 / 2.79 / 2.79 mV | tt / ss_cold / ff_hot | schematic | CI run of commit 485c9a0 |
 | flash trip-point errors, mean square of the 140 draws | at most (2.5 mV)^2 (own row) | **open**: 15.06 mV^2, 3.88 mV rms, pending with three recorded attempts | tt | schematic | CI run of commit 485c9a0 |
@@ -148,6 +150,9 @@ cells are 76 sc_hd cells, 31 of them flip-flops (flow bench).
 | logic: failed checks / unknown outputs after reset | 0 / 0 | 0 of 73549 / 0 of 1979 | | RTL, Icarus | CI run of commit 485c9a0 |
 | logic: flow violations, setup and hold slack (slow and fast, 5 % derate) | 0, at least 0, at least 0 ns | 0, 9.75 ns, 0.195 ns | sky130_fd_sc_hd ss_n40C_1v60, ff_100C_1v95 | routed sc_hd | CI run of commit 485c9a0 |
 | integ1 area | | 17474 um2 | | layout | `signoff run signoff/integ1.toml`, same CI run |
+
+OTA2's margin in the sampling phase, where Ci2 alone closes its loop, is lower and is not measured
+by the loop bench.
 
 ## Curves
 
